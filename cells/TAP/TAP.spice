@@ -1,0 +1,3 @@
+* TAP: well and substrate ties only
+.subckt TAP VGND VPWR
+.ends TAP

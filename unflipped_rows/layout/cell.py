@@ -1,0 +1,277 @@
+"""Drawing a row cell with gdstk: template, diffusion islands, contacts, wires and pins."""
+
+import dataclasses
+import math
+
+import gdstk
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+@dataclasses.dataclass(frozen=True)
+class Contact:
+    net: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Gate:
+    name: str
+    net: str
+    length: float
+
+
+@dataclasses.dataclass
+class Shape:
+    layer: str
+    box: tuple
+    net: str = ""
+
+
+@dataclasses.dataclass
+class Device:
+    name: str
+    model: str
+    island: str
+    gate: tuple
+    width: float
+    length: float
+    gate_net: str
+
+
+@dataclasses.dataclass
+class Island:
+    name: str
+    kind: str
+    box: tuple
+    columns: list
+    gates: dict
+    pieces: list
+
+
+@dataclasses.dataclass
+class Pin:
+    name: str
+    direction: str
+    use: str
+    marker: tuple = None
+
+
+class Cell:
+    def __init__(self, name, sites, rules, kind="core"):
+        if not isinstance(sites, int) or sites <= 0:
+            raise ValueError(f"{name}: a cell is a whole number of sites, not {sites!r}")
+        self.name = name
+        self.rules = rules
+        self.sites = sites
+        self.width = snap(sites * rules.site_width)
+        self.height = rules.height
+        self.kind = kind
+        self.shapes = []
+        self.labels = []
+        self.islands = {}
+        self.devices = []
+        self.pins = {}
+
+    # drawing
+
+    def rect(self, layer, x0, y0, x1, y1, net=""):
+        box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        if box[0] == box[2] or box[1] == box[3]:
+            raise ValueError(f"{self.name}: empty {layer} rectangle {box}")
+        self.rules.layer(layer)
+        self.shapes.append(Shape(layer, box, net))
+        return box
+
+    def label(self, layer, text, x, y):
+        self.rules.layer(layer)
+        self.labels.append((layer, text, snap(x), snap(y)))
+
+    # template
+
+    def template(self, implants="full"):
+        """Boundary, rails, n-well and the implant layout of a logic cell ("full") or of a tap ("bands")."""
+        r = self.rules
+        self.rect("prboundary", 0, 0, self.width, self.height)
+        self.rect("standardc", 0, 0, self.width, self.height)
+        self.rails()
+        well = r.nwell_overhang
+        self.rect("nwell", -well, r.nwell_edge, self.width + well, self.height + well, "VPB")
+        over, lvt_pfet = r.implant_overhang, r.devices["pfet"]["model"].endswith("_lvt")
+        if implants == "full":
+            self.rect("nsdm", 0, -over, self.width, r.implant_edge)
+            self.rect("psdm", 0, r.implant_edge, self.width, self.height + over)
+            self.rect("lvtn", 0, -over, self.width, self.height + over if lvt_pfet else r.lvtn_edge)
+        elif implants == "bands":
+            self.rect("nsdm", 0, -over, self.width, over)
+            self.rect("psdm", 0, self.height - over, self.width, self.height + over)
+            self.rect("lvtn", 0, -over, self.width, over)
+            if lvt_pfet:
+                self.rect("lvtn", 0, self.height - over, self.width, self.height + over)
+        else:
+            raise ValueError(f"{self.name}: implants {implants!r}")
+
+    def rails(self):
+        r = self.rules
+        half, li_half = r.rail_width / 2, r.rail_li_width / 2
+        mcon = r["mcon.size"]
+        for net, y in (("VGND", 0.0), ("VPWR", self.height)):
+            self.rect("met1", 0, y - half, self.width, y + half, net)
+            self.rect("li1", 0, y - li_half, self.width, y + li_half, net)
+            for site in range(self.sites):
+                x = r.pin_x_offset + site * r.pin_x_pitch
+                self.rect("mcon", x - mcon / 2, y - mcon / 2, x + mcon / 2, y + mcon / 2, net)
+            self.pins[net] = Pin(net, "INOUT", "GROUND" if net == "VGND" else "POWER")
+            self.label("met1_label", net, r.pin_x_offset, y)
+            self.rect("met1_pin", r.pin_x_offset - mcon / 2, y - mcon / 2, r.pin_x_offset + mcon / 2, y + mcon / 2, net)
+
+    def well_pins(self):
+        r = self.rules
+        size = r["mcon.size"] / 2
+        x = r.pin_x_offset
+        self.label("nwell_label", "VPB", x, self.height)
+        self.rect("nwell_pin", x - size, self.height - size, x + size, self.height + size, "VPB")
+        self.pins["VPB"] = Pin("VPB", "INOUT", "POWER")
+        self.label("pwell_label", "VNB", x, 0)
+        self.rect("pwell_pin", x - size, -size, x + size, size, "VNB")
+        self.pins["VNB"] = Pin("VNB", "INOUT", "GROUND")
+
+    # devices
+
+    def rail_clearance(self):
+        """Least distance from a rail's centre to an island whose contact li must clear the rail's li."""
+        r = self.rules
+        return snap(r.rail_li_width / 2 + r["li.spacing"] + r["li.enclosure.licon.end"] - r["licon.enclosure.diff.end"])
+
+    def island(self, name, kind, x0, y0, width, items):
+        """A strip of diffusion from x0, width tall, holding contact columns and gates in the order given."""
+        r = self.rules
+        if kind not in ("n", "p"):
+            raise ValueError(f"{self.name}: island {name} has kind {kind!r}")
+        if name in self.islands:
+            raise ValueError(f"{self.name}: island {name} is drawn twice")
+        if not items:
+            raise ValueError(f"{self.name}: island {name} is empty")
+        size, to_gate = r["licon.size"], r["licon.spacing.gate"]
+        columns, gates, pieces = [], {}, []
+        cursor, previous, piece_start, piece_net = x0, None, x0, None
+        for item in items:
+            if isinstance(item, Contact):
+                if isinstance(previous, Contact):
+                    raise ValueError(f"{self.name}: island {name} has two contact columns in a row")
+                left = cursor + (to_gate if previous else r["licon.enclosure.diff"])
+                columns.append((item.net, left, left + size))
+                cursor, piece_net = left + size, item.net
+            elif isinstance(item, Gate):
+                if item.name in gates or any(item.name == d.name for d in self.devices):
+                    raise ValueError(f"{self.name}: device {item.name} is drawn twice")
+                if previous is None:
+                    left = cursor + r["poly.extension.diff"]
+                elif isinstance(previous, Contact):
+                    left = cursor + to_gate
+                else:
+                    left = cursor + r["poly.spacing"]
+                pieces.append((piece_net or f"{name}.{len(pieces)}", piece_start, left))
+                gates[item.name] = (item, left, left + item.length)
+                cursor = piece_start = left + item.length
+                piece_net = None
+            else:
+                raise TypeError(f"{self.name}: island {name} holds {item!r}")
+            previous = item
+        right = cursor + (r["licon.enclosure.diff"] if isinstance(previous, Contact) else r["poly.extension.diff"])
+        pieces.append((piece_net or f"{name}.{len(pieces)}", piece_start, right))
+        box = self.rect("diff", x0, y0, right, y0 + width)
+        model = r.devices["nfet" if kind == "n" else "pfet"]["model"]
+        for gate_name, (gate, left, right_edge) in gates.items():
+            self.devices.append(Device(gate_name, model, name, (snap(left), box[1], snap(right_edge), box[3]),
+                                       snap(width), gate.length, gate.net))
+        island = Island(name, kind, box, columns, gates, pieces)
+        self.islands[name] = island
+        for net, left, right_edge in columns:
+            self.diffusion_contacts(island, net, left, right_edge)
+        return island
+
+    def diffusion_contacts(self, island, net, left, right):
+        r = self.rules
+        size, pitch = r["licon.size"], r["licon.size"] + r["licon.spacing"]
+        bottom, top = island.box[1], island.box[3]
+        room = top - bottom - 2 * r["licon.enclosure.diff.end"]
+        count = math.floor((room - size) / pitch + 1e-9) + 1
+        if count < 1:
+            raise ValueError(f"{self.name}: island {island.name} is too narrow for a contact")
+        first = snap((bottom + top) / 2 - ((count - 1) * pitch + size) / 2)
+        for index in range(count):
+            y = first + index * pitch
+            self.rect("licon1", left, y, right, y + size, net)
+        end = r["li.enclosure.licon.end"]
+        self.rect("li1", left, first - end, right, first + (count - 1) * pitch + size + end, net)
+
+    def gate_poly(self, device_name, down=None, up=None):
+        """The gate strip of a device, with its end caps or reaching to y = down and y = up."""
+        device = next(d for d in self.devices if d.name == device_name)
+        cap = self.rules["poly.endcap"]
+        x0, y0, x1, y1 = device.gate
+        bottom = min(y0 - cap, down) if down is not None else y0 - cap
+        top = max(y1 + cap, up) if up is not None else y1 + cap
+        return self.rect("poly", x0, bottom, x1, top, device.gate_net)
+
+    def poly_contact(self, net, x, y):
+        """A poly contact centred on (x, y), with its poly pad, npc and li pad."""
+        r = self.rules
+        half = r["licon.size"] / 2
+        self.rect("licon1", x - half, y - half, x + half, y + half, net)
+        side, end = r["licon.enclosure.poly"], r["licon.enclosure.poly.end"]
+        self.rect("poly", x - half - end, y - half - side, x + half + end, y + half + side, net)
+        npc = r["npc.enclosure.licon"]
+        self.rect("npc", x - half - npc, y - half - npc, x + half + npc, y + half + npc)
+        li_end = r["li.enclosure.licon.end"]
+        return self.rect("li1", x - half, y - half - li_end, x + half, y + half + li_end, net)
+
+    def wire(self, net, x0, y0, x1, y1, layer="li1"):
+        return self.rect(layer, x0, y0, x1, y1, net)
+
+    def pin(self, net, x, y, direction, use="SIGNAL", reach=1):
+        """A signal pin: an li1 pin marker centred on (x, y), reach grid points up and down."""
+        r = self.rules
+        half = r.pin_width / 2
+        extent = reach * r.pin_y_pitch + half
+        marker = self.rect("li1_pin", x - half, y - extent, x + half, y + extent, net)
+        self.rect("li1", *marker, net=net)
+        self.label("li1_label", net, x, y)
+        self.pins[net] = Pin(net, direction, use, marker)
+        return marker
+
+    # output
+
+    def gds_cell(self):
+        cell = gdstk.Cell(self.name)
+        for shape in self.shapes:
+            layer, datatype = self.rules.layer(shape.layer)
+            cell.add(gdstk.rectangle(shape.box[:2], shape.box[2:], layer=layer, datatype=datatype))
+        for layer_name, text, x, y in self.labels:
+            layer, datatype = self.rules.layer(layer_name)
+            cell.add(gdstk.Label(text, (x, y), layer=layer, texttype=datatype))
+        return cell
+
+    def write_gds(self, path):
+        library = gdstk.Library("unflipped_rows", unit=1e-6, precision=1e-9)
+        library.add(self.gds_cell())
+        library.write_gds(str(path))
+
+    def record(self):
+        """Placement record: every device's name, model, island and gate rectangle."""
+        return {
+            "cell": self.name,
+            "devices": [
+                {"name": d.name, "model": d.model, "island": d.island, "gate": list(d.gate),
+                 "width": d.width, "length": d.length}
+                for d in self.devices
+            ],
+        }

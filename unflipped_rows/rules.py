@@ -1,0 +1,187 @@
+"""Rule table and template of the row, read from tech/rules.toml."""
+
+import math
+import pathlib
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TABLE = ROOT / "tech" / "rules.toml"
+GRID = 0.005
+
+TEMPLATE_KEYS = {
+    "site": str, "site_width": float, "tracks": int, "track_pitch": float, "height": float,
+    "rail_width": float, "rail_li_width": float, "pin_x_offset": float, "pin_x_pitch": float,
+    "pin_y_pitch": float, "pin_width": float, "nwell_edge": float, "implant_edge": float,
+    "lvtn_edge": float, "nwell_overhang": float, "implant_overhang": float,
+}
+LAYER_NAMES = (
+    "nwell", "nwell_label", "nwell_pin", "pwell_label", "pwell_pin", "diff", "tap", "poly", "licon1",
+    "li1", "li1_label", "li1_pin", "mcon", "met1", "met1_label", "met1_pin", "nsdm", "psdm", "lvtn",
+    "npc", "standardc", "prboundary",
+)
+DEVICE_MODELS = {
+    "nfet": ("sky130_fd_pr__nfet_01v8_lvt",),
+    "pfet": ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"),
+}
+
+
+class RuleError(ValueError):
+    pass
+
+
+def _number(where, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RuleError(f"{where}: {value!r} is not a number")
+    return float(value)
+
+
+def _on_grid(where, value):
+    if abs(value / GRID - round(value / GRID)) > 1e-6:
+        raise RuleError(f"{where}: {value} is off the {GRID} um manufacturing grid")
+
+
+class Rules:
+    def __init__(self, data, source="rules table"):
+        if not isinstance(data, dict):
+            raise RuleError(f"{source}: not a table")
+        self.source = source
+        self.template = self._read_template(data.get("template"))
+        self.layers = self._read_layers(data.get("layers"))
+        self.rules = self._read_rules(data.get("rule"))
+        self.devices = self._read_devices(data.get("device"))
+        self._check_template()
+
+    def __getitem__(self, name):
+        try:
+            return self.rules[name]["value"]
+        except KeyError:
+            raise RuleError(f"{self.source}: no rule named {name!r}") from None
+
+    def __getattr__(self, name):
+        template = self.__dict__.get("template", {})
+        if name in template:
+            return template[name]
+        raise AttributeError(name)
+
+    def layer(self, name):
+        try:
+            return self.layers[name]
+        except KeyError:
+            raise RuleError(f"{self.source}: no layer named {name!r}") from None
+
+    def _read_template(self, table):
+        if not isinstance(table, dict):
+            raise RuleError(f"{self.source}: missing [template]")
+        template = {}
+        for key, kind in TEMPLATE_KEYS.items():
+            if key not in table:
+                raise RuleError(f"{self.source}: template entry {key!r} is missing")
+            value = table[key]
+            if kind is str:
+                if not isinstance(value, str) or not value:
+                    raise RuleError(f"{self.source}: template entry {key!r} is not a name")
+            elif kind is int:
+                if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+                    raise RuleError(f"{self.source}: template entry {key!r} is not a positive count")
+            else:
+                value = _number(f"template.{key}", value)
+                if value < 0:
+                    raise RuleError(f"{self.source}: template entry {key!r} is negative")
+                _on_grid(f"template.{key}", value)
+            template[key] = value
+        unknown = set(table) - set(TEMPLATE_KEYS)
+        if unknown:
+            raise RuleError(f"{self.source}: unknown template entries {sorted(unknown)}")
+        return template
+
+    def _read_layers(self, table):
+        if not isinstance(table, dict):
+            raise RuleError(f"{self.source}: missing [layers]")
+        layers = {}
+        for name in LAYER_NAMES:
+            pair = table.get(name)
+            if pair is None:
+                raise RuleError(f"{self.source}: layer {name!r} is missing")
+            if (not isinstance(pair, list) or len(pair) != 2
+                    or not all(isinstance(n, int) and not isinstance(n, bool) and 0 <= n < 256 for n in pair)):
+                raise RuleError(f"{self.source}: layer {name!r} is not [layer, datatype]")
+            layers[name] = tuple(pair)
+        return layers
+
+    def _read_rules(self, table):
+        if not isinstance(table, dict) or not table:
+            raise RuleError(f"{self.source}: missing [rule] entries")
+        rules = {}
+        for name, entry in table.items():
+            if not isinstance(entry, dict):
+                raise RuleError(f"{self.source}: rule {name!r} is not a table")
+            for key in ("value", "kit", "id"):
+                if key not in entry:
+                    raise RuleError(f"{self.source}: rule {name!r} has no {key!r}")
+            value = _number(f"rule {name}", entry["value"])
+            kit = _number(f"rule {name} kit", entry["kit"])
+            bound = entry.get("bound", "min")
+            if bound not in ("min", "max"):
+                raise RuleError(f"{self.source}: rule {name!r} has bound {bound!r}")
+            if not isinstance(entry["id"], str) or not entry["id"]:
+                raise RuleError(f"{self.source}: rule {name!r} has no kit rule id")
+            if value <= 0:
+                raise RuleError(f"{self.source}: rule {name!r} is {value}, which is not positive")
+            if bound == "min" and value < kit - 1e-9:
+                raise RuleError(f"{self.source}: rule {name!r} ({entry['id']}) is {value}, under the kit's {kit}")
+            if bound == "max" and value > kit + 1e-9:
+                raise RuleError(f"{self.source}: rule {name!r} ({entry['id']}) is {value}, over the kit's {kit}")
+            if not name.endswith(".area"):
+                _on_grid(f"rule {name}", value)
+            rules[name] = {"value": value, "kit": kit, "id": entry["id"], "bound": bound, "note": entry.get("note", "")}
+        return rules
+
+    def _read_devices(self, table):
+        if not isinstance(table, dict):
+            raise RuleError(f"{self.source}: missing [device] entries")
+        devices = {}
+        for kind, models in DEVICE_MODELS.items():
+            entry = table.get(kind)
+            if not isinstance(entry, dict):
+                raise RuleError(f"{self.source}: device {kind!r} is missing")
+            model = entry.get("model")
+            if model not in models:
+                raise RuleError(f"{self.source}: device {kind!r} model {model!r} is not one of {models}")
+            length = _number(f"device.{kind}.length", entry.get("length"))
+            width = _number(f"device.{kind}.width", entry.get("width"))
+            least_length = self[f"{kind}_lvt.length" if model.endswith("pfet_01v8_lvt") else f"{kind}.length"]
+            if length < least_length - 1e-9:
+                raise RuleError(f"{self.source}: device {kind!r} length {length} is under {least_length}")
+            if width < self[f"{kind}.width"] - 1e-9:
+                raise RuleError(f"{self.source}: device {kind!r} width {width} is under {self[f'{kind}.width']}")
+            devices[kind] = {"model": model, "length": length, "width": width}
+        return devices
+
+    def _check_template(self):
+        t = self.template
+        if abs(t["tracks"] * t["track_pitch"] - t["height"]) > 1e-9:
+            raise RuleError(f"{self.source}: height {t['height']} is not {t['tracks']} tracks of {t['track_pitch']}")
+        if not 0 < t["nwell_edge"] < t["height"]:
+            raise RuleError(f"{self.source}: nwell edge {t['nwell_edge']} lies outside the row")
+        if t["height"] + t["nwell_overhang"] - t["nwell_edge"] < self["nwell.width"]:
+            raise RuleError(f"{self.source}: the n-well from {t['nwell_edge']} is narrower than nwell.width")
+        if 2 * t["implant_overhang"] < self["implant.width"] - 1e-9:
+            raise RuleError(f"{self.source}: implant bands of twice implant_overhang are narrower than implant.width")
+
+    @property
+    def diff_margin(self):
+        """Least distance from a cell side to its diffusion, so abutted diffusions keep their spacing."""
+        return self["diff.spacing"] / 2
+
+
+def load(path=TABLE):
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RuleError(f"{path}: {error.strerror}") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise RuleError(f"{path}: {error}") from None
+    return Rules(data, source=str(path.name))
