@@ -19,6 +19,19 @@ LAYER_NAMES = (
     "li1", "li1_label", "li1_pin", "mcon", "met1", "met1_label", "met1_pin", "nsdm", "psdm", "lvtn",
     "npc", "standardc", "prboundary",
 )
+RULE_NAMES = (
+    "nfet.width", "pfet.width", "nfet.length", "pfet.length", "pfet_lvt.length",
+    "nwell.width", "nwell.enclosure.pdiff", "nwell.spacing.ndiff", "nwell.enclosure.ntap", "nwell.spacing.ptap",
+    "diff.width", "diff.spacing", "tap.area",
+    "poly.width", "poly.spacing", "poly.spacing.diff", "poly.extension.diff", "poly.endcap",
+    "licon.size", "licon.spacing", "licon.enclosure.diff", "licon.enclosure.diff.end", "licon.enclosure.tap.end",
+    "licon.enclosure.poly", "licon.enclosure.poly.end", "licon.spacing.gate", "licon.poly.spacing.diff",
+    "licon.poly.spacing.pdiff", "npc.enclosure.licon", "npc.spacing.licon.diff", "npc.width", "npc.spacing",
+    "li.width", "li.spacing", "li.enclosure.licon.end", "li.area",
+    "mcon.size", "mcon.spacing", "met1.width", "met1.spacing", "met1.enclosure.mcon", "met1.enclosure.mcon.end",
+    "met1.area", "implant.width", "implant.spacing", "implant.enclosure.diff",
+    "lvtn.width", "lvtn.spacing", "lvtn.enclosure.gate", "lvtn.spacing.gate", "latchup.tap_distance",
+)
 DEVICE_MODELS = {
     "nfet": ("sky130_fd_pr__nfet_01v8_lvt",),
     "pfet": ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"),
@@ -111,6 +124,12 @@ class Rules:
     def _read_rules(self, table):
         if not isinstance(table, dict) or not table:
             raise RuleError(f"{self.source}: missing [rule] entries")
+        missing = [name for name in RULE_NAMES if name not in table]
+        if missing:
+            raise RuleError(f"{self.source}: rule {missing[0]!r} is missing" + (f" (and {len(missing) - 1} more)" if len(missing) > 1 else ""))
+        unknown = sorted(set(table) - set(RULE_NAMES))
+        if unknown:
+            raise RuleError(f"{self.source}: rules {unknown} are not rules the loader knows")
         rules = {}
         for name, entry in table.items():
             if not isinstance(entry, dict):

@@ -188,6 +188,7 @@ class Cell:
         right = cursor + (r["licon.enclosure.diff"] if isinstance(previous, Contact) else r["poly.extension.diff"])
         pieces.append((piece_net or f"{name}.{len(pieces)}", piece_start, right))
         box = self.rect("diff", x0, y0, right, y0 + width)
+        self._check_island(name, kind, box, gates)
         model = r.devices["nfet" if kind == "n" else "pfet"]["model"]
         for gate_name, (gate, left, right_edge) in gates.items():
             self.devices.append(Device(gate_name, model, name, (snap(left), box[1], snap(right_edge), box[3]),
@@ -197,6 +198,35 @@ class Cell:
         for net, left, right_edge in columns:
             self.diffusion_contacts(island, net, left, right_edge)
         return island
+
+    def _check_island(self, name, kind, box, gates):
+        """Hold an island to the wells, implants and lvtn of the template."""
+        r, faults = self.rules, []
+        x0, y0, x1, y1 = box
+        if x0 < r.diff_margin - 1e-9 or x1 > self.width - r.diff_margin + 1e-9:
+            faults.append(f"lies closer than {r.diff_margin} to a side")
+        if kind == "n":
+            if y1 + r["nwell.spacing.ndiff"] > r.nwell_edge + 1e-9:
+                faults.append("is too close to the n-well (nwell.spacing.ndiff)")
+            if y1 + r["implant.enclosure.diff"] > r.implant_edge + 1e-9:
+                faults.append("is not enclosed by nsdm (implant.enclosure.diff)")
+            if gates and y1 + r["lvtn.enclosure.gate"] > r.lvtn_edge + 1e-9:
+                faults.append("has gates too close to the lvtn edge (lvtn.enclosure.gate)")
+        else:
+            if y0 - r["nwell.enclosure.pdiff"] < r.nwell_edge - 1e-9:
+                faults.append("is not enclosed by the n-well (nwell.enclosure.pdiff)")
+            if y0 - r["implant.enclosure.diff"] < r.implant_edge - 1e-9:
+                faults.append("is not enclosed by psdm (implant.enclosure.diff)")
+            lvt = r.devices["pfet"]["model"].endswith("_lvt")
+            if gates and not lvt and y0 - r["lvtn.spacing.gate"] < r.lvtn_edge - 1e-9:
+                faults.append("has gates too close to lvtn (lvtn.spacing.gate)")
+        for other in self.islands.values():
+            a = other.box
+            gap = max(a[0] - x1, x0 - a[2], a[1] - y1, y0 - a[3])
+            if gap < r["diff.spacing"] - 1e-9:
+                faults.append(f"lies within diff.spacing of island {other.name}")
+        if faults:
+            raise ValueError(f"{self.name}: island {name} " + "; ".join(faults))
 
     def diffusion_contacts(self, island, net, left, right):
         r = self.rules
@@ -226,6 +256,12 @@ class Cell:
         """A poly contact centred on (x, y), with its poly pad, npc and li pad."""
         r = self.rules
         half = r["licon.size"] / 2
+        for island in self.islands.values():
+            a = island.box
+            gap = max(a[0] - (x + half), (x - half) - a[2], a[1] - (y + half), (y - half) - a[3])
+            least = r["licon.poly.spacing.diff" if island.kind == "n" else "licon.poly.spacing.pdiff"]
+            if gap < least - 1e-9:
+                raise ValueError(f"{self.name}: poly contact at ({x:g}, {y:g}) lies within {least} of island {island.name}")
         self.rect("licon1", x - half, y - half, x + half, y + half, net)
         side, end = r["licon.enclosure.poly"], r["licon.enclosure.poly.end"]
         self.rect("poly", x - half - end, y - half - side, x + half + end, y + half + side, net)

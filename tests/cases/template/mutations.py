@@ -1,0 +1,44 @@
+"""Drawings of INV_1 that break the row template, one way each."""
+
+import dataclasses
+
+
+def _replace(cell, test, change):
+    hits = 0
+    for index, shape in enumerate(cell.shapes):
+        if test(shape):
+            cell.shapes[index] = dataclasses.replace(shape, box=change(shape.box))
+            hits += 1
+    assert hits, "the mutation found nothing to change"
+    return cell
+
+
+def fractional_width(cell):
+    """Boundary and areaid end 0.1 um short of the third site."""
+    cut = cell.width - 0.1
+    return _replace(cell, lambda s: s.layer in ("prboundary", "standardc"),
+                    lambda b: (b[0], b[1], cut, b[3]))
+
+
+def pin_off_grid(cell):
+    """The A pin marker moved 0.07 um right, off the li1 pin grid."""
+    return _replace(cell, lambda s: s.layer == "li1_pin" and s.net == "A",
+                    lambda b: (b[0] + 0.07, b[1], b[2] + 0.07, b[3]))
+
+
+def thin_rail(cell):
+    """VGND's met1 rail drawn 0.44 um wide."""
+    return _replace(cell, lambda s: s.layer == "met1" and s.net == "VGND",
+                    lambda b: (b[0], -0.22, b[2], 0.22))
+
+
+def high_nwell(cell):
+    """The n-well's lower edge one track higher than the template's."""
+    return _replace(cell, lambda s: s.layer == "nwell",
+                    lambda b: (b[0], b[1] + 0.34, b[2], b[3]))
+
+
+def high_implant(cell):
+    """nsdm and psdm meeting one track higher than the template's edge."""
+    cell = _replace(cell, lambda s: s.layer == "nsdm", lambda b: (b[0], b[1], b[2], b[3] + 0.34))
+    return _replace(cell, lambda s: s.layer == "psdm", lambda b: (b[0], b[1] + 0.34, b[2], b[3]))

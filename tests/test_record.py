@@ -1,0 +1,84 @@
+import json
+
+import pytest
+
+from unflipped_rows import build, rules as rule_table
+from unflipped_rows.layout import record, template
+from helpers import CASES, ROOT
+
+SCHEMATIC = ROOT / "cells" / "INV_1" / "INV_1.spice"
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return rule_table.load()
+
+
+@pytest.fixture
+def inverter(rules, tmp_path):
+    cell = build.load_layout("INV_1").build(rules)
+    gds = tmp_path / "INV_1.gds"
+    cell.write_gds(gds)
+    path = tmp_path / "INV_1.placement.json"
+    record.write(cell, path)
+    return path, template.read_cell(gds, "INV_1")
+
+
+def test_clean_record_matches(inverter, rules):
+    path, drawn = inverter
+    record.check(record.read(path, "INV_1"), drawn, rules, SCHEMATIC, "INV_1")
+
+
+def test_missing_record(tmp_path):
+    with pytest.raises(record.RecordError):
+        record.read(tmp_path / "INV_1.placement.json", "INV_1")
+
+
+@pytest.mark.parametrize("case", ["INV_1.garbled.json", "INV_1.truncated.json"])
+def test_garbled_record(case):
+    with pytest.raises(record.RecordError):
+        record.read(CASES / "record" / case, "INV_1")
+
+
+def test_record_of_another_cell(inverter):
+    path, _ = inverter
+    with pytest.raises(record.RecordError, match="TAP"):
+        record.read(path, "TAP")
+
+
+def test_device_dropped_from_record(inverter, rules):
+    path, drawn = inverter
+    data = json.loads(path.read_text())
+    data["devices"] = [d for d in data["devices"] if d["name"] != "XMP"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(record.RecordError, match="XMP is missing") as error:
+        record.check(record.read(path, "INV_1"), drawn, rules, SCHEMATIC, "INV_1")
+    assert "claimed by 0 devices" in str(error.value)
+
+
+def test_device_name_garbled(inverter, rules):
+    path, drawn = inverter
+    data = json.loads(path.read_text())
+    data["devices"][0]["name"] = "XMQ"
+    path.write_text(json.dumps(data))
+    with pytest.raises(record.RecordError, match="XMQ is not in the schematic"):
+        record.check(record.read(path, "INV_1"), drawn, rules, SCHEMATIC, "INV_1")
+
+
+def test_gate_moved_off_the_drawing(inverter, rules):
+    path, drawn = inverter
+    data = json.loads(path.read_text())
+    data["devices"][0]["gate"][0] += 0.05
+    data["devices"][0]["gate"][2] += 0.05
+    path.write_text(json.dumps(data))
+    with pytest.raises(record.RecordError, match="not a drawn gate"):
+        record.check(record.read(path, "INV_1"), drawn, rules, SCHEMATIC, "INV_1")
+
+
+def test_duplicate_device(inverter):
+    path, _ = inverter
+    data = json.loads(path.read_text())
+    data["devices"].append(dict(data["devices"][0]))
+    path.write_text(json.dumps(data))
+    with pytest.raises(record.RecordError, match="twice"):
+        record.read(path, "INV_1")

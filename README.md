@@ -1,0 +1,56 @@
+# unflipped-rows
+
+unflipped-rows is a SKY130 standard-cell library on a 12-track row of its own (4.08 um, site
+`unflipped_rows_12t` of 0.46 um). Its storage cells are meant to survive charge collected at several
+nodes at once, and every cell works from a 0.5 V supply. Layouts are generated with gdstk from one rule
+table (`tech/rules.toml`), and the LEF views are written from the same shapes.
+
+## Cells
+
+| cell | function | state |
+|---|---|---|
+| INV_1 | Y = !A | drawn; DRC, abutment, LVS, extraction, LEF and logic pass in signoff |
+| TAP | ties the n-well to VPWR and the substrate to VGND | drawn; DRC, abutment, LVS and LEF pass |
+| FILL_1 | rails and well only | drawn; DRC, abutment, LVS and LEF pass |
+
+Everything else that the specification asks for (the hardened latches, the voter, the flip-flop, the
+critical-charge search, the ion-track screen, the routed block and the planted faults) is listed in
+`signoff/pending` until it is built.
+
+## Commands
+
+The main job builds every cell and view from source, extracts the cells, runs the device trial on the
+extracted INV_1 and runs signoff:
+
+    make
+
+The tests, which are what CI runs (`.ci/run` calls this after installing what it needs):
+
+    make check
+
+`make check` creates a Python virtual environment in `.venv` from `requirements.txt`, builds, extracts,
+runs the device trial and pytest, runs `signoff run signoff/library.toml`, prints each phase's time and
+then prints `signoff/pending`. `make template` rewrites the template sheet `doc/template.rst` from the
+rule table, and `make views` copies freshly built LEF files into `views/lef/` for committing.
+
+## Tools
+
+The project needs the machine's sign-off command, `signoff`, with the SKY130 PDK under `$PDK_ROOT`,
+Magic, Netgen, KLayout and ngspice 45 on the path. signoff is the project's sign-off: only a run whose
+last line is `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, a run ends with
+`SIGNOFF OPEN`, and no release is cut.
+
+Python 3.11 runs the generators and tests with gdstk, jinja2, numpy, scipy and pytest, all installed from
+PyPI at the versions in `requirements.txt`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `tech/` | the rule table and row template |
+| `unflipped_rows/` | the Python package: rule loader, cell builder, template and placement-record checks, LEF writer, characterisation |
+| `cells/NAME/` | each cell's schematic (`NAME.spice`, written by hand), functional Verilog and `layout.py` |
+| `views/` | committed LEF views, held equal to the rebuilt ones by signoff |
+| `signoff/` | signoff configuration, the locked limits and the pending list |
+| `tests/` | pytest cases, with the inputs we write in `tests/cases/` |
+| `doc/` | template sheet, device trial, design review |
