@@ -1,3 +1,5 @@
+import math
+
 from unflipped_rows.layout.cell import Cell, Contact, Gate, snap
 
 
@@ -34,11 +36,10 @@ def build(rules):
     # output
     _, n_left, n_right = low.columns[1]
     _, p_left, p_right = high.columns[1]
-    cell.wire("Y", n_left, low.box[1], n_right, middle + rules["li.width"] / 2)
-    cell.wire("Y", p_left, middle - rules["li.width"] / 2, p_right, high.box[3])
-    cell.wire("Y", min(n_left, p_left), middle - rules["li.width"] / 2, max(n_right, p_right), middle + rules["li.width"] / 2)
-    pin_x = rules.pin_x_offset + rules.pin_x_pitch * round((n_left + rules["licon.size"] / 2 - rules.pin_x_offset) / rules.pin_x_pitch)
-    cell.wire("Y", min(n_left, pin_x - rules.pin_width / 2), middle - rules["li.width"] / 2,
-              max(n_right, pin_x + rules.pin_width / 2), middle + rules["li.width"] / 2)
-    cell.pin("Y", pin_x, middle, "OUTPUT")
+    column_x = max(n_left, p_left) + rules["licon.size"] / 2
+    pin_x = rules.pin_x_offset + rules.pin_x_pitch * math.ceil((column_x - rules.pin_x_offset) / rules.pin_x_pitch - 1e-6)
+    marker = cell.pin("Y", pin_x, middle, "OUTPUT")
+    cell.wire("Y", n_left, low.box[1], n_right, marker[1])
+    cell.wire("Y", p_left, marker[3], p_right, high.box[3])
+    cell.wire("Y", min(n_left, p_left), marker[1], max(n_right, p_right, marker[2]), marker[3])
     return cell
