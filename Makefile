@@ -8,7 +8,7 @@ LIBRARY := signoff/library.toml
 
 phase = start=$$(date +%s); $(2); status=$$?; echo "phase $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all check venv cells template views extract trial signoff test pending clean
+.PHONY: all check venv cells template views extract trial trial-sweep signoff test pending clean
 
 all: cells extract trial signoff
 
@@ -43,6 +43,10 @@ extract: cells
 
 trial: extract
 	$(PYTHON) -m unflipped_rows.characterise.trial --netlist build/extracted/INV_1.spice --subckt INV_1 --out build/trial/extracted
+
+# The schematic sweep behind the device choice; about 70 minutes on five cores, so not part of CI.
+trial-sweep: venv
+	$(PYTHON) -m unflipped_rows.characterise.trial --out build/trial/sweep
 
 signoff: cells
 	$(SIGNOFF) run $(LIBRARY)

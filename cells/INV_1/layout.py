@@ -6,7 +6,7 @@ from unflipped_rows.layout.cell import Cell, Contact, Gate, snap
 def build(rules):
     nfet, pfet = rules.devices["nfet"], rules.devices["pfet"]
     margin = rules.diff_margin
-    cell = Cell("INV_1", 3, rules)
+    cell = Cell("INV_1", 4, rules)
     cell.template()
     cell.well_pins()
 
