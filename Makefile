@@ -5,19 +5,37 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 LIBRARY := signoff/library.toml
+CELLS := INV_1 TAP FILL_1
+CORNERS := tt_025C_0v50 ss_025C_0v50
+TYPICAL_LIB := build/lib/unflipped_rows__tt_025C_0v50.lib
+
+BUILD_CELLS = $(PYTHON) -m unflipped_rows.build && $(PYTHON) -m unflipped_rows.views.sheet --out build/doc/template.rst
+EXTRACT = $(SIGNOFF) extract $(LIBRARY)
+TRIAL = $(PYTHON) -m unflipped_rows.characterise.trial --netlist build/extracted/INV_1.spice --subckt INV_1 --out build/trial/extracted
+CHARACTERISE = $(PYTHON) -m unflipped_rows.characterise.run $(CELLS) \
+	&& $(PYTHON) -m unflipped_rows.views.liberty $(CELLS) --corners $(CORNERS) \
+	&& $(PYTHON) -m unflipped_rows.views.verilog $(CELLS) --lib $(TYPICAL_LIB)
+TEST = $(PYTHON) -m pytest -q
+SIGNOFF_RUN = $(SIGNOFF) run $(LIBRARY)
 
 phase = start=$$(date +%s); $(2); status=$$?; echo "phase $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all check venv cells template views extract trial trial-sweep signoff test pending clean
+.PHONY: all check venv cells template views extract trial trial-sweep liberty compare signoff test pending clean
 
-all: cells extract trial signoff
+all: venv
+	$(BUILD_CELLS)
+	$(EXTRACT)
+	$(TRIAL)
+	$(CHARACTERISE)
+	$(SIGNOFF_RUN)
 
-check:
-	@$(call phase,build,$(MAKE) --no-print-directory cells)
-	@$(call phase,extraction,$(MAKE) --no-print-directory extract)
-	@$(call phase,device trial,$(MAKE) --no-print-directory trial)
-	@$(call phase,tests,$(MAKE) --no-print-directory test)
-	@$(call phase,signoff run,$(MAKE) --no-print-directory signoff)
+check: venv
+	@$(call phase,build,$(BUILD_CELLS))
+	@$(call phase,extraction,$(EXTRACT))
+	@$(call phase,device trial,$(TRIAL))
+	@$(call phase,characterisation,$(CHARACTERISE))
+	@$(call phase,tests,$(TEST))
+	@$(call phase,signoff run,$(SIGNOFF_RUN))
 	@$(MAKE) --no-print-directory pending
 
 venv: $(VENV)/.installed
@@ -28,31 +46,39 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 cells: venv
-	$(PYTHON) -m unflipped_rows.build
-	$(PYTHON) -m unflipped_rows.views.sheet --out build/doc/template.rst
+	$(BUILD_CELLS)
 
 template: venv
 	$(PYTHON) -m unflipped_rows.views.sheet --out doc/template.rst
 
-views: cells
-	mkdir -p views/lef
-	cp build/lef/*.lef views/lef/
-
 extract: cells
-	$(SIGNOFF) extract $(LIBRARY)
+	$(EXTRACT)
 
 trial: extract
-	$(PYTHON) -m unflipped_rows.characterise.trial --netlist build/extracted/INV_1.spice --subckt INV_1 --out build/trial/extracted
+	$(TRIAL)
 
 # The schematic sweep behind the device choice; about 70 minutes on five cores, so not part of CI.
 trial-sweep: venv
 	$(PYTHON) -m unflipped_rows.characterise.trial --out build/trial/sweep
 
-signoff: cells
-	$(SIGNOFF) run $(LIBRARY)
+liberty: extract
+	$(CHARACTERISE)
+
+views: liberty
+	mkdir -p views/lef views/lib views/verilog
+	cp build/lef/*.lef views/lef/
+	cp build/lib/*.lib views/lib/
+	cp build/verilog/*.v views/verilog/
+
+compare: liberty
+	$(SIGNOFF) extract $(LIBRARY) sky130_fd_sc_hd__inv_1
+	$(PYTHON) -m unflipped_rows.characterise.compare --out doc/inv_1_beside_kit.rst
+
+signoff: liberty
+	$(SIGNOFF_RUN)
 
 test: venv
-	$(PYTHON) -m pytest -q
+	$(TEST)
 
 pending:
 	@echo "== signoff/pending"
