@@ -17,7 +17,7 @@ Built cells
      - ports (schematic order)
    * - INV_1
      - Y = !A
-     - 3
+     - 4
      - A VGND VNB VPB VPWR Y
    * - TAP
      - n-well tied to VPWR, substrate tied to VGND
@@ -28,15 +28,62 @@ Built cells
      - 1
      - VGND VNB VPB VPWR
 
-INV_1 has one nfet on an island just above VGND and one pfet on an island just below VPWR, with the
-devices the trial chose (see the device document). A is taken in on a poly contact at mid-height and Y
-runs as one li1 column between the two drains. Both pins are 0.85 um tall, so a router can reach each of
-them from three tracks.
+INV_1 has one nfet_01v8_lvt (0.63/0.50) on an island just above VGND and one pfet_01v8_lvt (0.42/0.65)
+on an island just below VPWR, the devices the trial chose (see the device document). The 0.65 um pfet
+gate makes the cell four sites wide. A is taken in on a poly contact at mid-height and Y runs as one li1
+column between the two drains. Both pins are 0.85 um tall, so a router can reach each of them from
+three tracks.
 
 TAP carries a p+ tap just above VGND and an n+ tap just below VPWR, each with one contact and an li1
 strap to its rail. Its implants keep the bands that every cell draws across the rails, so a TAP can sit
 beside any cell, and in either flip, without a notch in nsdm, psdm or lvtn. FILL_1 carries the rails,
 the n-well and the implants of a logic cell and nothing else.
+
+Characterisation
+----------------
+
+Every logic cell is characterised on the netlist that ``signoff extract`` writes, with the kit's
+combined models, at the two corners of the specification: tt and ss, both at 0.50 V and 25 C. One
+ngspice session serves a cell at one corner and runs its whole table through ``alter`` and ``tran``,
+so the models load once. Inputs are driven by straight rail-to-rail ramps and outputs carry a plain
+capacitor. Delays are taken at 50% of the supply and transitions from 20% to 80%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - delay and transition
+     - 5 x 5 tables over input transition and output load; a multi-input arc keeps, at each point, the
+       side state whose delay is longest
+   * - slew index
+     - five points from 1 ns to the next preferred number above 1.25 times the worst output transition
+       at ss and the largest load (25 fF), probed with a 10 ns input
+   * - load index
+     - 0.5, 1.5, 4, 10 and 25 fF; 25 fF is each output's max_capacitance
+   * - pin capacitance
+     - charge drawn from the input source over one edge, divided by the supply, at the smallest slew and
+       load, for rising and falling inputs
+   * - internal energy
+     - energy from VPWR and VPB over the edge, less the standing current; on a rising output the load's
+       C V\ :sup:`2` is taken out
+   * - leakage
+     - operating point in every input state with gmin at 1e-15 S, summed over every source
+
+The characteriser fails rather than writing a table when an output does not settle, crosses a
+threshold more than once, or reaches a transition beyond the slew index. The Verilog timing views
+take their path delays from the typical corner's tables at the middle entry (third slew, third load).
+Other temperatures are not characterised. Near 0.5 V these devices show temperature inversion, so a
+cold corner is not necessarily faster.
+
+Leakage and energy are also compared with a second simulation in the tests: the leakage of each input
+state against a separate operating point of the same netlist (within 2%), and the rise energy at 25 fF
+against the load's C V\ :sup:`2` plus an own capacitance that must come out between 0 and 5 fF.
+
+The kit's sky130_fd_sc_hd__inv_1 was extracted and characterised the same way, at one point of the
+tables, for the document "INV_1 beside the kit's inverter" (``make compare``). At tt and 0.50 V INV_1
+is about 50 times faster on a rising output and six and a half times faster on a falling one. It is twice the
+area, and it leaks about 350 times more, because every device is lvt.
 
 Planned cells
 -------------

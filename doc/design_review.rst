@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan.
-They worked concrete cases in ngspice 45 with the kit's combined models and in the installed OpenROAD, and
+Before any design work, the plan went to reviewers who had only the specification and the plan. They
+worked concrete cases in ngspice 45 with the kit's combined models and in the installed OpenROAD, and
 reported only faults they could show. A second reading of the plan added cases S1 to S5, found by reasoning
 and not simulated. The table keeps each finding, the fix now in the design and what covers it. Where the
 part is not built yet, the row names the build step that will cover it, and signoff/pending holds the item.
@@ -24,14 +24,16 @@ part is not built yet, the row names the build step that will cover it, and sign
      - Devices, lengths and the n/p width ratio are chosen by a trial with a DC rule at tt, ss, ff, sf and fs
        (gain above 1, both noise margins at least 50 mV, on current at least 10 times the opposing off
        current), then by speed at ss. The well edge is set only after the trial.
-     - The trial bench on schematic inverters and on the extracted INV_1 (``make trial``, run in CI),
-       reported in the device document.
+     - Built: the trial bench on schematic inverters (``make trial-sweep``) and on the extracted INV_1
+       (``make trial``, run in CI), reported in the device document.
    * - R2
      - Liberty indices were ten times too short. INV_1 of minimum devices into 10 fF at ss gave 410 ns delay
        and 575 ns fall slew.
      - serious
      - Breakpoints come from measured ss slews at the largest load.
-     - Build step 2: a test that the largest slew index exceeds the worst slew in the routed block.
+     - Built: the characteriser probes the ss slews at 25 fF and fails when any table's transition lies
+       beyond the largest slew index (tested both ways). The test against the routed block's worst slew
+       comes with build step 3.
    * - R3
      - An ideal current source across one device of a three-device stack flips the cell at 2 fC and drives
        the inner node to 4.6 V at 50 fC.
@@ -118,7 +120,8 @@ part is not built yet, the row names the build step that will cover it, and sign
      - Characterisation costs about 43 CPU minutes for the latches alone, over the planned budget.
      - minor
      - The budget is 50 CPU minutes, and every ngspice session serves a whole cell and corner.
-     - Build step 2 on: the CI phase times in the CI document.
+     - Built for INV_1: one session per cell and corner, about 11 s each; the CI phase times are in the CI
+       document.
    * - R15
      - The right triangle buys only a factor of two at minimum spacing (377 triple hits against 765 in a
        line, in 10^6 lateral chords).

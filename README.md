@@ -9,9 +9,14 @@ table (`tech/rules.toml`), and the LEF views are written from the same shapes.
 
 | cell | function | state |
 |---|---|---|
-| INV_1 | Y = !A | drawn; DRC, abutment, LVS, extraction, LEF and logic pass in signoff |
-| TAP | ties the n-well to VPWR and the substrate to VGND | drawn; DRC, abutment, LVS and LEF pass |
-| FILL_1 | rails and well only | drawn; DRC, abutment, LVS and LEF pass |
+| INV_1 | Y = !A | drawn and characterised; every drawn and model check passes in signoff |
+| TAP | ties the n-well to VPWR and the substrate to VGND | drawn; a rail bench stands in for logic |
+| FILL_1 | rails, well and implants only | drawn; a rail bench stands in for logic |
+
+Liberty is written for the specification's two corners, `unflipped_rows__tt_025C_0v50` and
+`unflipped_rows__ss_025C_0v50`, from the project's own ngspice runs on the extracted netlists. The
+committed views are in `views/` (LEF, Liberty, and Verilog timing views whose specify delays come from
+the typical Liberty).
 
 Everything else that the specification asks for (the hardened latches, the voter, the flip-flop, the
 critical-charge search, the ion-track screen, the routed block and the planted faults) is listed in
@@ -20,7 +25,7 @@ critical-charge search, the ion-track screen, the routed block and the planted f
 ## Commands
 
 The main job builds every cell and view from source, extracts the cells, runs the device trial on the
-extracted INV_1 and runs signoff:
+extracted INV_1, characterises the cells, writes Liberty and timing views, and runs signoff:
 
     make
 
@@ -29,9 +34,13 @@ The tests, which are what CI runs (`.ci/run` calls this after installing what it
     make check
 
 `make check` creates a Python virtual environment in `.venv` from `requirements.txt`, builds, extracts,
-runs the device trial and pytest, runs `signoff run signoff/library.toml`, prints each phase's time and
-then prints `signoff/pending`. `make template` rewrites the template sheet `doc/template.rst` from the
-rule table, and `make views` copies freshly built LEF files into `views/lef/` for committing.
+runs the device trial, characterises, runs pytest and `signoff run signoff/library.toml`, prints each
+phase's time and then prints `signoff/pending`.
+
+Other targets: `make template` rewrites the template sheet `doc/template.rst` from the rule table;
+`make views` copies freshly built LEF, Liberty and Verilog views into `views/` for committing;
+`make compare` characterises the kit's inverter beside INV_1 and rewrites `doc/inv_1_beside_kit.rst`;
+`make trial-sweep` runs the whole device trial on schematic inverters (about 70 minutes).
 
 ## Tools
 
@@ -48,9 +57,10 @@ PyPI at the versions in `requirements.txt`.
 | folder | contents |
 |---|---|
 | `tech/` | the rule table and row template |
-| `unflipped_rows/` | the Python package: rule loader, cell builder, template and placement-record checks, LEF writer, characterisation |
-| `cells/NAME/` | each cell's schematic (`NAME.spice`, written by hand), functional Verilog and `layout.py` |
+| `unflipped_rows/` | the Python package: rule loader, cell builder, template and placement-record checks, device trial, characteriser, LEF, Liberty and Verilog writers |
+| `cells/NAME/` | each cell's schematic (`NAME.spice`, written by hand), functional Verilog, `layout.py` and `cell.toml` (pins and functions) |
+| `benches/` | ngspice decks that signoff runs for the specification's rows |
 | `views/` | committed LEF views, held equal to the rebuilt ones by signoff |
 | `signoff/` | signoff configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, with the inputs we write in `tests/cases/` |
-| `doc/` | template sheet, device trial, design review |
+| `doc/` | template sheet, device trial, cells, comparison with the kit's inverter, CI times, design review |
