@@ -3,7 +3,6 @@
 import argparse
 import csv
 import math
-import os
 import pathlib
 import subprocess
 import sys
@@ -13,9 +12,11 @@ from dataclasses import dataclass
 
 import numpy
 
+from unflipped_rows.characterise import session
+from unflipped_rows.views import lef
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "trial"
-MODEL_LIBRARY = pathlib.PurePosixPath("sky130A/libs.tech/combined/sky130.lib.spice")
 
 SUPPLY = 0.5
 TEMPERATURE = 25.0
@@ -51,7 +52,7 @@ TRANSIENT_STEPS = 4000
 SOURCE_EDGE = 100e-12
 
 ROLES = ("VGND", "VNB", "VPB", "VPWR", "A", "Y")
-SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+SPICE_INIT = session.SPICE_INIT
 NO_EDGE = "no edge"
 DEVICE_CURRENTS = ("ion_n", "ioff_n", "ion_p", "ioff_p")
 CURRENTS = DEVICE_CURRENTS + ("idd_low", "idd_high")
@@ -246,13 +247,10 @@ SECTIONS = {
 
 
 def model_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise TrialError("PDK_ROOT is not set")
-    path = pathlib.Path(root) / MODEL_LIBRARY
-    if not path.is_file():
-        raise TrialError(f"no model library at {path}")
-    return path
+    try:
+        return session.model_library()
+    except session.SessionError as error:
+        raise TrialError(str(error)) from None
 
 
 def _instance(name, cell, nodes):
@@ -601,17 +599,10 @@ def report_trial(cells, results, seconds, csv_path, runners_up=3):
 # Extracted cell
 
 def subckt_ports(netlist, subckt):
-    logical = []
-    for line in netlist.read_text().splitlines():
-        if line.startswith("+") and logical:
-            logical[-1] += " " + line[1:]
-        else:
-            logical.append(line)
-    for line in logical:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == subckt.lower():
-            return [word for word in words[2:] if "=" not in word]
-    raise TrialError(f"{netlist}: no subckt {subckt}")
+    try:
+        return lef.subckt_ports(netlist, subckt)
+    except lef.ViewError as error:
+        raise TrialError(str(error)) from None
 
 
 def extracted_cell(netlist, subckt, ports=None):
