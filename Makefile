@@ -17,16 +17,24 @@ CHARACTERISE = $(PYTHON) -m unflipped_rows.characterise.run $(CELLS) \
 	&& $(PYTHON) -m unflipped_rows.views.verilog $(CELLS) --lib $(TYPICAL_LIB)
 TEST = $(PYTHON) -m pytest -q
 SIGNOFF_RUN = $(SIGNOFF) run $(LIBRARY)
+PLATFORM = $(PYTHON) -m unflipped_rows.flow.platform
+BLOCK = rm -rf build/block && mkdir -p build/block \
+	&& TMPDIR=/tmp yosys -q -l build/block/1_synth.log -c flow/block/synth.tcl \
+	&& { openroad -no_init -exit flow/block/pnr.tcl > build/block/pnr.log 2>&1 || { tail -20 build/block/pnr.log; exit 1; }; }
+STA = rm -f build/block/sta_*.rpt && sta -no_init -exit flow/block/sta.tcl > build/block/sta.log 2>&1 && grep -A3 "^Startpoint .*Slack" build/block/sta.log
 
 phase = start=$$(date +%s); $(2); status=$$?; echo "phase $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all check venv cells template views extract trial trial-sweep liberty compare signoff test pending clean
+.PHONY: all check venv cells template views extract trial trial-sweep liberty platform block sta compare signoff test pending clean
 
 all: venv
 	$(BUILD_CELLS)
 	$(EXTRACT)
 	$(TRIAL)
 	$(CHARACTERISE)
+	$(PLATFORM)
+	$(BLOCK)
+	$(STA)
 	$(SIGNOFF_RUN)
 
 check: venv
@@ -34,6 +42,9 @@ check: venv
 	@$(call phase,extraction,$(EXTRACT))
 	@$(call phase,device trial,$(TRIAL))
 	@$(call phase,characterisation,$(CHARACTERISE))
+	@$(call phase,platform,$(PLATFORM))
+	@$(call phase,block,$(BLOCK))
+	@$(call phase,timing,$(STA))
 	@$(call phase,tests,$(TEST))
 	@$(call phase,signoff run,$(SIGNOFF_RUN))
 	@$(MAKE) --no-print-directory pending
@@ -63,6 +74,16 @@ trial-sweep: venv
 
 liberty: extract
 	$(CHARACTERISE)
+
+platform: liberty
+	$(PLATFORM)
+
+# Yosys and OpenROAD: the routed inverter block in build/block
+block: platform
+	$(BLOCK)
+
+sta: block
+	$(STA)
 
 views: liberty
 	mkdir -p views/lef views/lib views/verilog

@@ -32,8 +32,8 @@ part is not built yet, the row names the build step that will cover it, and sign
      - serious
      - Breakpoints come from measured ss slews at the largest load.
      - Built: the characteriser probes the ss slews at 25 fF and fails when any table's transition lies
-       beyond the largest slew index (tested both ways). The test against the routed block's worst slew
-       comes with build step 3.
+       beyond the largest slew index (tested both ways), and a test holds the routed block's worst slew
+       at each corner under the largest index.
    * - R3
      - An ideal current source across one device of a three-device stack flips the cell at 2 fC and drives
        the inner node to 4.6 V at 50 fC.
@@ -95,8 +95,8 @@ part is not built yet, the row names the build step that will cover it, and sign
      - serious
      - The blocks of steps 3 and 7 are structural RTL routed by a short OpenROAD script of our own. Step 8
        adds BUF_2, CONB_1 and NAND2_1 and moves the block to OpenROAD-flow-scripts.
-     - Build step 3: the block built from clean in CI and a test that Yosys links the block RTL against our
-       Liberty files.
+     - Built for step 3: the inverter block is linked by Yosys against our Liberty alone and placed and
+       routed by our own script in CI, with tests that it links and that it fails to link without INV_1.
    * - R11
      - Signoff's 150 ps clock-pin slew cannot be met at 0.5 V (4 to 80 ns from a BUF_2-sized buffer).
      - serious
@@ -114,8 +114,10 @@ part is not built yet, the row names the build step that will cover it, and sign
      - ``tapcell -distance`` is half the in-row pitch, so the planned value gave 55.2 um between taps.
      - serious
      - The flow is given D = 13.8 um (30 sites), derived from the rule table, and the bound is (P - w)/2.
-     - Build step 3: a test on the placed DEF of each row's first tap and largest gap, and signoff's
-       placement check.
+       Without end caps OpenROAD started alternate rows 27.6 um in, so TAP is also placed at both ends of
+       every row.
+     - Built: tests of the derivation just under and just over the bound, and of the placed DEF's first
+       tap, last tap and largest gap in every row, on cases and on the routed block.
    * - R14
      - Characterisation costs about 43 CPU minutes for the latches alone, over the planned budget.
      - minor

@@ -13,11 +13,14 @@ TEMPLATE_KEYS = {
     "rail_width": float, "rail_li_width": float, "pin_x_offset": float, "pin_x_pitch": float,
     "pin_y_pitch": float, "pin_width": float, "nwell_edge": float, "implant_edge": float,
     "lvtn_edge": float, "nwell_overhang": float, "implant_overhang": float,
+    "met3_pitch": float, "met4_pitch": float, "met5_pitch": float, "tap_pitch_sites": int,
+    "met4_strap_width": float, "met4_strap_pitch": float, "met5_strap_width": float, "met5_strap_pitch": float,
 }
 LAYER_NAMES = (
     "nwell", "nwell_label", "nwell_pin", "pwell_label", "pwell_pin", "diff", "tap", "poly", "licon1",
-    "li1", "li1_label", "li1_pin", "mcon", "met1", "met1_label", "met1_pin", "nsdm", "psdm", "lvtn",
-    "npc", "standardc", "prboundary",
+    "li1", "li1_label", "li1_pin", "mcon", "met1", "met1_label", "met1_pin", "via", "met2", "met2_label", "met2_pin",
+    "via2", "met3", "met3_label", "met3_pin", "via3", "met4", "met4_label", "met4_pin", "via4", "met5", "met5_label",
+    "met5_pin", "nsdm", "psdm", "lvtn", "npc", "standardc", "prboundary",
 )
 RULE_NAMES = (
     "nfet.width", "pfet.width", "nfet.length", "pfet.length", "pfet_lvt.length",
@@ -29,7 +32,8 @@ RULE_NAMES = (
     "licon.poly.spacing.pdiff", "npc.enclosure.licon", "npc.spacing.licon.diff", "npc.width", "npc.spacing",
     "li.width", "li.spacing", "li.enclosure.licon.end", "li.area",
     "mcon.size", "mcon.spacing", "met1.width", "met1.spacing", "met1.enclosure.mcon", "met1.enclosure.mcon.end",
-    "met1.area", "implant.width", "implant.spacing", "implant.enclosure.diff",
+    "met1.area", "met2.width", "met2.spacing", "met3.width", "met3.spacing", "met4.width", "met4.spacing",
+    "met5.width", "met5.spacing", "implant.width", "implant.spacing", "implant.enclosure.diff",
     "lvtn.width", "lvtn.spacing", "lvtn.enclosure.gate", "lvtn.spacing.gate", "latchup.tap_distance",
 )
 DEVICE_MODELS = {
@@ -186,11 +190,56 @@ class Rules:
             raise RuleError(f"{self.source}: the n-well from {t['nwell_edge']} is narrower than nwell.width")
         if 2 * t["implant_overhang"] < self["implant.width"] - 1e-9:
             raise RuleError(f"{self.source}: implant bands of twice implant_overhang are narrower than implant.width")
+        self._check_grid()
+        self._check_straps()
+        tap_pitch_sites(self)
+
+    def _check_grid(self):
+        t = self.template
+        for metal, pitch, grid in (("li", t["pin_x_pitch"], t["pin_x_pitch"]), ("li", t["pin_y_pitch"], t["pin_y_pitch"]),
+                                   ("met1", t["pin_y_pitch"], t["pin_y_pitch"]), ("met2", t["pin_x_pitch"], t["pin_x_pitch"]),
+                                   ("met3", t["met3_pitch"], t["pin_y_pitch"]), ("met4", t["met4_pitch"], t["pin_x_pitch"]),
+                                   ("met5", t["met5_pitch"], t["pin_y_pitch"])):
+            least = self[f"{metal}.width"] + self[f"{metal}.spacing"]
+            if pitch < least - 1e-9:
+                raise RuleError(f"{self.source}: the {metal} pitch {pitch} is under {metal}.width + {metal}.spacing ({least:g})")
+            if abs(pitch / grid - round(pitch / grid)) > 1e-6:
+                raise RuleError(f"{self.source}: the {metal} pitch {pitch} is not a whole number of {grid} um pin pitches")
+
+    def _check_straps(self):
+        t = self.template
+        for metal in ("met4", "met5"):
+            width, pitch = t[f"{metal}_strap_width"], t[f"{metal}_strap_pitch"]
+            if width < self[f"{metal}.width"] - 1e-9:
+                raise RuleError(f"{self.source}: {metal}_strap_width {width} is under {metal}.width")
+            if pitch / 2 - width < self[f"{metal}.spacing"] - 1e-9:
+                raise RuleError(f"{self.source}: {metal} straps {width} wide at half of {pitch} are closer than {metal}.spacing")
 
     @property
     def diff_margin(self):
         """Least distance from a cell side to its diffusion, so abutted diffusions keep their spacing."""
         return self["diff.spacing"] / 2
+
+
+def tap_pitch_sites(rules, sites=None):
+    """In-row pitch of TAP in sites, held to the latch-up bound (P - w) / 2 <= latchup.tap_distance."""
+    sites = rules.tap_pitch_sites if sites is None else sites
+    if isinstance(sites, bool) or not isinstance(sites, int) or sites <= 1:
+        raise RuleError(f"{rules.source}: a tap pitch of {sites!r} sites is not a count of sites")
+    pitch, width = sites * rules.site_width, rules.site_width  # TAP is one site
+    reach = (pitch - width) / 2
+    if reach > rules["latchup.tap_distance"] + 1e-9:
+        raise RuleError(f"{rules.source}: a tap pitch of {sites} sites ({pitch:g} um) leaves diffusion {reach:g} um "
+                        f"from a tap, over latchup.tap_distance ({rules['latchup.tap_distance']:g} um)")
+    # tapcell takes half the pitch and puts it on a site
+    if sites % 2:
+        raise RuleError(f"{rules.source}: a tap pitch of {sites} sites is odd, so tapcell cannot be given half of it")
+    return sites
+
+
+def tap_distance(rules, sites=None):
+    """tapcell's -distance D: it puts taps 2 D apart in the inner rows, shifted by D from row to row."""
+    return round(tap_pitch_sites(rules, sites) * rules.site_width / 2, 4)
 
 
 def load(path=TABLE):

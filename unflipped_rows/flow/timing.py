@@ -1,0 +1,218 @@
+"""One path of an OpenSTA report, and its cell delays summed again by hand from the Liberty tables."""
+
+import bisect
+import dataclasses
+import pathlib
+import re
+
+from unflipped_rows.views import liberty_reader
+
+NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+PIN_LINE = re.compile(rf"^\s*(?:(?P<cap>{NUMBER})\s+)?(?P<slew>{NUMBER})\s+(?P<delay>{NUMBER})\s+(?P<time>{NUMBER})\s+"
+                      rf"(?P<edge>[v^])\s+(?P<pin>\S+)\s+\((?P<cell>[^)]+)\)\s*$")
+OTHER_LINE = re.compile(rf"^\s*(?:{NUMBER}\s+)*{NUMBER}\s+(?:[v^]\s+)?(clock |input external delay|output external delay|"
+                        rf"data arrival time|data required time|slack |clock network delay|clock reconvergence)")
+ARRIVAL = re.compile(rf"^\s*(?P<time>{NUMBER})\s+data arrival time\s*$")
+
+
+class TimingError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class Stage:
+    instance: str
+    cell: str
+    input_pin: str
+    output_pin: str
+    input_slew: float
+    load: float
+    delay: float
+    output_slew: float
+    rising: bool
+
+
+@dataclasses.dataclass
+class Path:
+    startpoint: str
+    endpoint: str
+    corner: str
+    stages: list
+    arrival: float
+
+
+def read_path(text, source="report"):
+    """The first path of a report_checks -fields {slew cap input_pins} report."""
+    head = {}
+    for key in ("Startpoint", "Endpoint", "Corner"):
+        found = re.search(rf"^{key}: (\S+)", text, re.M)
+        if not found:
+            raise TimingError(f"{source}: no {key} line")
+        head[key] = found[1]
+    lines = text.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if re.match(r"^\s*Cap\s+Slew\s+Delay\s+Time\s+Description", line))
+    except StopIteration:
+        raise TimingError(f"{source}: no table with Cap, Slew, Delay and Time columns") from None
+
+    pins, arrival = [], None
+    for number, line in enumerate(lines[start + 2:], start + 3):
+        if arrival is not None:
+            break
+        if not line.strip() or set(line.strip()) == {"-"}:
+            continue
+        if found := ARRIVAL.match(line):
+            arrival = float(found["time"])
+        elif found := PIN_LINE.match(line):
+            pins.append((found["pin"], found["cell"], found["edge"] == "^", float(found["slew"]), float(found["delay"]),
+                         float(found["cap"]) if found["cap"] else None))
+        elif not OTHER_LINE.match(line):
+            raise TimingError(f"{source}, line {number}: not understood: {line.strip()!r}")
+    if arrival is None:
+        raise TimingError(f"{source}: the path has no data arrival time")
+
+    stages = []
+    for (inner, cell, _, slew, _, _), (outer, same, rising, out_slew, delay, load) in zip(pins, pins[1:]):
+        instance, _, input_pin = inner.rpartition("/")
+        if not instance or outer.rpartition("/")[0] != instance:
+            continue
+        if same != cell or load is None:
+            raise TimingError(f"{source}: the stage through {instance} has no load or changes its cell")
+        stages.append(Stage(instance, cell, input_pin, outer.rpartition("/")[2], slew, load, delay, out_slew, rising))
+    if not stages:
+        raise TimingError(f"{source}: the path goes through no cell")
+    return Path(head["Startpoint"], head["Endpoint"], head["Corner"], stages, arrival)
+
+
+def read_path_file(path):
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise TimingError(f"{path}: {error.strerror}") from None
+    return read_path(text, str(path))
+
+
+def _numbers(words, where):
+    try:
+        return [float(value) for word in words for value in word.split(",") if value.strip()]
+    except ValueError:
+        raise TimingError(f"{where}: {words!r} are not numbers") from None
+
+
+def _segment(index, value):
+    """The two neighbouring points of index around value; outside the index, the two at that end."""
+    if len(index) < 2:
+        raise TimingError(f"an index of {len(index)} points cannot be interpolated")
+    at = min(max(bisect.bisect_right(index, value), 1), len(index) - 1)
+    return at - 1, at
+
+
+def interpolate(index_1, index_2, rows, x, y):
+    """Bilinear in (x, y), and linear past the table's edges, as OpenSTA's table model does."""
+    i0, i1 = _segment(index_1, x)
+    j0, j1 = _segment(index_2, y)
+    u = (x - index_1[i0]) / (index_1[i1] - index_1[i0])
+    v = (y - index_2[j0]) / (index_2[j1] - index_2[j0])
+    return ((1 - u) * (1 - v) * rows[i0][j0] + (1 - u) * v * rows[i0][j1]
+            + u * (1 - v) * rows[i1][j0] + u * v * rows[i1][j1])
+
+
+class Tables:
+    """The delay and transition tables of each cell's arcs in one Liberty file."""
+
+    def __init__(self, text, source="library"):
+        try:
+            self.library = liberty_reader.parse(text)
+        except liberty_reader.LibertyError as error:
+            raise TimingError(f"{source}: {error}") from None
+        self.source = source
+        self.templates = {group.name: group for group in self.library.all("lu_table_template")}
+
+    def _table(self, timing, kind, where):
+        try:
+            group = timing.one(kind)
+            rows = timing.table(kind)
+        except liberty_reader.LibertyError as error:
+            raise TimingError(f"{where}: {error}") from None
+        template = self.templates.get(group.name)
+        indexes = []
+        for key in ("index_1", "index_2"):
+            words = group.attributes.get(key) or (template.attributes.get(key) if template else None)
+            if not words:
+                raise TimingError(f"{where}: {kind} has no {key}")
+            indexes.append(_numbers(words, where))
+        if len(rows) != len(indexes[0]) or len(rows[0]) != len(indexes[1]):
+            raise TimingError(f"{where}: {kind} does not match its indexes")
+        return indexes[0], indexes[1], rows
+
+    def stage(self, stage):
+        """Delay and output slew of a stage, interpolated at its input slew and load."""
+        where = f"{self.source}: {stage.cell} {stage.input_pin} to {stage.output_pin}"
+        try:
+            cell = self.library.one("cell", stage.cell)
+            pin = cell.one("pin", stage.output_pin)
+        except liberty_reader.LibertyError as error:
+            raise TimingError(f"{where}: {error}") from None
+        arcs = [timing for timing in pin.all("timing") if timing.attributes.get("related_pin") == stage.input_pin]
+        if len(arcs) != 1:
+            raise TimingError(f"{where}: {len(arcs)} timing arcs")
+        edge = "rise" if stage.rising else "fall"
+        delay = interpolate(*self._table(arcs[0], f"cell_{edge}", where), stage.input_slew, stage.load)
+        slew = interpolate(*self._table(arcs[0], f"{edge}_transition", where), stage.input_slew, stage.load)
+        return delay, slew
+
+
+def read_tables(path):
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise TimingError(f"{path}: {error.strerror}") from None
+    return Tables(text, str(path))
+
+
+def compare(path, tables, tolerance):
+    """The path's cell delays summed by hand, and where a stage's delay or slew, or the sum, is off by more than
+    tolerance (a fraction of the hand value)."""
+    faults, by_hand, reported = [], 0.0, 0.0
+    for stage in path.stages:
+        delay, slew = tables.stage(stage)
+        by_hand, reported = by_hand + delay, reported + stage.delay
+        for what, mine, theirs in (("delay", delay, stage.delay), ("slew", slew, stage.output_slew)):
+            if abs(theirs - mine) > tolerance * abs(mine):
+                faults.append(f"{stage.instance} ({stage.cell}): {what} {theirs:g} in the report, {mine:g} by hand")
+    if abs(reported - by_hand) > tolerance * by_hand:
+        faults.append(f"{path.startpoint} to {path.endpoint}: cell delays sum to {reported:g} in the report, {by_hand:g} by hand")
+    return by_hand, faults
+
+
+WORST_SLEW = re.compile(rf"^Pin (?P<pin>\S+) [v^] \(corner (?P<corner>\w+)\)\s*\n\s*max slew\s+(?P<limit>{NUMBER})\s*\n"
+                        rf"\s*slew\s+(?P<slew>{NUMBER})\s*$", re.M)
+
+
+def read_worst_slew(path):
+    """(pin, corner, slew) of a report_check_types -max_slew -verbose report."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise TimingError(f"{path}: {error.strerror}") from None
+    found = WORST_SLEW.findall(text)
+    if len(found) != 1:
+        raise TimingError(f"{path}: {len(found)} max slew entries, not one")
+    pin, corner, _, slew = found[0]
+    return pin, corner, float(slew)
+
+
+def largest_slew_index(path):
+    """The last input-transition breakpoint of every delay template of a Liberty file; they must agree."""
+    try:
+        library = liberty_reader.parse(pathlib.Path(path).read_text())
+    except OSError as error:
+        raise TimingError(f"{path}: {error.strerror}") from None
+    tops = set()
+    for template in library.all("lu_table_template"):
+        if template.attributes.get("variable_1") != "input_net_transition":
+            raise TimingError(f"{path}: template {template.name} does not start with the input transition")
+        tops.add(_numbers(template.attributes.get("index_1", []), f"{path} {template.name}")[-1])
+    if len(tops) != 1:
+        raise TimingError(f"{path}: {len(tops)} different largest slew indexes")
+    return tops.pop()

@@ -18,14 +18,19 @@ Liberty is written for the specification's two corners, `unflipped_rows__tt_025C
 committed views are in `views/` (LEF, Liberty, and Verilog timing views whose specify delays come from
 the typical Liberty).
 
+The row is proved by a routed block of 32 INV_1 in four chains, placed and routed by OpenROAD on
+`unflipped_rows_12t` with TAP every 27.6 um and FILL_1 in the gaps, and timed by OpenSTA at tt and ss.
+signoff's routed check runs DRC and LVS on it.
+
 Everything else that the specification asks for (the hardened latches, the voter, the flip-flop, the
-critical-charge search, the ion-track screen, the routed block and the planted faults) is listed in
-`signoff/pending` until it is built.
+critical-charge search, the ion-track screen, the specification's own block and the planted faults) is
+listed in `signoff/pending` until it is built.
 
 ## Commands
 
 The main job builds every cell and view from source, extracts the cells, runs the device trial on the
-extracted INV_1, characterises the cells, writes Liberty and timing views, and runs signoff:
+extracted INV_1, characterises the cells, writes Liberty and timing views, writes the OpenROAD platform,
+builds and times the routed block, and runs signoff:
 
     make
 
@@ -34,8 +39,8 @@ The tests, which are what CI runs (`.ci/run` calls this after installing what it
     make check
 
 `make check` creates a Python virtual environment in `.venv` from `requirements.txt`, builds, extracts,
-runs the device trial, characterises, runs pytest and `signoff run signoff/library.toml`, prints each
-phase's time and then prints `signoff/pending`.
+runs the device trial, characterises, builds the platform and the routed block, times it, runs pytest
+and `signoff run signoff/library.toml`, prints each phase's time and then prints `signoff/pending`.
 
 Other targets: `make template` rewrites the template sheet `doc/template.rst` from the rule table;
 `make views` copies freshly built LEF, Liberty and Verilog views into `views/` for committing;
@@ -45,7 +50,7 @@ Other targets: `make template` rewrites the template sheet `doc/template.rst` fr
 ## Tools
 
 The project needs the machine's sign-off command, `signoff`, with the SKY130 PDK under `$PDK_ROOT`,
-Magic, Netgen, KLayout and ngspice 45 on the path. signoff is the project's sign-off: only a run whose
+Magic, Netgen, KLayout, ngspice 45, Yosys, OpenROAD and OpenSTA on the path. signoff is the project's sign-off: only a run whose
 last line is `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, a run ends with
 `SIGNOFF OPEN`, and no release is cut.
 
@@ -60,6 +65,7 @@ PyPI at the versions in `requirements.txt`.
 | `unflipped_rows/` | the Python package: rule loader, cell builder, template and placement-record checks, device trial, characteriser, LEF, Liberty and Verilog writers |
 | `cells/NAME/` | each cell's schematic (`NAME.spice`, written by hand), functional Verilog, `layout.py` and `cell.toml` (pins and functions) |
 | `benches/` | ngspice decks that signoff runs for the specification's rows |
+| `flow/` | OpenROAD platform templates and the routed block's RTL, scripts and constraints |
 | `views/` | committed LEF views, held equal to the rebuilt ones by signoff |
 | `signoff/` | signoff configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, with the inputs we write in `tests/cases/` |
