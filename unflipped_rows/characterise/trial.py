@@ -3,6 +3,7 @@
 import argparse
 import csv
 import math
+import os
 import pathlib
 import subprocess
 import sys
@@ -22,7 +23,7 @@ SUPPLY = 0.5
 TEMPERATURE = 25.0
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 SELECTION_CORNER = "ss"
-MAXIMUM_WORKERS = 5
+CHUNK = 60
 
 MINIMUM_GAIN = 1.0
 MINIMUM_LOW_NOISE_MARGIN = 0.050
@@ -346,7 +347,9 @@ def deck(corner, cells, library):
 
     # In hsa mode ngspice solves a full operating point at every sweep point, so
     # the sweep costs about fifteen Newton iterations a point over the whole deck.
-    lines += [".control", f"dc vin 0 {SUPPLY} {SWEEP_STEP}", "set wr_singlescale", "set wr_vecnames"]
+    # Saving only what is measured keeps a deck of hundreds of candidates inside ngspice's data limit.
+    kept = [f"v(dc_y_{tag}) i(vdc_{tag}) i(vss_hh_{tag}) i(vdd_hl_{tag}) v(fo_a_{tag}) v(fo_y_{tag})" for tag in tags]
+    lines += [".control", "save " + " ".join(kept), f"dc vin 0 {SUPPLY} {SWEEP_STEP}", "set wr_singlescale", "set wr_vecnames"]
     lines += [f"wrdata transfer/{tag}.txt v(dc_y_{tag})" for tag in tags]
     lines += _operating_point(tags, 0, "low", LOW_CURRENTS)
     lines += _operating_point(tags, SUPPLY, "high", HIGH_CURRENTS)
@@ -464,13 +467,29 @@ def run_corner(corner, cells, folder):
     return figures, seconds
 
 
-def run_trial(cells, folder, corners=CORNERS, workers=MAXIMUM_WORKERS):
-    workers = max(1, min(workers, MAXIMUM_WORKERS, len(corners)))
+def cores():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def run_trial(cells, folder, corners=CORNERS, workers=None):
+    """Every cell at every corner, in sessions of at most CHUNK cells, one model load each."""
+    chunks = [cells[start:start + CHUNK] for start in range(0, len(cells), CHUNK)]
+    jobs = [(corner, number, chunk) for corner in corners for number, chunk in enumerate(chunks)]
+    workers = max(1, min(workers or cores(), len(jobs)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {corner: pool.submit(run_corner, corner, cells, folder / corner) for corner in corners}
-        done = {corner: job.result() for corner, job in jobs.items()}
-    results = {cell.label: {corner: done[corner][0][cell.label] for corner in corners} for cell in cells}
-    seconds = {corner: done[corner][1] for corner in corners}
+        done = {(corner, number): pool.submit(run_corner, corner, chunk,
+                                              folder / corner if len(chunks) == 1 else folder / corner / f"part{number}")
+                for corner, number, chunk in jobs}
+        done = {key: job.result() for key, job in done.items()}
+    results = {cell.label: {} for cell in cells}
+    seconds = {corner: 0.0 for corner in corners}
+    for (corner, _), (figures, spent) in done.items():
+        for label, found in figures.items():
+            results[label][corner] = found
+        seconds[corner] += spent
     return results, seconds
 
 
@@ -635,7 +654,7 @@ def main(arguments=None):
     parser.add_argument("--out", type=pathlib.Path,
                         help="folder for the corner runs and results.csv (default build/trial, "
                              "or build/trial/SUBCKT with --netlist)")
-    parser.add_argument("--workers", type=int, default=MAXIMUM_WORKERS)
+    parser.add_argument("--workers", type=int, default=None, help="parallel sessions (default: the cores)")
     options = parser.parse_args(arguments)
     if (options.netlist is None) != (options.subckt is None):
         parser.error("--netlist and --subckt go together")
