@@ -28,8 +28,8 @@ Built cells
      - 1
      - VGND VNB VPB VPWR
 
-INV_1 has one nfet_01v8_lvt (0.63/0.50) on an island just above VGND and one pfet_01v8_lvt (0.42/0.65)
-on an island just below VPWR, the devices the trial chose (see the device document). The 0.65 um pfet
+INV_1 has one nfet_01v8_lvt (0.42/0.50) on an island just above VGND and one pfet_01v8_lvt (0.63/0.80)
+on an island just below VPWR, the devices the trial chose (see the device document). The 0.80 um pfet
 gate makes the cell four sites wide. A is taken in on a poly contact at mid-height and Y runs as one li1
 column between the two drains. Both pins are 0.85 um tall, so a router can reach each of them from
 three tracks.
@@ -80,10 +80,10 @@ Leakage and energy are also compared with a second simulation in the tests: the 
 state against a separate operating point of the same netlist (within 2%), and the rise energy at 25 fF
 against the load's C V\ :sup:`2` plus an own capacitance that must come out between 0 and 5 fF.
 
-The kit's sky130_fd_sc_hd__inv_1 was extracted and characterised the same way, at one point of the
-tables, for the document "INV_1 beside the kit's inverter" (``make compare``). At tt and 0.50 V INV_1
-is about 50 times faster on a rising output and six and a half times faster on a falling one. It is twice the
-area, and it leaks about 350 times more, because every device is lvt.
+The kit's sky130_fd_sc_hd__inv_1 was extracted and characterised the same way, at an input slew of
+22.4 ns and a load of 4 fF, for the document "INV_1 beside the kit's inverter" (``make compare``). At tt
+and 0.50 V INV_1 is about 54 times faster on a rising output and six times faster on a falling one. It
+is twice the area, and it leaks about 400 times more, because every device is lvt.
 
 Planned cells
 -------------

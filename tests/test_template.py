@@ -32,7 +32,7 @@ def test_library_cells_keep_the_template(name, rules, tmp_path):
     ("fractional_width", "whole number of 0.46 um sites"),
     ("pin_off_grid", "off the pin grid"),
     ("thin_rail", "met1 rails"),
-    ("high_nwell", "nwell edge at y = 2.72"),
+    ("high_nwell", "nwell edge at y = 2.25"),
     ("high_implant", "nsdm edge"),
 ])
 def test_template_faults(mutation, expected, rules, tmp_path):

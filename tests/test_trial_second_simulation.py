@@ -18,9 +18,9 @@ SECOND_DECK = """* second simulation of the trial's tt figures, written apart fr
 .options klu
 Vd nd 0 0.5
 Vg ng 0 0.5
-Xnalone nd ng 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.5
+Xnalone nd ng 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 Vs ps 0 0.5
-Xpalone 0 0 ps ps sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65
+Xpalone 0 0 ps ps sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
 Vdd vdd 0 0.5
 Vin in 0 pulse(0 0.5 {edge_at} 100p 100p {high} {period})
 Xshape 0 0 vdd vdd in a inv_schematic

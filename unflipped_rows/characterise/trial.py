@@ -46,10 +46,12 @@ SWEEP_POINTS = round(SUPPLY / SWEEP_STEP) + 1
 FANOUT = 4
 
 # The slowest skewed candidates at sf and fs take microseconds per edge, so
-# each edge gets a long window and the step is bounded by count alone.
+# each edge gets a long window and the step is bounded by count alone. At a
+# 2 ns step the tt delays agree with a 0.1 ns run within 1%; at 10 ns they
+# read about 6% long.
 TRANSIENT_LEAD = 1e-9
 TRANSIENT_HALF_PERIOD = 20e-6
-TRANSIENT_STEPS = 4000
+TRANSIENT_STEPS = 20000
 SOURCE_EDGE = 100e-12
 
 ROLES = ("VGND", "VNB", "VPB", "VPWR", "A", "Y")

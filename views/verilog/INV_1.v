@@ -8,6 +8,6 @@ module INV_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (16.661, 18.100);
+        (A => Y) = (13.827, 16.344);
     endspecify
 endmodule
