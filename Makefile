@@ -68,7 +68,7 @@ extract: cells
 trial: extract
 	$(TRIAL)
 
-# The schematic sweep behind the device choice; about 40 minutes on eight cores, so not part of CI.
+# The schematic sweep behind the device choice; about 55 minutes on eight cores, so not part of CI.
 trial-sweep: venv
 	$(PYTHON) -m unflipped_rows.characterise.trial --out build/trial/sweep
 

@@ -45,7 +45,7 @@ and `signoff run signoff/library.toml`, prints each phase's time and then prints
 Other targets: `make template` rewrites the template sheet `doc/template.rst` from the rule table;
 `make views` copies freshly built LEF, Liberty and Verilog views into `views/` for committing;
 `make compare` characterises the kit's inverter beside INV_1 and rewrites `doc/inv_1_beside_kit.rst`;
-`make trial-sweep` runs the whole device trial on schematic inverters (about 70 minutes).
+`make trial-sweep` runs the whole device trial on schematic inverters (about 55 minutes on eight cores).
 
 ## Tools
 
