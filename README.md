@@ -69,4 +69,4 @@ PyPI at the versions in `requirements.txt`.
 | `views/` | committed LEF views, held equal to the rebuilt ones by signoff |
 | `signoff/` | signoff configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, with the inputs we write in `tests/cases/` |
-| `doc/` | template sheet, device trial, cells, comparison with the kit's inverter, CI times, design review |
+| `doc/` | template sheet, devices, cells, comparison with the kit's inverter, CI times, design review |
