@@ -6,7 +6,7 @@ CI runs ``bash .ci/run`` in a fresh clone, which checks that the tools are insta
 and prints its wall time, and ends by printing ``signoff/pending``. CI must end within 60 minutes on
 two cores.
 
-The times below are from two runs of ``.ci/run`` in a fresh clone with an empty HOME on 2026-12-19, one
+The times below are from two runs of ``.ci/run`` in a fresh clone with an empty HOME on 2026-12-20, one
 on all eight cores of this machine and one held to two cores by ``taskset -c 0,1``.
 
 .. list-table::

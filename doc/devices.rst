@@ -46,7 +46,7 @@ pfet_01v8 at L 0.15, 0.25 and 0.35 um, and pfet_01v8_lvt at L 0.35, 0.50, 0.65, 
 Results
 -------
 
-The schematic sweep (``make trial-sweep``, run on 2026-12-19 on eight cores in 53 minutes) passed 126
+The schematic sweep (``make trial-sweep``, run on 2026-12-20 on eight cores in 53 minutes) passed 126
 of the 360 candidates. The chosen inverter, on schematic netlists:
 
 .. list-table::
