@@ -66,6 +66,17 @@ def test_slowest_side_state_is_kept(order):
     assert chosen["delay"] == 3e-9 and chosen["slew"] == 1.5e-9
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_probe_keeps_the_longest_delay_and_slew_of_different_edges(order):
+    edges = [{"delay": 9e-9, "slew": 2e-9}, {"delay": 3e-9, "slew": 7e-9}]
+    assert run.worst([edges[k] for k in order]) == (9e-9, 7e-9)
+
+
+def test_probe_with_nothing_measured():
+    with pytest.raises(run.CharacteriseError, match="no arc"):
+        run.worst([])
+
+
 def test_majority_has_two_side_states_per_input():
     tree = function.parse("(A&B) | (B&C) | (C&A)")
     states = function.sensitising_states(tree, ["A", "B", "C"], "A")
@@ -196,6 +207,14 @@ def test_liberty_text_reads_back():
     timing = cell.one("pin", "Y").one("timing")
     assert timing.table("cell_rise") == [[1, 2], [3, 4]]
     assert cell.one("pin", "A").attributes["fall_capacitance"] == "0.0031"
+
+
+@pytest.mark.parametrize("rise, fall", [(3e-15, 3.1e-15), (3.1e-15, 3e-15)])
+def test_pin_capacitance_is_the_larger_edge(rise, fall):
+    result = inverter_result()
+    result["capacitance"]["A"] = {"rise": rise, "fall": fall}
+    view = liberty.cell_view(cell_model.load("INV_1"), result, 7.5072)
+    assert view["inputs"][0]["capacitance"] == 3.1e-15
 
 
 def test_liberty_result_missing_leakage():

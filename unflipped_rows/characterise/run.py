@@ -106,7 +106,7 @@ def probe(models, corner, folder):
         for arc, output_rising in itertools.product(model.arcs, (True, False)):
             plan.append(transient(model, arc, arc.sides[0], output_rising, PROBE_SLEW, LOADS[-1], PROBE_WINDOW, supply))
             keys.append((model, arc, output_rising))
-    worst_delay = worst_slew = 0.0
+    measured = []
     for model in models:
         runs = [(k, t) for k, t in zip(keys, plan) if k[0] is model]
         if not runs:
@@ -114,11 +114,15 @@ def probe(models, corner, folder):
         waves, _ = session.run(model, corner, EXTRACTED / f"{model.name}.spice", [t for _, t in runs], [],
                                pathlib.Path(folder) / model.name)
         for ((_, arc, output_rising), _), wave in zip(runs, waves):
-            figures = arc_figures(model, arc, wave, output_rising, LOADS[-1], supply, f"{model.name} probe")
-            worst_delay, worst_slew = max(worst_delay, figures["delay"]), max(worst_slew, figures["slew"])
-    if not worst_slew:
+            measured.append(arc_figures(model, arc, wave, output_rising, LOADS[-1], supply, f"{model.name} probe"))
+    return worst(measured)
+
+
+def worst(measured):
+    """(longest delay, longest slew) over the probed edges, which need not come from the same edge."""
+    if not measured:
         raise CharacteriseError("no arc to probe")
-    return worst_delay, worst_slew
+    return max(figures["delay"] for figures in measured), max(figures["slew"] for figures in measured)
 
 
 def check_index(result):
