@@ -49,7 +49,7 @@ on all eight cores of this machine and one held to two cores by ``taskset -c 0,1
      - 0
      - 0
    * - tests
-     - pytest, 143 tests, four of them running ngspice and three running Yosys
+     - pytest, 143 tests, four of them running ngspice and two running Yosys
      - 70
      - 107
    * - signoff run
