@@ -82,3 +82,22 @@ def test_duplicate_device(inverter):
     path.write_text(json.dumps(data))
     with pytest.raises(record.RecordError, match="twice"):
         record.read(path, "INV_1")
+
+
+def test_garbled_channel(inverter):
+    path, _ = inverter
+    data = json.loads(path.read_text())
+    data["devices"][0]["channel"] = "z"
+    path.write_text(json.dumps(data))
+    with pytest.raises(record.RecordError, match="garbled 'channel'"):
+        record.read(path, "INV_1")
+
+
+def test_channel_turned_the_wrong_way(inverter, rules):
+    path, drawn = inverter
+    data = json.loads(path.read_text())
+    device = next(d for d in data["devices"] if d["name"] == "XMN")
+    device["channel"] = "x" if device["channel"] == "y" else "y"
+    path.write_text(json.dumps(data))
+    with pytest.raises(record.RecordError, match="XMN's gate .* is not 0.42 wide and 0.5 long"):
+        record.check(record.read(path, "INV_1"), drawn, rules, SCHEMATIC, "INV_1")

@@ -1,45 +1,49 @@
-import math
-
 from unflipped_rows.layout.cell import Cell, Contact, Gate, snap
+
+SITES = 3
 
 
 def build(rules):
     nfet, pfet = rules.devices["nfet"], rules.devices["pfet"]
-    margin = rules.diff_margin
-    cell = Cell("INV_1", 4, rules)
+    pitch, column = rules.pin_x_pitch, rules.pin_x_offset
+    cell = Cell("INV_1", SITES, rules)
     cell.template()
     cell.well_pins()
 
-    # devices
-    floor = cell.rail_clearance()
-    low = cell.island("N0", "n", margin, floor, nfet["width"],
-                      [Contact("VGND"), Gate("XMN", "A", nfet["length"]), Contact("Y")])
-    high = cell.island("P0", "p", margin, cell.height - floor - pfet["width"], pfet["width"],
-                       [Contact("VPWR"), Gate("XMP", "A", pfet["length"]), Contact("Y")])
+    # Both channels run along y, so the long pfet gate costs height, which the row has to spare. The
+    # islands keep room for a gate end cap on the left and for the poly spine on the right.
+    left = snap(rules["poly.spacing"] / 2 + rules["poly.endcap"])
+    low = cell.island("N0", "n", left, rules.diff_margin, nfet["width"],
+                      [Contact("VGND"), Gate("XMN", "A", nfet["length"]), Contact("Y")], channel="y")
+    p_bottom = snap(rules.nwell_edge + rules["nwell.enclosure.pdiff"])
+    high = cell.island("P0", "p", left, p_bottom, pfet["width"],
+                       [Contact("Y"), Gate("XMP", "A", pfet["length"]), Contact("VPWR")], channel="y")
 
     # supply straps
-    _, left, right = low.columns[0]
-    cell.wire("VGND", left, 0, right, low.box[3])
-    _, left, right = high.columns[0]
-    cell.wire("VPWR", left, high.box[1], right, cell.height)
+    strap = low.contact_li[0]
+    cell.wire("VGND", strap[0], 0, strap[2], strap[3])
+    strap = high.contact_li[1]
+    cell.wire("VPWR", strap[0], strap[1], strap[2], cell.height)
 
-    # input
-    middle = rules.pin_y_pitch * 6
-    drain_left = min(low.columns[1][1], high.columns[1][1])
-    contact_x = snap(drain_left - rules["li.spacing"] - rules["licon.size"] / 2)
-    cell.gate_poly("XMN", up=middle)
-    cell.gate_poly("XMP", down=middle)
-    pad = cell.poly_contact("A", contact_x, middle)
-    cell.pin("A", rules.pin_x_offset, middle, "INPUT")
-    cell.wire("A", rules.pin_x_offset, pad[1], pad[2], pad[3])
+    # gate spine and input contact
+    half = rules["licon.size"] / 2
+    spine = snap(max(low.box[2], high.box[2]) + rules["poly.spacing.diff"])
+    spine_right = spine + rules["poly.width"]
+    cell.gate_poly("XMN", high=spine_right)
+    cell.gate_poly("XMP", high=spine_right)
+    n_gate, p_gate = cell.device("XMN").gate, cell.device("XMP").gate
+    cell.rect("poly", spine, n_gate[1], spine_right, p_gate[3], "A")
+    input_column = column + (SITES - 1) * pitch
+    contact_x = snap(cell.width - rules["npc.spacing"] / 2 - rules["npc.enclosure.licon"] - half)
+    contact_y = snap(low.box[3] + rules["licon.poly.spacing.diff"] + half)
+    pad = cell.poly_contact("A", contact_x, contact_y)
+    pin_y = rules.pin_y_pitch * round(contact_y / rules.pin_y_pitch)
+    marker = cell.pin("A", input_column, pin_y, "INPUT")
+    cell.wire("A", pad[0], min(pad[1], marker[1]), marker[2], max(pad[3], marker[3]))
 
     # output
-    _, n_left, n_right = low.columns[1]
-    _, p_left, p_right = high.columns[1]
-    column_x = max(n_left, p_left) + rules["licon.size"] / 2
-    pin_x = rules.pin_x_offset + rules.pin_x_pitch * math.ceil((column_x - rules.pin_x_offset) / rules.pin_x_pitch - 1e-6)
-    marker = cell.pin("Y", pin_x, middle, "OUTPUT")
-    cell.wire("Y", n_left, low.box[1], n_right, marker[1])
-    cell.wire("Y", p_left, marker[3], p_right, high.box[3])
-    cell.wire("Y", min(n_left, p_left), marker[1], max(n_right, p_right, marker[2]), marker[3])
+    drain_n, drain_p = low.contact_li[1], high.contact_li[0]
+    marker = cell.pin("Y", column, pin_y, "OUTPUT")
+    cell.wire("Y", marker[0], drain_n[1], marker[2], drain_p[3])
+    cell.wire("Y", marker[0], drain_n[1], drain_n[2], drain_n[3])
     return cell

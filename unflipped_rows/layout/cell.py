@@ -7,6 +7,9 @@ import gdstk
 
 GRID = 0.005
 
+# Layers whose shapes keep half their spacing rule from the cell's sides, so abutted cells stay apart.
+SIDE_SPACING = {"poly": "poly.spacing", "npc": "npc.spacing"}
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
@@ -14,6 +17,13 @@ def snap(value):
 
 def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def _oriented(channel, along0, across0, along1, across1):
+    """(x0, y0, x1, y1) of a box given along and across a channel that runs in x or in y."""
+    if channel == "x":
+        return along0, across0, along1, across1
+    return across0, along0, across1, along1
 
 
 @dataclasses.dataclass(frozen=True)
@@ -44,6 +54,7 @@ class Device:
     width: float
     length: float
     gate_net: str
+    channel: str = "x"
 
 
 @dataclasses.dataclass
@@ -54,6 +65,12 @@ class Island:
     columns: list
     gates: dict
     pieces: list
+    channel: str = "x"
+    contact_li: list = dataclasses.field(default_factory=list)
+
+    def across(self):
+        """The island's extent across its channel."""
+        return (self.box[1], self.box[3]) if self.channel == "x" else (self.box[0], self.box[2])
 
 
 @dataclasses.dataclass
@@ -87,6 +104,10 @@ class Cell:
         if box[0] == box[2] or box[1] == box[3]:
             raise ValueError(f"{self.name}: empty {layer} rectangle {box}")
         self.rules.layer(layer)
+        if layer in SIDE_SPACING:
+            margin = self.rules[SIDE_SPACING[layer]] / 2
+            if box[0] < margin - 1e-9 or box[2] > self.width - margin + 1e-9:
+                raise ValueError(f"{self.name}: {layer} {box} lies closer than {margin:g} to a side")
         self.shapes.append(Shape(layer, box, net))
         return box
 
@@ -150,53 +171,59 @@ class Cell:
         r = self.rules
         return snap(r.rail_li_width / 2 + r["li.spacing"] + r["li.enclosure.licon.end"] - r["licon.enclosure.diff.end"])
 
-    def island(self, name, kind, x0, y0, width, items):
-        """A strip of diffusion from x0, width tall, holding contact columns and gates in the order given."""
+    def island(self, name, kind, x0, y0, width, items, channel="x"):
+        """A strip of diffusion from (x0, y0), width across, holding contact rows and gates in the order given.
+
+        channel is the direction of the channel length: along x the strip runs right with its gates drawn
+        upright, along y it runs up with its gates lying across it."""
         r = self.rules
         if kind not in ("n", "p"):
             raise ValueError(f"{self.name}: island {name} has kind {kind!r}")
+        if channel not in ("x", "y"):
+            raise ValueError(f"{self.name}: island {name} has channel {channel!r}")
         if name in self.islands:
             raise ValueError(f"{self.name}: island {name} is drawn twice")
         if not items:
             raise ValueError(f"{self.name}: island {name} is empty")
+        start, side = (x0, y0) if channel == "x" else (y0, x0)
         size, to_gate = r["licon.size"], r["licon.spacing.gate"]
         columns, gates, pieces = [], {}, []
-        cursor, previous, piece_start, piece_net = x0, None, x0, None
+        cursor, previous, piece_start, piece_net = start, None, start, None
         for item in items:
             if isinstance(item, Contact):
                 if isinstance(previous, Contact):
-                    raise ValueError(f"{self.name}: island {name} has two contact columns in a row")
-                left = cursor + (to_gate if previous else r["licon.enclosure.diff"])
-                columns.append((item.net, left, left + size))
-                cursor, piece_net = left + size, item.net
+                    raise ValueError(f"{self.name}: island {name} has two contacts in a row")
+                low = cursor + (to_gate if previous else r["licon.enclosure.diff"])
+                columns.append((item.net, low, low + size))
+                cursor, piece_net = low + size, item.net
             elif isinstance(item, Gate):
                 if item.name in gates or any(item.name == d.name for d in self.devices):
                     raise ValueError(f"{self.name}: device {item.name} is drawn twice")
                 if previous is None:
-                    left = cursor + r["poly.extension.diff"]
+                    low = cursor + r["poly.extension.diff"]
                 elif isinstance(previous, Contact):
-                    left = cursor + to_gate
+                    low = cursor + to_gate
                 else:
-                    left = cursor + r["poly.spacing"]
-                pieces.append((piece_net or f"{name}.{len(pieces)}", piece_start, left))
-                gates[item.name] = (item, left, left + item.length)
-                cursor = piece_start = left + item.length
+                    low = cursor + r["poly.spacing"]
+                pieces.append((piece_net or f"{name}.{len(pieces)}", piece_start, low))
+                gates[item.name] = (item, low, low + item.length)
+                cursor = piece_start = low + item.length
                 piece_net = None
             else:
                 raise TypeError(f"{self.name}: island {name} holds {item!r}")
             previous = item
-        right = cursor + (r["licon.enclosure.diff"] if isinstance(previous, Contact) else r["poly.extension.diff"])
-        pieces.append((piece_net or f"{name}.{len(pieces)}", piece_start, right))
-        box = self.rect("diff", x0, y0, right, y0 + width)
+        end = cursor + (r["licon.enclosure.diff"] if isinstance(previous, Contact) else r["poly.extension.diff"])
+        pieces.append((piece_net or f"{name}.{len(pieces)}", piece_start, end))
+        box = self.rect("diff", *_oriented(channel, start, side, end, side + width))
         self._check_island(name, kind, box, gates)
         model = r.devices["nfet" if kind == "n" else "pfet"]["model"]
-        for gate_name, (gate, left, right_edge) in gates.items():
-            self.devices.append(Device(gate_name, model, name, (snap(left), box[1], snap(right_edge), box[3]),
-                                       snap(width), gate.length, gate.net))
-        island = Island(name, kind, box, columns, gates, pieces)
+        for gate_name, (gate, low, high) in gates.items():
+            rectangle = tuple(snap(v) for v in _oriented(channel, low, side, high, side + width))
+            self.devices.append(Device(gate_name, model, name, rectangle, snap(width), gate.length, gate.net, channel))
+        island = Island(name, kind, box, columns, gates, pieces, channel)
         self.islands[name] = island
-        for net, left, right_edge in columns:
-            self.diffusion_contacts(island, net, left, right_edge)
+        for net, low, high in columns:
+            island.contact_li.append(self.diffusion_contacts(island, net, low, high))
         return island
 
     def _check_island(self, name, kind, box, gates):
@@ -228,29 +255,41 @@ class Cell:
         if faults:
             raise ValueError(f"{self.name}: island {name} " + "; ".join(faults))
 
-    def diffusion_contacts(self, island, net, left, right):
+    def diffusion_contacts(self, island, net, low, high):
+        """A row of contacts across the island between low and high along its channel, with its li1 strip."""
         r = self.rules
         size, pitch = r["licon.size"], r["licon.size"] + r["licon.spacing"]
-        bottom, top = island.box[1], island.box[3]
-        room = top - bottom - 2 * r["licon.enclosure.diff.end"]
+        near, far = island.across()
+        room = far - near - 2 * r["licon.enclosure.diff.end"]
         count = math.floor((room - size) / pitch + 1e-9) + 1
         if count < 1:
             raise ValueError(f"{self.name}: island {island.name} is too narrow for a contact")
-        first = snap((bottom + top) / 2 - ((count - 1) * pitch + size) / 2)
+        first = snap((near + far) / 2 - ((count - 1) * pitch + size) / 2)
         for index in range(count):
-            y = first + index * pitch
-            self.rect("licon1", left, y, right, y + size, net)
+            across = first + index * pitch
+            self.rect("licon1", *_oriented(island.channel, low, across, high, across + size), net)
         end = r["li.enclosure.licon.end"]
-        self.rect("li1", left, first - end, right, first + (count - 1) * pitch + size + end, net)
+        return self.rect("li1", *_oriented(island.channel, low, first - end, high,
+                                           first + (count - 1) * pitch + size + end), net)
 
-    def gate_poly(self, device_name, down=None, up=None):
-        """The gate strip of a device, with its end caps or reaching to y = down and y = up."""
-        device = next(d for d in self.devices if d.name == device_name)
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise KeyError(f"{self.name}: no device {name}")
+
+    def gate_poly(self, device_name, low=None, high=None):
+        """The gate strip of a device, with its end caps or reaching across its island to low and high
+        (y for a channel along x, x for a channel along y)."""
+        device = self.device(device_name)
         cap = self.rules["poly.endcap"]
         x0, y0, x1, y1 = device.gate
-        bottom = min(y0 - cap, down) if down is not None else y0 - cap
-        top = max(y1 + cap, up) if up is not None else y1 + cap
-        return self.rect("poly", x0, bottom, x1, top, device.gate_net)
+        near, far = (y0, y1) if device.channel == "x" else (x0, x1)
+        near = min(near - cap, low) if low is not None else near - cap
+        far = max(far + cap, high) if high is not None else far + cap
+        if device.channel == "x":
+            return self.rect("poly", x0, near, x1, far, device.gate_net)
+        return self.rect("poly", near, y0, far, y1, device.gate_net)
 
     def poly_contact(self, net, x, y):
         """A poly contact centred on (x, y), with its poly pad, npc and li pad."""
@@ -307,7 +346,7 @@ class Cell:
             "cell": self.name,
             "devices": [
                 {"name": d.name, "model": d.model, "island": d.island, "gate": list(d.gate),
-                 "width": d.width, "length": d.length}
+                 "width": d.width, "length": d.length, "channel": d.channel}
                 for d in self.devices
             ],
         }

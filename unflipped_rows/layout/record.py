@@ -7,7 +7,8 @@ import re
 import gdstk
 
 TOLERANCE = 0.0005
-FIELDS = {"name": str, "model": str, "island": str, "gate": list, "width": float, "length": float}
+FIELDS = {"name": str, "model": str, "island": str, "gate": list, "width": float, "length": float, "channel": str}
+CHANNELS = ("x", "y")
 
 
 class RecordError(ValueError):
@@ -43,6 +44,8 @@ def read(path, name):
                 ok = (isinstance(value, list) and len(value) == 4
                       and all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in value)
                       and value[0] < value[2] and value[1] < value[3])
+            elif key == "channel":
+                ok = value in CHANNELS
             else:
                 ok = isinstance(value, str) and value != ""
             if not ok:
@@ -104,8 +107,10 @@ def check(devices, gds_cell, rules, schematic, name):
         for index in hits:
             claimed[index] += 1
         x0, y0, x1, y1 = device["gate"]
-        if abs((x1 - x0) - device["length"]) > TOLERANCE or abs((y1 - y0) - device["width"]) > TOLERANCE:
-            faults.append(f"{device['name']}'s gate {device['gate']} is not {device['width']} by {device['length']}")
+        length, width = (x1 - x0, y1 - y0) if device["channel"] == "x" else (y1 - y0, x1 - x0)
+        if abs(length - device["length"]) > TOLERANCE or abs(width - device["width"]) > TOLERANCE:
+            faults.append(f"{device['name']}'s gate {device['gate']} is not {device['width']} wide and {device['length']} "
+                          f"long with its channel along {device['channel']}")
     for gate, count in zip(gates, claimed):
         if count != 1:
             faults.append(f"the drawn gate at {tuple(round(v, 3) for v in gate)} is claimed by {count} devices")
