@@ -41,6 +41,27 @@ def test_template_faults(mutation, expected, rules, tmp_path):
     assert any(expected in fault for fault in found), found
 
 
+@pytest.mark.parametrize("mutation, expected", [
+    ("tap_open_middle", "no nsdm across the cell below y = 1.91"),
+    ("tap_inverted", "no psdm across the cell above y = 1.91"),
+    ("tap_island_near_edge", "psdm edge at y = [1.535], within implant.spacing"),
+])
+def test_tap_implant_faults(mutation, expected, rules, tmp_path):
+    cell = getattr(mutations, mutation)(build.load_layout("TAP").build(rules))
+    found = template.faults(drawn(cell, tmp_path), rules)
+    assert any(expected in fault for fault in found), found
+
+
+def test_tap_island_at_the_implant_spacing_passes(rules, tmp_path):
+    cell = build.load_layout("TAP").build(rules)
+    edge = rules.implant_edge
+    cell = mutations._replace(cell, lambda s: s.layer == "psdm" and s.box[3] < edge - 0.1,
+                              lambda b: (b[0], b[1], b[2], edge - 0.38))
+    cell = mutations._replace(cell, lambda s: s.layer == "nsdm" and s.box[3] == edge,
+                              lambda b: (b[0], edge - 0.38, b[2], b[3]))
+    assert template.faults(drawn(cell, tmp_path), rules) == []
+
+
 def test_check_raises_on_a_fault(rules, tmp_path):
     cell = mutations.thin_rail(build.load_layout("INV_1").build(rules))
     path = tmp_path / "INV_1.gds"
@@ -69,3 +90,28 @@ def test_island_too_close_to_the_well(rules):
     with pytest.raises(ValueError, match="n-well"):
         cell.island("N0", "n", 0.135, rules.nwell_edge - 0.5, 0.42,
                     [Contact("VGND"), Gate("XMN", "A", 0.15), Contact("Y")])
+
+
+@pytest.mark.parametrize("channel, gate", [("x", (0.5, 0.42)), ("y", (0.42, 0.5))])
+def test_gate_lies_across_its_channel(rules, channel, gate):
+    from unflipped_rows.layout.cell import Cell, Contact, Gate
+    cell = Cell("TEST", 4, rules)
+    cell.template()
+    island = cell.island("N0", "n", 0.3, 0.3, 0.42, [Contact("VGND"), Gate("XMN", "A", 0.5), Contact("Y")],
+                         channel=channel)
+    x0, y0, x1, y1 = cell.device("XMN").gate
+    assert (round(x1 - x0, 4), round(y1 - y0, 4)) == gate
+    # contacts, gate and contacts follow one another along the channel
+    along = 0 if channel == "x" else 1
+    assert island.box[2 + along] - island.box[along] == pytest.approx(
+        2 * (rules["licon.enclosure.diff"] + rules["licon.size"] + rules["licon.spacing.gate"]) + 0.5)
+
+
+def test_gate_end_cap_too_close_to_a_side(rules):
+    from unflipped_rows.layout.cell import Cell, Contact, Gate
+    cell = Cell("TEST", 4, rules)
+    cell.template()
+    cell.island("N0", "n", rules.diff_margin, 0.3, 0.42, [Contact("VGND"), Gate("XMN", "A", 0.5), Contact("Y")],
+                channel="y")
+    with pytest.raises(ValueError, match="poly .* closer than 0.105 to a side"):
+        cell.gate_poly("XMN")

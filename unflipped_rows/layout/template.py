@@ -78,11 +78,16 @@ def faults(cell, rules):
         well = rules.nwell_overhang
         if not _near(box[3], rules.height + well) or not (_near(box[0], -well) and _near(box[2], width + well)):
             found.append(f"{cell.name}: nwell {box} does not span the cell up to the overhang")
-    if not _boxes(cell, rules.layer("tap")):
-        for layer, side in (("nsdm", 3), ("psdm", 1)):
-            edges = {round(box[side], 4) for box in _boxes(cell, rules.layer(layer))}
-            if edges != {round(rules.implant_edge, 4)}:
-                found.append(f"{cell.name}: {layer} edge at y = {sorted(edges)}, not {rules.implant_edge:g}")
+    # implant edge: full-width nsdm below and psdm above, and no other edge close enough to meet it at a corner
+    edge, spacing = rules.implant_edge, rules["implant.spacing"]
+    nsdm, psdm = _boxes(cell, rules.layer("nsdm")), _boxes(cell, rules.layer("psdm"))
+    for layer, boxes, side in (("nsdm", nsdm, 3), ("psdm", psdm, 1)):
+        if not any(_near(box[side], edge) and _near(box[0], 0) and _near(box[2], width) for box in boxes):
+            found.append(f"{cell.name}: no {layer} across the cell {'below' if side == 3 else 'above'} y = {edge:g}")
+        near = sorted({round(y, 4) for box in boxes for y in (box[1], box[3])
+                       if not _near(y, edge) and abs(y - edge) < spacing - TOLERANCE})
+        if near:
+            found.append(f"{cell.name}: {layer} edge at y = {near}, within implant.spacing of the edge at {edge:g}")
     return found
 
 

@@ -42,3 +42,28 @@ def high_implant(cell):
     """nsdm and psdm meeting one track higher than the template's edge."""
     cell = _replace(cell, lambda s: s.layer == "nsdm", lambda b: (b[0], b[1], b[2], b[3] + 0.34))
     return _replace(cell, lambda s: s.layer == "psdm", lambda b: (b[0], b[1] + 0.34, b[2], b[3]))
+
+
+def tap_open_middle(cell):
+    """TAP as first drawn: no implant between its tie islands and the edge."""
+    cell.shapes = [shape for shape in cell.shapes
+                   if not (shape.layer in ("nsdm", "psdm") and 0.2 < shape.box[1] < 3.8 and 0.2 < shape.box[3] < 3.8)]
+    return cell
+
+
+def tap_inverted(cell):
+    """TAP with its tie implants carried to the edge: psdm below it and nsdm above."""
+    cell.shapes = [shape for shape in cell.shapes
+                   if not (shape.layer in ("nsdm", "psdm") and 0.2 < shape.box[1] < 3.8 and 0.2 < shape.box[3] < 3.8)]
+    cell.rect("psdm", 0, cell.rules.implant_overhang, cell.width, cell.rules.implant_edge)
+    cell.rect("nsdm", 0, cell.rules.implant_edge, cell.width, cell.height - cell.rules.implant_overhang)
+    return cell
+
+
+def tap_island_near_edge(cell):
+    """TAP's substrate-tie island reaching 0.375 um under the edge, just inside the implant spacing."""
+    edge = cell.rules.implant_edge
+    cell = _replace(cell, lambda s: s.layer == "psdm" and s.box[3] < edge - 0.1,
+                    lambda b: (b[0], b[1], b[2], edge - 0.375))
+    return _replace(cell, lambda s: s.layer == "nsdm" and s.box[3] == edge,
+                    lambda b: (b[0], edge - 0.375, b[2], b[3]))
