@@ -48,3 +48,38 @@ def test_schematic_without_the_subckt(rules, tmp_path):
 def test_site_lef(rules):
     text = lef.site_lef(rules)
     assert f"SITE {rules.site}" in text and "SIZE 0.46 BY 4.08" in text
+
+
+def _pin_body(text, pin):
+    start = text.index(f"  PIN {pin}\n")
+    return text[start:text.index(f"  END {pin}\n", start)]
+
+
+@pytest.mark.parametrize("name", ["INV_1", "TAP", "FILL_1"])
+def test_supply_pins_are_their_met1_rails(rules, name):
+    cell = build.load_layout(name).build(rules)
+    text = lef.cell_lef(cell, ROOT / "cells" / name / f"{name}.spice")
+    for pin in ("VPWR", "VGND"):
+        body = _pin_body(text, pin)
+        assert "SHAPE ABUTMENT ;" in body and "LAYER met1 ;" in body and "LAYER li1" not in body, body
+    obstruction = text[text.index("  OBS"):]
+    assert f"RECT 0 -0.085 {cell.width:g} 0.085 ;" in obstruction
+
+
+def test_no_rectangle_inside_another(rules):
+    cell = build.load_layout("INV_1").build(rules)
+    pins, obstructions = lef.pins_and_obstructions(cell, lef.subckt_ports(ROOT / "cells" / "INV_1" / "INV_1.spice", "INV_1"))
+    groups = [boxes for pin in pins for _, boxes in pin["layers"]] + [boxes for _, boxes in obstructions]
+    for boxes in groups:
+        for a in boxes:
+            assert not any(b != a and b[0] <= a[0] and b[1] <= a[1] and b[2] >= a[2] and b[3] >= a[3] for b in boxes), a
+
+
+@pytest.mark.parametrize("boxes, kept", [
+    ([(0, 0, 2, 2), (0.5, 0.5, 1, 1)], [(0, 0, 2, 2)]),
+    ([(0.5, 0.5, 1, 1), (0, 0, 2, 2)], [(0, 0, 2, 2)]),
+    ([(0, 0, 1, 1), (0, 0, 1, 1)], [(0, 0, 1, 1)]),
+    ([(0, 0, 1, 2), (0.5, 0, 1.5, 2)], [(0, 0, 1, 2), (0.5, 0, 1.5, 2)]),
+])
+def test_outermost_boxes(boxes, kept):
+    assert lef._outermost(boxes) == kept

@@ -47,14 +47,18 @@ def antenna_areas(cell):
     for device in cell.devices:
         gate[device.gate_net] = gate.get(device.gate_net, 0.0) + device.width * device.length
     for island in cell.islands.values():
-        height = island.box[3] - island.box[1]
-        for net, left, right in island.pieces:
-            diffusion[net] = diffusion.get(net, 0.0) + (right - left) * height
+        near, far = island.across()
+        for net, low, high in island.pieces:
+            diffusion[net] = diffusion.get(net, 0.0) + (high - low) * (far - near)
     return gate, diffusion
 
 
-def _unique(boxes):
-    return list(dict.fromkeys(boxes))
+def _outermost(boxes):
+    """The boxes that no other box of the list contains, each once, in drawing order."""
+    unique = list(dict.fromkeys(boxes))
+    return [box for box in unique
+            if not any(other != box and other[0] <= box[0] and other[1] <= box[1] and other[2] >= box[2]
+                       and other[3] >= box[3] for other in unique)]
 
 
 def pins_and_obstructions(cell, ports):
@@ -74,25 +78,29 @@ def pins_and_obstructions(cell, ports):
             boxes = [shape.box for shape in cell.shapes if shape.layer == drawn and shape.net == port]
             if not boxes:
                 raise ViewError(f"{cell.name}: the well pin {port} has no {drawn} shape")
-            layers.append((lef_layer, _unique(boxes)))
+            layers.append((lef_layer, _outermost(boxes)))
         else:
-            for layer in ("li1", "met1"):
+            # a supply pin is its met1 rail alone, as in the kit's cells; its li1 goes under OBS
+            for layer in (("met1",) if pin.use != "SIGNAL" else ("li1", "met1")):
                 boxes = [shape.box for shape in cell.shapes if shape.layer == layer and shape.net == port]
                 if boxes:
-                    layers.append((layer, _unique(boxes)))
+                    layers.append((layer, _outermost(boxes)))
             if not layers:
-                raise ViewError(f"{cell.name}: pin {port} has no li1 or met1 shape")
+                raise ViewError(f"{cell.name}: pin {port} has no {'met1' if pin.use != 'SIGNAL' else 'li1 or met1'} shape")
         signal = pin.use == "SIGNAL"
         pins.append({
             "name": port, "direction": pin.direction, "use": pin.use, "layers": layers,
+            "abutment": pin.use in ("POWER", "GROUND") and port not in WELL_LAYERS,
             "gate_area": gate.get(port, 0.0) if signal and pin.direction == "INPUT" else 0.0,
             "diff_area": diffusion.get(port, 0.0) if signal and pin.direction == "OUTPUT" else 0.0,
         })
+    supplies = {port for port in ports if cell.pins[port].use != "SIGNAL"}
     obstructions = []
     for layer in ("li1", "met1"):
-        boxes = [shape.box for shape in cell.shapes if shape.layer == layer and shape.net not in ports]
+        boxes = [shape.box for shape in cell.shapes if shape.layer == layer
+                 and (shape.net not in ports or (layer == "li1" and shape.net in supplies))]
         if boxes:
-            obstructions.append((layer, _unique(boxes)))
+            obstructions.append((layer, _outermost(boxes)))
     return pins, obstructions
 
 
