@@ -62,7 +62,8 @@ def test_every_signal_pin_centre_is_on_an_li1_track(rules, grids):
             if pin.use != "SIGNAL":
                 continue
             x0, y0, x1, y1 = pin.marker
-            assert tuple(round(v, 4) for v in pin.marker) in lef_pin_boxes(text, pin.name, "li1"), f"{name} {pin.name}"
+            assert any(b[0] <= x0 + 1e-6 and b[1] <= y0 + 1e-6 and b[2] >= x1 - 1e-6 and b[3] >= y1 - 1e-6
+                       for b in lef_pin_boxes(text, pin.name, "li1")), f"{name} {pin.name} marker is outside its LEF pin"
             assert on_grid((x0 + x1) / 2, li1.x_offset, li1.x_pitch), f"{name} {pin.name} is off the li1 tracks"
             assert on_grid((y0 + y1) / 2, li1.y_offset, li1.y_pitch), f"{name} {pin.name} is off the li1 cross grid"
             crossings = [y for y in (met1.y_offset + k * met1.y_pitch for k in range(-1, rules.tracks + 2))
@@ -79,13 +80,14 @@ def test_tracks_follow_the_rule_table(rules, tech_text):
              for words in (line.split() for line in text.splitlines() if line.startswith("make_tracks"))}
     t = rules.template
     x, y = (t["pin_x_offset"], t["pin_x_pitch"]), (t["pin_y_pitch"], t["pin_y_pitch"])
+    met1 = (t["pin_y_pitch"] / 2, t["pin_y_pitch"])
     assert found == {
         "li1": (*x, *y),
-        "met1": (*x, *y),
-        "met2": (*x, *y),
-        "met3": (*x, t["pin_y_pitch"], t["met3_pitch"]),
-        "met4": (t["pin_x_offset"], t["met4_pitch"], t["pin_y_pitch"], t["met3_pitch"]),
-        "met5": (t["pin_x_offset"], t["met4_pitch"], t["pin_y_pitch"], t["met5_pitch"]),
+        "met1": (*x, *met1),
+        "met2": (*x, *met1),
+        "met3": (*x, t["met3_pitch"] / 2, t["met3_pitch"]),
+        "met4": (t["pin_x_offset"], t["met4_pitch"], t["met3_pitch"] / 2, t["met3_pitch"]),
+        "met5": (t["pin_x_offset"], t["met4_pitch"], t["met5_pitch"] / 2, t["met5_pitch"]),
     }
 
 
@@ -94,9 +96,27 @@ def test_tracks_lie_on_the_pin_grid_and_the_row(rules, grids):
     for grid in grids.values():
         assert on_grid(grid.x_offset, t["pin_x_offset"], t["pin_x_pitch"]), grid.layer
         assert on_grid(grid.x_pitch, 0, t["pin_x_pitch"]), grid.layer
-        assert on_grid(grid.y_offset, 0, t["pin_y_pitch"]), grid.layer
+        assert on_grid(grid.y_offset, 0, t["pin_y_pitch"] / 2), grid.layer
         assert on_grid(grid.y_pitch, 0, t["pin_y_pitch"]), grid.layer
     assert rules.height / grids["met1"].y_pitch == pytest.approx(rules.tracks)
+
+
+def test_met1_tracks_clear_the_rails(rules, grids):
+    # no track on a rail centre, and exactly two of the twelve under the rails
+    met1 = grids["met1"]
+    tracks = [met1.y_offset + k * met1.y_pitch for k in range(rules.tracks)]
+    assert all(abs(y) > 1e-6 and abs(y - rules.height) > 1e-6 for y in tracks)
+    usable = rule_table.usable_tracks(rules)
+    assert usable == pytest.approx(tracks[1:-1])
+    edge = rules.rail_width / 2 + rules["met1.spacing"] + rules["met1.width"] / 2
+    assert min(usable) >= edge - 1e-9 and tracks[0] < edge
+
+
+@pytest.mark.parametrize("rail_width, lost", [(0.60, 0), (0.61, 2)])
+def test_usable_tracks_either_side_of_the_limit(rules, rail_width, lost):
+    # 0.60 um rails leave the track at 0.51 exactly met1.spacing clear; 0.61 um takes it and its mirror
+    wider = rules_with(lambda data: data["template"].update(rail_width=rail_width))
+    assert len(rule_table.usable_tracks(wider)) == len(rule_table.usable_tracks(rules)) - lost
 
 
 def test_kit_technology_lef_has_the_same_directions(tech_text):

@@ -237,6 +237,20 @@ def tap_pitch_sites(rules, sites=None):
     return sites
 
 
+def track_offset(pitch):
+    """Horizontal tracks sit half a pitch off the row edge, as in the kit's technology LEF."""
+    return round(pitch / 2, 4)
+
+
+def usable_tracks(rules):
+    """The met1 tracks of one row on which a wire of met1.width clears both rails by met1.spacing."""
+    pitch, half = rules.pin_y_pitch, rules["met1.width"] / 2
+    low = rules.rail_width / 2 + rules["met1.spacing"] + half
+    high = rules.height - low
+    return [round(track_offset(pitch) + k * pitch, 4) for k in range(rules.tracks)
+            if low - 1e-9 <= track_offset(pitch) + k * pitch <= high + 1e-9]
+
+
 def tap_distance(rules, sites=None):
     """tapcell's -distance D: it puts taps 2 D apart in the inner rows, shifted by D from row to row."""
     return round(tap_pitch_sites(rules, sites) * rules.site_width / 2, 4)

@@ -69,7 +69,8 @@ def directions(tech_lef_text):
 
 
 def tracks(rules, preferred):
-    """Track grids of li1 and met1..met5 on the pin grid; a layer's other grid is that of the layer under it."""
+    """Track grids of li1 and met1..met5 on the pin grid, horizontal ones half a pitch off the row edge; a
+    layer's other grid is that of the layer under it."""
     t = rules.template
     pitch = {"li1": t["pin_x_pitch"], "met1": t["pin_y_pitch"], "met2": t["pin_x_pitch"],
              "met3": t["met3_pitch"], "met4": t["met4_pitch"], "met5": t["met5_pitch"]}
@@ -77,7 +78,7 @@ def tracks(rules, preferred):
     grids = []
     for metal in METALS:
         if preferred[metal] == "horizontal":
-            y = (t["pin_y_pitch"], pitch[metal])
+            y = (rule_table.track_offset(pitch[metal]), pitch[metal])
         else:
             x = (t["pin_x_offset"], pitch[metal])
         grids.append(Tracks(metal, preferred[metal], *x, *y))
