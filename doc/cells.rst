@@ -17,7 +17,7 @@ Built cells
      - ports (schematic order)
    * - INV_1
      - Y = !A
-     - 4
+     - 3
      - A VGND VNB VPB VPWR Y
    * - TAP
      - n-well tied to VPWR, substrate tied to VGND
@@ -29,15 +29,27 @@ Built cells
      - VGND VNB VPB VPWR
 
 INV_1 has one nfet_01v8_lvt (0.42/0.50) on an island just above VGND and one pfet_01v8_lvt (0.63/0.80)
-on an island just below VPWR, the devices the trial chose (see the device document). The 0.80 um pfet
-gate makes the cell four sites wide. A is taken in on a poly contact at mid-height and Y runs as one li1
-column between the two drains. Both pins are 0.85 um tall, so a router can reach each of them from
-three tracks.
+on an island just above the n-well edge, the devices the trial chose (see the device document). Both
+channels run along y, so the 0.80 um pfet gate costs height, of which the 12-track row has plenty,
+instead of width. Each gate crosses its island from the left and joins a poly spine on the right, and A
+is taken in on a poly contact between the two islands, under the pin in the third column. Y runs as one
+li1 column in the first column between the two drains. Both pins are 0.85 um tall, so a router can reach
+each of them from two met1 tracks.
+
+Three sites is the least width these devices allow. With the channel along y, a row holds the pfet
+island (0.63 um), the gate end cap on one side (0.13 um), and the poly spine beyond the island on the
+other (0.075 um of spacing and 0.15 um of poly), with half of the poly spacing (0.105 um) kept from each
+side of the cell, 1.195 um in all against 0.92 um for two sites. With the channel along x, the pfet
+island alone is 1.33 um long. The cell is 5.63 um2, 1.5 times sky130_fd_sc_hd__inv_1 (3.75 um2), and
+was 7.51 um2 (four sites) with both channels along x.
 
 TAP carries a p+ tap just above VGND and an n+ tap just below VPWR, each with one contact and an li1
-strap to its rail. Its implants keep the bands that every cell draws across the rails, so a TAP can sit
-beside any cell, and in either flip, without a notch in nsdm, psdm or lvtn. FILL_1 carries the rails,
-the n-well and the implants of a logic cell and nothing else.
+strap to its rail. Like every cell it has nsdm below the implant edge and psdm above it. Its p+ tap
+sits in a psdm island inside the nsdm half and its n+ tap in an nsdm island inside the psdm half, each
+island ending more than the implant spacing (0.38 um) from the edge. An island carried up to the edge
+would meet the neighbouring cell's implant of the same kind at a single corner, which the kit's DRC
+reports as a width and spacing error in every abutment. FILL_1 carries the rails, the n-well and the
+implants of a logic cell and nothing else.
 
 Characterisation
 ----------------

@@ -3,8 +3,9 @@ Design review
 
 Before any design work, the plan went to reviewers who had only the specification and the plan. They
 worked concrete cases in ngspice 45 with the kit's combined models and in the installed OpenROAD, and
-reported only faults they could show. A second reading of the plan added cases S1 to S5, found by reasoning
-and not simulated. The table keeps each finding, the fix now in the design and what covers it. Where the
+reported only faults they could show. A second round added R16 to R25: the first five from a reading of the
+plan, the rest from schematic DICE latches and flip-flops simulated at 0.5 V with the chosen devices
+(nothing extracted). The table keeps each finding, the fix now in the design and what covers it. Where the
 part is not built yet, the row names the build step that will cover it, and signoff/pending holds the item.
 
 .. list-table::
@@ -130,39 +131,85 @@ part is not built yet, the row names the build step that will cover it, and sign
      - minor
      - None needed for the planted fault, which is still caught. Spacing the islands lowers the count.
      - Build step 10: the screen's lateral counts for DLRTP_TS3 and its line patch.
-   * - S1
-     - A 50 fC hit on an enable node made inside a hardened latch from GATE or RESET_B opens the storage
-       feedback and writes D into all four DICE nodes (and into the enabled inverters of DLRTP_TS3). The
-       immunity rows strike only storage nodes, so they would still pass.
+   * - R16
+     - GATE low, Q = 0, D = 1: a 50 fC hit on the one enable net of a DICE latch opens every transmission
+       gate and cuts every feedback device, and the latch stores 1. The immunity rows struck only storage
+       nodes, so they would still pass.
      - serious
-     - Not built yet. No single node may both open the storage feedback and drive D onto a sensitive pair,
-       so enable drivers are split per pair, and the immunity rows strike every internal node with D
-       opposite to the stored value.
+     - Not built yet. Each storage node has its own enable and reset drivers inside its group, so no internal
+       node can write or reset more than one storage node, and the bench strikes every internal node with D
+       opposite. DLRTP_TS3 cannot split its single loop, so its enable node is a one-volume group of the
+       search and the screen.
      - Build steps 4, 5 and 9; listed in signoff/pending.
-   * - S2
-     - With CLK high, one hit on the DFRTP_DICE master node that feeds the transparent slave can be held by
-       the slave if CLK falls during the master's recovery (about 240 ns at ss).
+   * - R17
+     - With Q of the DFRTP_DICE master buffered from one node, a hit on that node just before CLK falls is
+       copied into all four slave nodes, and the slave closes on a legal wrong state while the master
+       recovers (about 240 ns at ss).
      - serious
-     - Not built yet. Each slave node is driven from its own master node through a separate driver, and
-       immunity cases strike each master node shortly before CLK falls.
-     - Build steps 8 and 9; listed in signoff/pending.
-   * - S3
-     - DLRTP_1 has the same pins and function as the hardened latches, so a resizer can swap a hardened
-       instance for it and every check of the block still passes.
+     - Not built yet. Each slave node is written from its own master node through its own transmission
+       gate.
+     - Build steps 8 and 9: strikes on each master node at offsets before the falling edge; listed in
+       signoff/pending.
+   * - R18
+     - DLRTP_1 has the same pins and function as the hardened latches and is faster, so a resizer swaps a
+       hardened instance for it and every check of the block still passes.
      - serious
-     - Not built yet. DLRTP_1 is dont_use in Liberty, hardened instances are kept from resizing, and the
-       routed netlist is checked for each hardened instance's cell type.
-     - Build steps 8 and 9; listed in signoff/pending.
-   * - S4
-     - Yosys's opt_merge can merge the three voted DLRTP_TS3 copies into one, so one upset passes the voter.
+     - Not built yet. DLRTP_1 is dont_use in Liberty, and the routed netlist is checked for each hardened
+       instance's cell type.
+     - Build steps 8 and 9: the cell-type check on the routed netlist; listed in signoff/pending.
+   * - R19
+     - Yosys's opt_merge folds the three identical voted DLRTP_TS3 copies into one, and MAJ3_1 then votes one
+       latch three times.
      - serious
-     - Not built yet. The three copies are instances with keep attributes, and the routed netlist is checked
-       for three distinct DLRTP_TS3 drivers on each MAJ3_1.
-     - Build step 8; listed in signoff/pending.
-   * - S5
-     - In bulk SKY130 one hit on a stack's outer drain disturbs the node, but the screen counted only chords
-       through all three islands of a stack, which are zero at normal incidence.
+     - Not built yet. The three copies are instantiated by name with ``keep``.
+     - Build step 8: a check that each MAJ3_1 input comes from a different DLRTP_TS3 instance; listed in
+       signoff/pending.
+   * - R20
+     - In bulk SKY130 a stack's outer drain is the storage node, so one chord through it can flip the cell,
+       but the screen counted only chords through all three islands of a stack, which are zero at normal
+       incidence.
      - serious
-     - Not built yet. Each TS3 storage stack's outer drain is a one-volume group of the screen, reported
-       beside the triple-hit count.
-     - Build step 10; listed in signoff/pending.
+     - Not built yet. Every outer drain and the enable node's drain of DLRTP_TS3 are one-volume groups,
+       counted beside the triple hits.
+     - Build step 10: the screen's report for DLRTP_TS3 lists them; listed in signoff/pending.
+   * - R21
+     - GATE high, D = 1, one inverter driving the inverted D to X2 and X4: a 50 fC hit on its pfet drain 2 or
+       10 ns before the enables close leaves the cell storing 0 at tt, ss, sf and fs, 10 fC is enough at tt,
+       ss and fs, and at fs a hit 40 ns early still flips it.
+     - serious
+     - Not built yet. Each group has its own D driver, and only the D pin is shared.
+     - Build step 4: strikes on data-path and enable nodes 2, 10 and 40 ns before the enables close.
+   * - R22
+     - With the DFRTP_DICE slave closing 30 ns after the master opens, a D change 400 ns before CLK falls
+       races into the slave at fs (60 ns edges), and at 60 ns of skew at tt and sf. Liberty corners are tt,
+       ss and ff, so fs would never be simulated.
+     - serious
+     - Not built yet. The enables are derived so that the slave is closed before the master opens at every
+       section, for example by gating each master enable with the slave's.
+     - Build step 8: a race bench at all five sections on the extracted netlist, repeated under mismatch.
+   * - R23
+     - One DICE enable held in write with D opposite: the latch held 1 us at ss and sf and 3 us at tt, but
+       flipped after 600 ns at fs and within 3 us at ff. A real 50 fC hit on an enable driver recovers in
+       70 ns at most, a margin of about 25 times at fs.
+     - minor
+     - sf and fs are corners of the library's sign-off configuration with no Liberty, so every spec row
+       runs at all five sections, and one held-write row runs at fs for twice the worst recovery the bench
+       measures.
+     - Built for the corners: the library's sign-off run covers sf_025C_0v50 and fs_025C_0v50. The
+       held-write row is build step 4.
+   * - R24
+     - Mismatch runs were missing from the CI budget: 30 samples at five sections for four storage cells
+       add about 13 CPU minutes, which takes the 2-core estimate past an hour on paper.
+     - minor
+     - The line is in the budget, one ngspice session serves a cell and section (``reset`` redraws mismatch
+       without a reload), and measured figures decide where tables are made leaner.
+     - Build steps 4 to 9: the CI phase table in the CI document.
+   * - R25
+     - At 0.5 V the channel-strike rows cannot fail. At ss and 50 fC no stack of DLRTP_TS3 and no device of
+       DLRTP_1 flipped when struck, and 500 fC across the whole reset pfet stack left the node at 0.498 V,
+       because the shunt holds a node for about 0.3 ns while the loop takes tens of ns to regenerate.
+     - serious
+     - Channel rows run at 1.8 V, each beside a control case that must flip. At 0.5 V the DLRTP_TS3 rows
+       are junction rows with a bound on the ratio to DLRTP_1's least charge.
+     - Build steps 5 and 9: the control case flips in every run, and the bench exits non-zero when it does
+       not.

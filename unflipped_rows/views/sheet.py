@@ -11,8 +11,10 @@ from unflipped_rows.views.lef import environment
 def render(rules):
     env = environment()
     env.filters["um"] = lambda value: f"{value:.4f}".rstrip("0").rstrip(".")
+    lvt_pfet = rules.devices["pfet"]["model"].endswith("_lvt")
     return env.get_template("template.rst.j2").render(
-        t=rules.template, devices=rules.devices, rules=rules.rules, layers=rules.layers)
+        t=rules.template, devices=rules.devices, rules=rules.rules, layers=rules.layers, lvt_pfet=lvt_pfet,
+        met1_offset=rule_table.track_offset(rules.pin_y_pitch), usable=rule_table.usable_tracks(rules))
 
 
 def main(argv=None):

@@ -8,6 +8,6 @@ module INV_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (13.827, 16.344);
+        (A => Y) = (13.430, 15.842);
     endspecify
 endmodule
