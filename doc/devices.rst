@@ -139,13 +139,15 @@ The next three candidates by FO4 delay at ss:
 
 The fastest candidate with pfet_01v8 (nfet_01v8_lvt 0.42/0.35, pfet_01v8 0.84/0.15) takes 136 ns at ss
 on schematic netlists. Drawn as INV_1 in a scratch copy of the project and extracted by
-``signoff extract``, it takes 239 ns at ss, against 92.8 ns for the chosen devices, so extraction
-shows pfet_01v8_lvt to be faster. Every pfet_01v8_lvt at L 0.35 um fails the high noise margin at fs,
+``signoff extract``, it takes 239 ns at ss, against 92.8 ns for the chosen devices drawn the same way
+(four sites, both channels along x), so extraction shows pfet_01v8_lvt to be faster. Every pfet_01v8_lvt at L 0.35 um fails the high noise margin at fs,
 where the off pfet outruns the on nfet.
 
 The extracted INV_1 is held to the same rule in CI (``make trial``). Its DC figures equal the schematic
-ones, because extraction adds only capacitance. Its FO4 delays at ss are 81.6 ns rising and 104 ns
-falling (92.8 ns mean), and at tt 27.2 ns and 34.4 ns.
+ones, because extraction adds only capacitance. In the ``make check`` run of 2026-12-20 on the three-site
+INV_1, its FO4 delays at ss were 71.5 ns rising and 90.9 ns falling (81.2 ns mean), and at tt 24.0 ns and
+30.2 ns (27.1 ns mean). The four-site drawing gave 92.8 ns at ss and 30.8 ns at tt, so laying both
+channels along y took about 12% off the delay along with a quarter of the area.
 
 The trial's currents and FO4 delays are compared in the tests with a second simulation of the same
 inverter at tt, written apart from the trial's own deck (within 1% for the currents and 5% for each
@@ -162,5 +164,6 @@ extraction. Because every device is lvt, lvtn covers every cell and leakage is h
 
 The pfet is wider than the nfet, so the p side of the row is the larger one. Two rows of 0.42 um nfet
 islands need 1.785 um above VGND and two rows of 0.63 um pfet islands need 2.045 um below VPWR, which
-leaves 0.25 um. The n-well and the nsdm/psdm edge sit at y = 1.91 um, in the middle of it. The 0.80 um
-pfet gate makes INV_1 four sites wide.
+leaves 0.25 um. The n-well and the nsdm/psdm edge sit at y = 1.91 um, in the middle of it. INV_1 lays
+both channels along y, so the 0.80 um pfet gate costs height and the cell is three sites wide (see the
+cells document).

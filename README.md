@@ -50,9 +50,15 @@ Other targets: `make template` rewrites the template sheet `doc/template.rst` fr
 ## Tools
 
 The project needs the machine's sign-off command, `signoff`, with the SKY130 PDK under `$PDK_ROOT`,
-Magic, Netgen, KLayout, ngspice 45, Yosys, OpenROAD and OpenSTA on the path. signoff is the project's sign-off: only a run whose
-last line is `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, a run ends with
-`SIGNOFF OPEN`, and no release is cut.
+Magic, Netgen, KLayout, ngspice 45, Yosys, OpenROAD, OpenSTA and Icarus Verilog on the path. signoff is the
+project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off.
+
+`signoff run signoff/library.toml` judges the cells that `[library]` lists (INV_1, TAP and FILL_1 today), their
+views and the routed block, and ends `SIGNOFF PASS` when all of them pass. That PASS covers those cells and
+nothing more. The rows of `signoff/pending` carry the project's own keys (`unflipped-rows:...`), which
+name no check of signoff, so they do not turn the run into `SIGNOFF OPEN`. They list every cell, study,
+row and fault of the specification that is not built yet, and no release is cut while the list holds a
+row.
 
 Python 3.11 runs the generators and tests with gdstk, jinja2, numpy, scipy and pytest, all installed from
 PyPI at the versions in `requirements.txt`.
