@@ -76,6 +76,15 @@ take their path delays from the typical corner's tables at the middle entry (thi
 Other temperatures are not characterised. Near 0.5 V these devices show temperature inversion, so a
 cold corner is not necessarily faster.
 
+Every functional model, and so every timing view, declares VPWR, VGND, VPB and VNB as inout ports at
+the head of its port list when the macro ``USE_POWER_PINS`` is defined, as the kit's models do. Without
+the macro the port list is the plain one that signoff reads. With it, the routed block's powered netlist
+compiles against the views, and a cell's outputs are x unless VPWR is 1 and VGND is 0 (the ``powered``
+wire in INV_1, which later cells use the same way for their outputs and state). TAP has all four ports
+in Verilog even though its schematic and LEF have only the rails, as the kit's tap cell does, so VPB and
+VNB are left open in the powered netlist. The view writer refuses a model that lacks any of the four
+under the macro or declares them without it.
+
 Leakage and energy are also compared with a second simulation in the tests: the leakage of each input
 state against a separate operating point of the same netlist (within 2%), and the rise energy at 25 fF
 against the load's C V\ :sup:`2` plus an own capacitance that must come out between 0 and 5 fF.

@@ -49,7 +49,7 @@ on all eight cores of this machine and one held to two cores by ``taskset -c 0,1
      - 0
      - 0
    * - tests
-     - pytest, 143 tests, four of them running ngspice and two running Yosys
+     - pytest, 168 tests, four of them running ngspice, two running Yosys and five running Icarus Verilog
      - 70
      - 107
    * - signoff run

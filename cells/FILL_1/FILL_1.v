@@ -1,4 +1,11 @@
 `timescale 1ns / 1ps
 
-module FILL_1 ();
+module FILL_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB
+`endif
+);
 endmodule

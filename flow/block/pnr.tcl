@@ -46,10 +46,14 @@ if {$violations > 0} {
 filler_placement $platform_fill
 check_placement -verbose
 
+# The fillers come after pdn.tcl's global connection, so connect their rails again for the powered netlist.
+global_connect
+
 # results
 write_db $out/6_final.odb
 write_def $out/6_final.def
 write_verilog $out/6_final.v
+write_verilog -include_pwr_gnd $out/6_final_powered.v
 extract_parasitics -ext_model_file $platform_rcx_rules
 write_spef $out/6_final.spef
 report_design_area

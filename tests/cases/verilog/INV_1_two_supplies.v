@@ -1,0 +1,12 @@
+`timescale 1ns / 1ps
+
+module INV_1 (
+`ifdef USE_POWER_PINS
+    inout  VPWR,
+    inout  VGND,
+`endif
+    input  A,
+    output Y
+);
+    assign Y = ~A;
+endmodule

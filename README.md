@@ -16,11 +16,14 @@ table (`tech/rules.toml`), and the LEF views are written from the same shapes.
 Liberty is written for the specification's two corners, `unflipped_rows__tt_025C_0v50` and
 `unflipped_rows__ss_025C_0v50`, from the project's own ngspice runs on the extracted netlists. The
 committed views are in `views/` (LEF, Liberty, and Verilog timing views whose specify delays come from
-the typical Liberty).
+the typical Liberty). The Verilog views gain the supply ports VPWR, VGND, VPB and VNB when
+`USE_POWER_PINS` is defined.
 
 The row is proved by a routed block of 32 INV_1 in four chains, placed and routed by OpenROAD on
 `unflipped_rows_12t` with TAP every 27.6 um and FILL_1 in the gaps, and timed by OpenSTA at tt and ss.
-signoff's routed check runs DRC and LVS on it.
+signoff's routed check runs DRC and LVS on it. OpenROAD writes the routed netlist twice, plain
+(`build/block/6_final.v`) and with its supply connections (`build/block/6_final_powered.v`), and a test
+simulates the two in Icarus Verilog on the same seeded stimulus and compares every output each cycle.
 
 Everything else that the specification asks for (the hardened latches, the voter, the flip-flop, the
 critical-charge search, the ion-track screen, the specification's own block and the planted faults) is
