@@ -186,6 +186,17 @@ def test_taps_garbled_def_cannot_be_read(rules):
         taps.check_file(PLATFORM_CASES / "taps_garbled.def", rules)
 
 
+@pytest.mark.parametrize("case", ["taps_no_master.def", "taps_no_master_placed.def"])
+def test_taps_component_without_master(rules, case):
+    with pytest.raises(taps.DefError, match=r"statement 24: component u_2 has no master$"):
+        taps.check_file(PLATFORM_CASES / case, rules)
+
+
+def test_taps_row_without_orientation(rules):
+    with pytest.raises(taps.DefError, match="statement 8: row ROW_1 has no orientation"):
+        taps.check_file(PLATFORM_CASES / "taps_row_no_orientation.def", rules)
+
+
 def test_taps_cut_off_def_cannot_be_read(rules, tmp_path):
     text = (PLATFORM_CASES / "taps_good.def").read_text()
     (tmp_path / "cut.def").write_text(text[:text.index("END COMPONENTS")])

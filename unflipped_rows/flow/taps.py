@@ -11,8 +11,10 @@ SECTIONS = {"COMPONENTS", "PINS", "NETS", "SPECIALNETS", "VIAS", "BLOCKAGES", "R
 STATEMENTS = {"VERSION", "DIVIDERCHAR", "BUSBITCHARS", "DESIGN", "TECHNOLOGY", "UNITS", "DIEAREA", "ROW", "TRACKS",
               "GCELLGRID", "HISTORY"}
 NUMBER = r"-?\d+"
-ROW = re.compile(rf"^ROW (\S+) (\S+) ({NUMBER}) ({NUMBER}) (\S+)(?: DO (\d+) BY (\d+)(?: STEP ({NUMBER}) ({NUMBER}))?)?$")
-COMPONENT = re.compile(r"^- (\S+) (\S+)(.*)$")
+ORIENTATIONS = ("N", "S", "E", "W", "FN", "FS", "FE", "FW")
+ROW = re.compile(rf"^ROW (\S+) (\S+) ({NUMBER}) ({NUMBER}) ({'|'.join(ORIENTATIONS)})"
+                 rf"(?: DO (\d+) BY (\d+)(?: STEP ({NUMBER}) ({NUMBER}))?)?$")
+COMPONENT = re.compile(r"^- (\S+) ([^\s+]\S*)(.*)$")
 PLACE = re.compile(rf"\+ (?:PLACED|FIXED|COVER) \( ({NUMBER}) ({NUMBER}) \) (\S+)")
 
 
@@ -61,6 +63,8 @@ def read_def(text, source="DEF"):
             elif section == "COMPONENTS":
                 found = COMPONENT.match(statement)
                 if not found:
+                    if len(words) >= 2 and words[0] == "-" and (len(words) == 2 or words[2].startswith("+")):
+                        raise DefError(f"{where}: component {words[1]} has no master")
                     raise DefError(f"{where}: not a component: {statement[:60]!r}")
                 name, master, rest = found.groups()
                 place = PLACE.search(rest)
@@ -83,6 +87,9 @@ def read_def(text, source="DEF"):
         elif keyword == "ROW":
             found = ROW.match(statement)
             if not found:
+                placed = len(words) >= 5 and all(re.fullmatch(NUMBER, word) for word in words[3:5])
+                if placed and (len(words) == 5 or words[5] not in ORIENTATIONS):
+                    raise DefError(f"{where}: row {words[1]} has no orientation: {statement[:60]!r}")
                 raise DefError(f"{where}: row not understood: {statement[:60]!r}")
             name, _, x, y, _, across, up, step, _ = found.groups()
             if up not in (None, "1"):
