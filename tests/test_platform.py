@@ -150,6 +150,20 @@ def test_odd_tap_pitch_fails(rules):
         rule_table.tap_pitch_sites(rules, 59)
 
 
+@pytest.mark.parametrize("sites, shown", [(0, "0"), (-4, "-4"), (2.0, "2.0")])
+def test_tap_pitch_that_is_no_count_of_sites(rules, sites, shown):
+    with pytest.raises(rule_table.RuleError, match=rf"a tap pitch of {re.escape(shown)} sites is not a count of sites"):
+        rule_table.tap_pitch_sites(rules, sites)
+
+
+@pytest.mark.parametrize("sites", [0, -4, 2.0])
+def test_table_with_a_tap_pitch_that_is_no_count_does_not_load(sites):
+    def garble(data):
+        data["template"]["tap_pitch_sites"] = sites
+    with pytest.raises(rule_table.RuleError, match="template entry 'tap_pitch_sites' is not a positive count"):
+        rules_with(garble)
+
+
 def test_tap_distance_is_half_the_pitch(rules):
     assert rule_table.tap_pitch_sites(rules) == 60
     assert rule_table.tap_distance(rules) == pytest.approx(13.8)
