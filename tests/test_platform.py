@@ -251,6 +251,22 @@ def test_report_with_a_garbled_line_cannot_be_read():
         timing.read_path(text)
 
 
+@pytest.mark.parametrize("case, message", [
+    ("two_stages_no_corner.rpt", "no Corner line"),
+    ("two_stages_no_header.rpt", "no table with Cap, Slew, Delay and Time columns"),
+    ("ports_only.rpt", "the path goes through no cell"),
+])
+def test_report_missing_a_part_cannot_be_read(case, message):
+    with pytest.raises(timing.TimingError, match=rf"{case}: {message}$"):
+        timing.read_path_file(PLATFORM_CASES / case)
+
+
+def test_hand_sum_of_a_path_without_stages():
+    path = timing.Path("a", "y", "tt", [], 0.0)
+    with pytest.raises(timing.TimingError, match="a to y: the path has no cell stages to sum"):
+        timing.compare(path, timing.read_tables(CASES / "characterise" / "mini.lib"), TOLERANCE)
+
+
 def test_missing_report(tmp_path):
     with pytest.raises(timing.TimingError, match="sta_tt.rpt"):
         timing.read_path_file(tmp_path / "sta_tt.rpt")

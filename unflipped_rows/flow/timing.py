@@ -173,6 +173,8 @@ def read_tables(path):
 def compare(path, tables, tolerance):
     """The path's cell delays summed by hand, and where a stage's delay or slew, or the sum, is off by more than
     tolerance (a fraction of the hand value)."""
+    if not path.stages:
+        raise TimingError(f"{path.startpoint} to {path.endpoint}: the path has no cell stages to sum")
     faults, by_hand, reported = [], 0.0, 0.0
     for stage in path.stages:
         delay, slew = tables.stage(stage)
