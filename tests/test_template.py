@@ -1,5 +1,6 @@
 import importlib.util
 
+import gdstk
 import pytest
 
 from unflipped_rows import build, rules as rule_table
@@ -39,6 +40,57 @@ def test_template_faults(mutation, expected, rules, tmp_path):
     cell = getattr(mutations, mutation)(build.load_layout("INV_1").build(rules))
     found = template.faults(drawn(cell, tmp_path), rules)
     assert any(expected in fault for fault in found), found
+
+
+def drawn_finely(cell, tmp_path):
+    # A 0.1 nm database unit, so that offsets under the template's tolerance survive the GDS.
+    library = gdstk.Library("unflipped_rows", unit=1e-6, precision=1e-10)
+    library.add(cell.gds_cell())
+    path = tmp_path / f"{cell.name}.gds"
+    library.write_gds(str(path))
+    return template.read_cell(path, cell.name)
+
+
+@pytest.mark.parametrize("offset, shown", [(0.002, "1.912"), (-0.002, "1.908"), (0.0006, "1.9106")])
+def test_nwell_edge_past_the_tolerance(offset, shown, rules, tmp_path):
+    cell = mutations.nudged_nwell(build.load_layout("INV_1").build(rules), offset)
+    assert template.faults(drawn_finely(cell, tmp_path), rules) == [f"INV_1: nwell edge at y = {shown}, not 1.91"]
+
+
+@pytest.mark.parametrize("offset", [0.0004, -0.0004])
+def test_nwell_edge_within_the_tolerance_passes(offset, rules, tmp_path):
+    cell = mutations.nudged_nwell(build.load_layout("INV_1").build(rules), offset)
+    drawn_cell = drawn_finely(cell, tmp_path)
+    nwell = rules.layer("nwell")
+    bottom = drawn_cell.get_polygons(layer=nwell[0], datatype=nwell[1])[0].bounding_box()[0][1]
+    assert bottom == pytest.approx(rules.nwell_edge + offset, abs=1e-9)
+    assert template.faults(drawn_cell, rules) == []
+
+
+def test_cell_without_nwell(rules, tmp_path):
+    cell = mutations.no_nwell(build.load_layout("INV_1").build(rules))
+    found = template.faults(drawn(cell, tmp_path), rules)
+    assert "INV_1: no nwell; the template has one from y = 1.91" in found, found
+
+
+def test_cell_without_boundary(rules, tmp_path):
+    cell = mutations.no_boundary(build.load_layout("INV_1").build(rules))
+    assert template.faults(drawn(cell, tmp_path), rules) == ["INV_1 has 0 boundary rectangles, not one"]
+    with pytest.raises(template.TemplateError, match="^INV_1 has 0 boundary rectangles, not one$"):
+        template.check(tmp_path / "INV_1.gds", "INV_1", rules)
+
+
+def test_boundary_that_is_not_a_rectangle(rules, tmp_path):
+    cell = mutations.no_boundary(build.load_layout("INV_1").build(rules))
+    gds_cell = cell.gds_cell()
+    layer, datatype = rules.layer("prboundary")
+    notch = [(0, 0), (cell.width, 0), (cell.width, 2.04), (0.92, 2.04), (0.92, cell.height), (0, cell.height)]
+    gds_cell.add(gdstk.Polygon(notch, layer=layer, datatype=datatype))
+    library = gdstk.Library("unflipped_rows", unit=1e-6, precision=1e-9)
+    library.add(gds_cell)
+    library.write_gds(str(tmp_path / "INV_1.gds"))
+    found = template.faults(template.read_cell(tmp_path / "INV_1.gds", "INV_1"), rules)
+    assert found == ["INV_1: the boundary is not a rectangle"]
 
 
 def test_check_raises_on_a_fault(rules, tmp_path):

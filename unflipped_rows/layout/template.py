@@ -45,6 +45,10 @@ def faults(cell, rules):
     if len(boundary) != 1:
         return [f"{cell.name} has {len(boundary)} boundary rectangles, not one"]
     x0, y0, x1, y1 = boundary[0]
+    layer, datatype = rules.layer("prboundary")
+    outline, = cell.get_polygons(layer=layer, datatype=datatype)
+    if abs(outline.area() - (x1 - x0) * (y1 - y0)) > TOLERANCE * (x1 - x0 + y1 - y0):
+        return [f"{cell.name}: the boundary is not a rectangle"]
     width = x1 - x0
     if not (_near(x0, 0) and _near(y0, 0)):
         found.append(f"{cell.name}: the boundary starts at ({x0:g}, {y0:g}), not at the origin")
@@ -72,7 +76,10 @@ def faults(cell, rules):
             found.append(f"{cell.name}: li1 pin at ({x:g}, {y:g}) is {box[2] - box[0]:g} um wide, not {rules.pin_width:g}")
 
     # wells and implants
-    for box in _boxes(cell, rules.layer("nwell")):
+    wells = _boxes(cell, rules.layer("nwell"))
+    if not wells:
+        found.append(f"{cell.name}: no nwell; the template has one from y = {rules.nwell_edge:g}")
+    for box in wells:
         if not _near(box[1], rules.nwell_edge):
             found.append(f"{cell.name}: nwell edge at y = {box[1]:g}, not {rules.nwell_edge:g}")
         well = rules.nwell_overhang

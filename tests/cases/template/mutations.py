@@ -42,3 +42,26 @@ def high_implant(cell):
     """nsdm and psdm meeting one track higher than the template's edge."""
     cell = _replace(cell, lambda s: s.layer == "nsdm", lambda b: (b[0], b[1], b[2], b[3] + 0.34))
     return _replace(cell, lambda s: s.layer == "psdm", lambda b: (b[0], b[1] + 0.34, b[2], b[3]))
+
+
+def _drop(cell, layer):
+    kept = [shape for shape in cell.shapes if shape.layer != layer]
+    assert len(kept) < len(cell.shapes), "the mutation found nothing to drop"
+    cell.shapes = kept
+    return cell
+
+
+def no_boundary(cell):
+    """The prBoundary rectangle left out."""
+    return _drop(cell, "prboundary")
+
+
+def no_nwell(cell):
+    """The n-well left out."""
+    return _drop(cell, "nwell")
+
+
+def nudged_nwell(cell, offset):
+    """The n-well's lower edge moved by offset um."""
+    return _replace(cell, lambda s: s.layer == "nwell",
+                    lambda b: (b[0], b[1] + offset, b[2], b[3]))
