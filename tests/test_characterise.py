@@ -47,6 +47,20 @@ def test_missing_edge_is_an_error():
         measure.edge(time, numpy.zeros_like(time), SUPPLY, True, "flat")
 
 
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("short, settles", [(0.025, False), (0.019, True)])
+def test_settled_within_two_percent_of_the_rail(rising, short, settles):
+    time, wave = ramp_wave(10e-9, 10e-9, rising)
+    end = SUPPLY * (1 - short) if rising else SUPPLY * short
+    wave = numpy.append(wave, end)
+    assert measure.settled(wave, SUPPLY, rising) is settles
+
+
+def test_settled_of_an_empty_wave():
+    with pytest.raises(measure.MeasureError, match="holds no samples"):
+        measure.settled(numpy.array([]), SUPPLY, True)
+
+
 def test_delivered_charge_removes_standing_current():
     time = numpy.linspace(0, 10e-9, 1001)
     current = numpy.full_like(time, -1e-12)
@@ -95,6 +109,22 @@ def test_garbled_function(text):
         function.parse(text)
 
 
+@pytest.mark.parametrize("text, symbol", [("A $ B", "$"), ("!(A # B", "#"), ("A & 2", "2")])
+def test_function_with_an_unknown_symbol(text, symbol):
+    with pytest.raises(function.FunctionError) as error:
+        function.parse(text)
+    assert str(error.value) == f"{text!r}: unknown symbol {symbol!r}"
+
+
+def test_description_with_an_unknown_symbol(tmp_path):
+    folder = tmp_path / "cells" / "INV_1"
+    folder.mkdir(parents=True)
+    (folder / "INV_1.spice").write_text((ROOT / "cells" / "INV_1" / "INV_1.spice").read_text())
+    (folder / "cell.toml").write_text('[pins.A]\ndirection = "input"\n[pins.Y]\ndirection = "output"\nfunction = "!B $"\n')
+    with pytest.raises(cell_model.CellError, match=r"output Y: '!B \$': unknown symbol '\$'$"):
+        cell_model.load("INV_1", root=tmp_path)
+
+
 # index
 
 def result_with(top_slew):
@@ -131,6 +161,23 @@ def test_bad_leakage_logs(case, message):
     text = (CASES / "characterise" / case).read_text()
     with pytest.raises(session.SessionError, match=message):
         session.parse_leakage(text, 2)
+
+
+def test_leakage_that_is_not_a_number():
+    text = (CASES / "characterise" / "leakage_good.log").read_text().replace("leakage 1 4.76304e-12", "leakage 1 4.76e-12A")
+    with pytest.raises(session.SessionError, match="leakage 1 is not a number: '4.76e-12A'"):
+        session.parse_leakage(text, 2)
+
+
+def test_waves_missing_a_probe():
+    with pytest.raises(session.SessionError, match="waves_two_columns.txt: 2 columns, not 3$"):
+        session.parse_waves(CASES / "characterise" / "waves_two_columns.txt", ["v(a)", "v(y)"], 2e-9)
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt. input contained no data")
+def test_waves_without_samples():
+    with pytest.raises(session.SessionError, match="waves_empty.txt: holds no waveform samples"):
+        session.parse_waves(CASES / "characterise" / "waves_empty.txt", ["v(a)", "v(y)"], 2e-9)
 
 
 def test_waves_short_of_the_stop_time(tmp_path):
@@ -249,6 +296,12 @@ def test_committed_timing_view_matches_committed_liberty():
     (related, pin, _, rise, fall), = verilog.path_delays(library, "INV_1")
     text = (ROOT / "views" / "verilog" / "INV_1.v").read_text()
     assert f"({related} => {pin}) = ({rise:.3f}, {fall:.3f});" in text
+
+
+@pytest.mark.parametrize("case", ["bare_word.lib", "bare_word_with_semicolon.lib"])
+def test_liberty_group_holding_a_bare_word(case):
+    with pytest.raises(liberty_reader.LibertyError, match="^dont_touch is neither an attribute nor a group$"):
+        liberty_reader.parse((CASES / "characterise" / case).read_text())
 
 
 def test_unreadable_liberty():

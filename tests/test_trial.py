@@ -150,6 +150,12 @@ def test_missing_measurement_raises():
         trial.parse_log(log(drop="ioff_p"), LABELS, "ss")
 
 
+def test_log_cut_off_inside_a_section_raises():
+    text = log()
+    with pytest.raises(trial.TrialError, match="corner tt: section 'transient' is not closed"):
+        trial.parse_log(text[:text.rindex("trial end")], LABELS, "tt")
+
+
 def test_garbled_line_raises():
     text = log().replace("trial d000 ion_p 4.2E-09", "trial d000 ion_p = 4.2E-09 A")
     with pytest.raises(trial.TrialError, match="corner ff: unparsed line"):
@@ -166,11 +172,28 @@ def test_current_without_value_raises():
         trial.parse_log(log(replace={"ioff_n": ""}), LABELS, "fs")
 
 
+def transfer_rows():
+    return ["v-sweep v(dc_y_d000)"] + [f"{index * trial.SWEEP_STEP:.8e} 0.25" for index in range(trial.SWEEP_POINTS)]
+
+
 def test_transfer_curve_with_nan_raises():
-    rows = ["v-sweep v(dc_y_d000)"]
-    rows += [f"{index * trial.SWEEP_STEP:.8e} 0.25" for index in range(trial.SWEEP_POINTS)]
+    rows = transfer_rows()
     rows[100] = rows[100].replace("0.25", "nan")
     with pytest.raises(trial.TrialError, match="cand A at tt"):
+        trial.parse_transfer("\n".join(rows), "d000", "cand A", "tt")
+
+
+def test_transfer_curve_with_a_garbled_row_raises():
+    rows = transfer_rows()
+    rows[100] = rows[100].replace("0.25", "0.25V")
+    with pytest.raises(trial.TrialError, match="cand A at tt: transfer curve has an unparsed row"):
+        trial.parse_transfer("\n".join(rows), "d000", "cand A", "tt")
+
+
+def test_transfer_curve_cut_short_raises():
+    rows = transfer_rows()[:-1]
+    with pytest.raises(trial.TrialError, match=f"cand A at tt: transfer curve has {trial.SWEEP_POINTS - 1} points, "
+                                               f"not {trial.SWEEP_POINTS}"):
         trial.parse_transfer("\n".join(rows), "d000", "cand A", "tt")
 
 

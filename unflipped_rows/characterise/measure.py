@@ -34,6 +34,8 @@ def edge(time, wave, supply, rising, what):
 
 
 def settled(wave, supply, rising, share=0.02):
+    if len(wave) == 0:
+        raise MeasureError("the waveform holds no samples, so it cannot have settled")
     target = supply if rising else 0.0
     return abs(float(wave[-1]) - target) <= share * supply
 

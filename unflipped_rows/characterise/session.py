@@ -124,6 +124,8 @@ def parse_waves(path, probes, stop):
         data = numpy.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise SessionError(f"{path}: cannot read the waveforms ({error})") from None
+    if data.size == 0:
+        raise SessionError(f"{path}: holds no waveform samples")
     if data.shape[1] != len(probes) + 1:
         raise SessionError(f"{path}: {data.shape[1]} columns, not {len(probes) + 1}")
     if not numpy.all(numpy.isfinite(data)):
