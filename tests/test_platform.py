@@ -170,6 +170,20 @@ def test_odd_tap_pitch_fails(rules):
         rule_table.tap_pitch_sites(rules, 59)
 
 
+@pytest.mark.parametrize("sites, shown", [(0, "0"), (-4, "-4"), (2.0, "2.0")])
+def test_tap_pitch_that_is_no_count_of_sites(rules, sites, shown):
+    with pytest.raises(rule_table.RuleError, match=rf"a tap pitch of {re.escape(shown)} sites is not a count of sites"):
+        rule_table.tap_pitch_sites(rules, sites)
+
+
+@pytest.mark.parametrize("sites", [0, -4, 2.0])
+def test_table_with_a_tap_pitch_that_is_no_count_does_not_load(sites):
+    def garble(data):
+        data["template"]["tap_pitch_sites"] = sites
+    with pytest.raises(rule_table.RuleError, match="template entry 'tap_pitch_sites' is not a positive count"):
+        rules_with(garble)
+
+
 def test_tap_distance_is_half_the_pitch(rules):
     assert rule_table.tap_pitch_sites(rules) == 60
     assert rule_table.tap_distance(rules) == pytest.approx(13.8)
@@ -204,6 +218,17 @@ def test_taps_a_row_without_its_first_tap(rules):
 def test_taps_garbled_def_cannot_be_read(rules):
     with pytest.raises(taps.DefError, match="TAP_garbled"):
         taps.check_file(PLATFORM_CASES / "taps_garbled.def", rules)
+
+
+@pytest.mark.parametrize("case", ["taps_no_master.def", "taps_no_master_placed.def"])
+def test_taps_component_without_master(rules, case):
+    with pytest.raises(taps.DefError, match=r"statement 24: component u_2 has no master$"):
+        taps.check_file(PLATFORM_CASES / case, rules)
+
+
+def test_taps_row_without_orientation(rules):
+    with pytest.raises(taps.DefError, match="statement 8: row ROW_1 has no orientation"):
+        taps.check_file(PLATFORM_CASES / "taps_row_no_orientation.def", rules)
 
 
 def test_taps_cut_off_def_cannot_be_read(rules, tmp_path):
@@ -244,6 +269,22 @@ def test_report_with_a_garbled_line_cannot_be_read():
     text = (PLATFORM_CASES / "two_stages.rpt").read_text().replace("v u2/Y (INV_1)", "v u2/Y INV_1")
     with pytest.raises(timing.TimingError, match="not understood"):
         timing.read_path(text)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("two_stages_no_corner.rpt", "no Corner line"),
+    ("two_stages_no_header.rpt", "no table with Cap, Slew, Delay and Time columns"),
+    ("ports_only.rpt", "the path goes through no cell"),
+])
+def test_report_missing_a_part_cannot_be_read(case, message):
+    with pytest.raises(timing.TimingError, match=rf"{case}: {message}$"):
+        timing.read_path_file(PLATFORM_CASES / case)
+
+
+def test_hand_sum_of_a_path_without_stages():
+    path = timing.Path("a", "y", "tt", [], 0.0)
+    with pytest.raises(timing.TimingError, match="a to y: the path has no cell stages to sum"):
+        timing.compare(path, timing.read_tables(CASES / "characterise" / "mini.lib"), TOLERANCE)
 
 
 def test_missing_report(tmp_path):
