@@ -85,6 +85,7 @@ def faults(cell, rules):
         well = rules.nwell_overhang
         if not _near(box[3], rules.height + well) or not (_near(box[0], -well) and _near(box[2], width + well)):
             found.append(f"{cell.name}: nwell {box} does not span the cell up to the overhang")
+
     # implant edge: full-width nsdm below and psdm above, and no other edge close enough to meet it at a corner
     edge, spacing = rules.implant_edge, rules["implant.spacing"]
     nsdm, psdm = _boxes(cell, rules.layer("nsdm")), _boxes(cell, rules.layer("psdm"))
