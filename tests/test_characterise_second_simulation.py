@@ -6,56 +6,75 @@ from unflipped_rows.characterise import cell as cell_model, function, run, sessi
 from helpers import CASES
 
 NETLIST = CASES / "trial" / "inv_schematic.spice"
+KIT_DEVICES = CASES / "characterise" / "inv_kit_devices.spice"
 CORNER = {"name": "tt_025C_0v50", "process": "tt", "vdd": 0.5, "temp": 25.0}
+SLOW = {"name": "ss_025C_0v50", "process": "ss", "vdd": 0.5, "temp": 25.0}
 LOADS = [0.5e-15, 25e-15]
 
-OPERATING_POINT = """* second simulation: leakage of the schematic inverter in each state
-.lib "{library}" tt
-.temp 25
+# The reference operating point runs at a gmin far under the characteriser's, so that gmin adds nothing to it.
+REFERENCE_GMIN = 1e-21
+LEAKAGE_TOLERANCE = 0.01
+
+# power that a gmin of 1e-15 S draws across one junction reverse-biased by the supply
+GMIN_SHIFT = 1e-15 * SLOW["vdd"] ** 2
+
+# Each state has an inverter and sources of its own, so one operating point gives both.
+OPERATING_POINT = """* second simulation: leakage of an inverter in each input state
+.lib "{library}" {process}
+.temp {temp:g}
 .include "{netlist}"
 .option gmin={gmin:g}
-vdd vdd 0 0.5
-vlow low 0 0
-vhigh high 0 0.5
-xlow 0 0 vdd vdd low ylow inv_schematic
-xhigh 0 0 vdd vdd high yhigh inv_schematic
+vdd0 vdd0 0 {vdd:g}
+vin0 a0 0 0
+x0 0 0 vdd0 vdd0 a0 y0 inv_kit_devices
+vdd1 vdd1 0 {vdd:g}
+vin1 a1 0 {vdd:g}
+x1 0 0 vdd1 vdd1 a1 y1 inv_kit_devices
 .control
 op
-echo "state0 $&i(vdd)"
+let power0 = -{vdd:g} * i(vdd0)
+let power1 = -{vdd:g} * (i(vdd1) + i(vin1))
+echo "power !A $&power0"
+echo "power A $&power1"
 .endc
 .end
 """
 
 
+def inverter(name):
+    return cell_model.CellModel(name, ["VGND", "VNB", "VPB", "VPWR", "A", "Y"], ["A"], {"Y": ("!A", function.parse("!A"))},
+                                [cell_model.Arc("Y", "A", "negative_unate", [{}])], False)
+
+
 @pytest.fixture(scope="module")
 def characterised(tmp_path_factory):
-    tree = function.parse("!A")
-    model = cell_model.CellModel("inv_schematic", ["VGND", "VNB", "VPB", "VPWR", "A", "Y"], ["A"], {"Y": ("!A", tree)},
-                                 [cell_model.Arc("Y", "A", "negative_unate", [{}])], False)
     index = {"slew": [1e-9, 100e-9], "load": LOADS, "response": 2e-6}
-    return run.characterise(model, CORNER, index, tmp_path_factory.mktemp("char"), netlist=NETLIST)
+    return run.characterise(inverter("inv_schematic"), CORNER, index, tmp_path_factory.mktemp("char"), netlist=NETLIST)
+
+
+def operating_points(folder):
+    """{when: watts} of the second simulation."""
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(session.SPICE_INIT)
+    deck = OPERATING_POINT.format(library=session.model_library(), process=SLOW["process"], temp=SLOW["temp"],
+                                  netlist=KIT_DEVICES.resolve(), gmin=REFERENCE_GMIN, vdd=SLOW["vdd"])
+    (folder / "deck.spice").write_text(deck)
+    ran = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stdout[-2000:]
+    found = dict(line.split()[1:] for line in ran.stdout.splitlines() if line.startswith("power "))
+    assert set(found) == {"!A", "A"}, ran.stdout[-2000:]
+    return {when: float(watts) for when, watts in found.items()}
 
 
 @pytest.mark.ngspice
-def test_leakage_matches_an_operating_point(characterised, tmp_path):
-    (tmp_path / ".spiceinit").write_text(session.SPICE_INIT)
-    # Two inverters share one supply, so each state is read from its own deck.
-    totals = []
-    for state in (0, 1):
-        deck = OPERATING_POINT.format(library=session.model_library(), netlist=NETLIST.resolve(), gmin=session.LEAKAGE_GMIN)
-        if state:
-            deck = deck.replace("xlow 0 0 vdd vdd low ylow", "xlow 0 0 vdd vdd high ylow")
-        else:
-            deck = deck.replace("xhigh 0 0 vdd vdd high yhigh", "xhigh 0 0 vdd vdd low yhigh")
-        (tmp_path / "deck.spice").write_text(deck)
-        ran = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True)
-        assert ran.returncode == 0, ran.stdout[-2000:]
-        line = next(line for line in ran.stdout.splitlines() if line.startswith("state0 "))
-        totals.append(-float(line.split()[1]) * 0.5 / 2)
-    stated = {state["when"]: state["watts"] for state in characterised["leakage"]}
-    assert stated["!A"] == pytest.approx(totals[0], rel=0.02)
-    assert stated["A"] == pytest.approx(totals[1], rel=0.02)
-    assert stated["A"] != pytest.approx(stated["!A"], rel=0.5)
+def test_leakage_matches_an_operating_point_free_of_gmin(tmp_path):
+    # These devices leak so little at ss that a gmin of 1e-15 S would read each state 3% to 5% high.
+    index = {"slew": [10e-9], "load": [LOADS[0]], "response": 100e-6}
+    result = run.characterise(inverter("inv_kit_devices"), SLOW, index, tmp_path / "char", netlist=KIT_DEVICES, check=False)
+    stated = {state["when"]: state["watts"] for state in result["leakage"]}
+    for when, reference in operating_points(tmp_path / "second").items():
+        assert GMIN_SHIFT > 2 * LEAKAGE_TOLERANCE * reference, f"{when}: too leaky to tell the gmin apart"
+        assert stated[when] == pytest.approx(reference, rel=LEAKAGE_TOLERANCE, abs=0), when
 
 
 @pytest.mark.ngspice

@@ -13,7 +13,10 @@ MODEL_LIBRARY = pathlib.PurePosixPath("sky130A/libs.tech/combined/sky130.lib.spi
 SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 STEPS = 400
-LEAKAGE_GMIN = 1e-15
+
+# At gmin 1e-15 every reverse-biased junction gains about 0.5 fA, which reads the kit inverter's ss leakage 12%
+# high. From 1e-18 down the figures no longer move.
+LEAKAGE_GMIN = 1e-18
 SUPPLY_LEVELS = {"VPWR": 1.0, "VPB": 1.0, "VGND": 0.0, "VNB": 0.0}
 
 
