@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 LIBRARY := signoff/library.toml
 CELLS := INV_1 TAP FILL_1
-CORNERS := tt_025C_0v50 ss_025C_0v50
+CORNERS := tt_025C_0v50 ss_025C_0v50 ff_025C_0v50
 TYPICAL_LIB := build/lib/unflipped_rows__tt_025C_0v50.lib
 
 BUILD_CELLS = $(PYTHON) -m unflipped_rows.build && $(PYTHON) -m unflipped_rows.views.sheet --out build/doc/template.rst

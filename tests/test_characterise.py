@@ -51,7 +51,7 @@ def test_delivered_charge_removes_standing_current():
     time = numpy.linspace(0, 10e-9, 1001)
     current = numpy.full_like(time, -1e-12)
     current[(time >= 2e-9) & (time < 4e-9)] -= 1e-6
-    assert measure.delivered_charge(time, current) == pytest.approx(2e-15, rel=0.01)
+    assert measure.delivered_charge(time, current) == pytest.approx(2e-15, rel=0.01, abs=0)
 
 
 # side states
@@ -68,13 +68,27 @@ def test_slowest_side_state_is_kept(order):
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_probe_keeps_the_longest_delay_and_slew_of_different_edges(order):
-    edges = [{"delay": 9e-9, "slew": 2e-9}, {"delay": 3e-9, "slew": 7e-9}]
+    edges = [{"delay": 9e-9, "slew": 2e-9, "load": run.LOADS[-1]}, {"delay": 3e-9, "slew": 7e-9, "load": run.LOADS[-1]}]
     assert run.worst([edges[k] for k in order]) == (9e-9, 7e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_probe_keeps_the_shortest_slew_at_the_smallest_load(order):
+    edges = [{"delay": 1e-9, "slew": 0.9e-9, "load": run.LOADS[0]}, {"delay": 1e-9, "slew": 0.6e-9, "load": run.LOADS[0]}]
+    assert run.fastest([edges[k] for k in order]) == 0.6e-9
+
+
+def test_probe_takes_each_figure_at_its_own_load():
+    edges = [{"delay": 9e-9, "slew": 7e-9, "load": run.LOADS[-1]}, {"delay": 20e-9, "slew": 0.5e-9, "load": run.LOADS[0]}]
+    assert run.worst(edges) == (9e-9, 7e-9)
+    assert run.fastest(edges) == 0.5e-9
 
 
 def test_probe_with_nothing_measured():
     with pytest.raises(run.CharacteriseError, match="no arc"):
         run.worst([])
+    with pytest.raises(run.CharacteriseError, match="no arc"):
+        run.fastest([{"delay": 9e-9, "slew": 7e-9, "load": run.LOADS[-1]}])
 
 
 def test_majority_has_two_side_states_per_input():
@@ -112,10 +126,68 @@ def test_slew_at_the_largest_index_passes():
     run.check_index(result_with(100e-9))
 
 
-def test_slew_index_covers_the_worst_slew():
-    index = run.slew_index(203e-9)
-    assert index[0] == run.SLEW_FLOOR and index[-1] >= run.SLEW_HEADROOM * 203e-9
-    assert all(b > a for a, b in zip(index, index[1:]))
+def test_slew_index_spans_the_fastest_to_the_worst_slew():
+    index = run.slew_index(5.44e-9, 134.9e-9)
+    assert index == [5e-9, 12.6e-9, 31.6e-9, 79.5e-9, 200e-9]
+    assert index[-1] >= run.SLEW_HEADROOM * 134.9e-9
+
+
+@pytest.mark.parametrize("fastest, bottom", [(5e-9, 5e-9), (4.99e-9, 4e-9), (0.7569e-9, 0.6e-9)])
+def test_least_slew_index_is_the_preferred_number_at_or_under_the_fastest_slew(fastest, bottom):
+    assert run.slew_index(fastest, 40e-9)[0] == pytest.approx(bottom, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("worst, top", [(40e-9, 50e-9), (40.01e-9, 60e-9)])
+def test_largest_slew_index_is_the_preferred_number_over_the_worst_slew_with_headroom(worst, top):
+    assert run.slew_index(2e-9, worst)[-1] == pytest.approx(top, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("fastest, worst", [(6e-9, 5e-9), (0.0, 5e-9), (-1e-9, 5e-9)])
+def test_slews_that_make_no_index(fastest, worst):
+    with pytest.raises(run.CharacteriseError, match="do not make an index"):
+        run.slew_index(fastest, worst)
+
+
+# corners
+
+def test_corners_of_a_configuration_and_its_include():
+    path = CASES / "characterise" / "corners.toml"
+    assert [corner["name"] for corner in run.corners(path)] == ["tt", "ss", "ff", "fs"]
+    assert [corner["name"] for corner in run.corners(path, liberty=True)] == ["tt", "ss", "ff"]
+    assert run.corners(path, liberty=False) == [{"name": "fs", "process": "fs", "vdd": 0.5, "temp": 25.0}]
+
+
+def test_the_project_characterises_the_locked_corners():
+    names = [corner["name"] for corner in run.corners(liberty=True)]
+    assert {"tt_025C_0v50", "ss_025C_0v50"} <= set(names)
+
+
+def test_corner_without_a_process(tmp_path):
+    path = tmp_path / "library.toml"
+    path.write_text('[[corner]]\nname = "ff"\nvdd = 0.5\ntemp = 25\nlib = ["ff.lib"]\n')
+    with pytest.raises(run.CharacteriseError, match="corner ff has no process"):
+        run.corners(path)
+
+
+def test_configuration_whose_include_is_missing(tmp_path):
+    path = tmp_path / "library.toml"
+    path.write_text('include = "tests/cases/characterise/no_such_limits.toml"\n')
+    with pytest.raises(run.CharacteriseError, match="no_such_limits.toml"):
+        run.corners(path)
+
+
+def test_garbled_configuration(tmp_path):
+    path = tmp_path / "library.toml"
+    path.write_text('[[corner]\nname = "tt"\n')
+    with pytest.raises(run.CharacteriseError, match="library.toml"):
+        run.corners(path)
+
+
+def test_configuration_with_no_liberty(tmp_path):
+    path = tmp_path / "library.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 0.5\ntemp = 25\n')
+    with pytest.raises(run.CharacteriseError, match="no \\[\\[corner\\]\\] with a Liberty file"):
+        run.corners(path, liberty=True)
 
 
 # ngspice output
@@ -207,6 +279,7 @@ def test_liberty_text_reads_back():
     timing = cell.one("pin", "Y").one("timing")
     assert timing.table("cell_rise") == [[1, 2], [3, 4]]
     assert cell.one("pin", "A").attributes["fall_capacitance"] == "0.0031"
+    assert cell.one("pin", "A").attributes["max_transition"] == "10"
 
 
 @pytest.mark.parametrize("rise, fall", [(3e-15, 3.1e-15), (3.1e-15, 3e-15)])

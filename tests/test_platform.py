@@ -231,7 +231,7 @@ def test_missing_report(tmp_path):
         timing.read_path_file(tmp_path / "sta_tt.rpt")
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_routed_block_worst_path_against_liberty(corner):
     path = timing.read_path_file(BLOCK / f"sta_{corner}.rpt")
     tables = timing.read_tables(BUILT_PLATFORM / f"unflipped_rows__{corner}_025C_0v50.lib")
@@ -286,7 +286,7 @@ def test_largest_slew_index_of_a_case_library():
     assert timing.largest_slew_index(CASES / "characterise" / "mini.lib") == 100
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_slew_index_covers_the_routed_block(corner):
     _, found, slew = timing.read_worst_slew(BLOCK / f"slew_{corner}.rpt")
     top = timing.largest_slew_index(BUILT_PLATFORM / f"unflipped_rows__{corner}_025C_0v50.lib")

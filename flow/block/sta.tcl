@@ -1,11 +1,12 @@
-# OpenSTA: the routed block at tt and ss, with the parasitics that OpenROAD extracted.
+# OpenSTA: the routed block at tt, ss and ff, with the parasitics that OpenROAD extracted.
 set platform [expr {[info exists ::env(PLATFORM)] ? $::env(PLATFORM) : "build/platform"}]
 set out [expr {[info exists ::env(BLOCK_OUT)] ? $::env(BLOCK_OUT) : "build/block"}]
 source $platform/config.tcl
 
-define_corners tt ss
+define_corners tt ss ff
 read_liberty -corner tt $platform_lib(tt_025C_0v50)
 read_liberty -corner ss $platform_lib(ss_025C_0v50)
+read_liberty -corner ff $platform_lib(ff_025C_0v50)
 read_verilog $out/6_final.v
 link_design inverter_chains
 read_sdc flow/block/block.sdc
@@ -13,7 +14,7 @@ read_spef $out/6_final.spef
 
 # VGND and VPWR are ports of the routed netlist with no timing, so check_setup lists them as unconstrained
 check_setup -verbose
-foreach corner {tt ss} {
+foreach corner {tt ss ff} {
     report_checks -corner $corner -path_delay max -fields {slew cap input_pins} -digits 6 > $out/sta_$corner.rpt
     report_checks -corner $corner -path_delay max -format summary
     report_check_types -max_slew -corner $corner -verbose > $out/slew_$corner.rpt

@@ -56,7 +56,7 @@ def main(argv=None):
     kit_lef = pathlib.Path(os.environ.get("PDK_ROOT", "")) / KIT_LEF
     areas = {"INV_1": lef_area(ROOT / "build" / "lef" / "INV_1.lef", "INV_1"), KIT_CELL: lef_area(kit_lef, KIT_CELL)}
     rows = []
-    for corner in run.corners():
+    for corner in run.corners(liberty=True):
         found = {name: figures(name, extracted / f"{name}.spice", corner, pathlib.Path(options.work) / corner["name"] / name)
                  for name in ("INV_1", KIT_CELL)}
         rows.append([corner["name"], "area (um2)", f"{areas['INV_1']:.4g}", f"{areas[KIT_CELL]:.4g}"])

@@ -14,16 +14,17 @@ from concurrent.futures import ThreadPoolExecutor
 from unflipped_rows.characterise import cell as cell_model, function, measure, session
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff" / "library.limits.toml"
+CONFIGURATION = ROOT / "signoff" / "library.toml"
 BUILD = ROOT / "build" / "char"
 EXTRACTED = ROOT / "build" / "extracted"
 
 # Loads in farads. The top entry is each output's max_capacitance.
 LOADS = (0.5e-15, 1.5e-15, 4e-15, 10e-15, 25e-15)
+PREFERRED = (1, 1.2, 1.5, 2, 2.5, 3, 4, 5, 6, 8)
 SLEW_POINTS = 5
-SLEW_FLOOR = 1e-9
 SLEW_HEADROOM = 1.25
 PROBE_SLEW = 10e-9
+PROBE_FAST_SLEW = 0.1e-9
 PROBE_WINDOW = 40e-6
 LEAD = 1e-9
 RESPONSE_FACTOR = 4.0
@@ -33,36 +34,72 @@ class CharacteriseError(RuntimeError):
     pass
 
 
-def corners(path=LIMITS):
-    data = tomllib.loads(pathlib.Path(path).read_text())
-    found = data.get("corner", [])
+def _configuration(path, merged, seen):
+    path = pathlib.Path(path)
+    if path.resolve() in seen:
+        raise CharacteriseError(f"{path} is included twice")
+    seen.add(path.resolve())
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise CharacteriseError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        _configuration(ROOT / name, merged, seen)
+    for entry in data.get("corner", []):
+        if "name" not in entry:
+            raise CharacteriseError(f"{path}: a [[corner]] has no name")
+        merged.setdefault(entry["name"], {}).update(entry)
+
+
+def corners(path=CONFIGURATION, liberty=None):
+    """The [[corner]] entries of a signoff configuration and its includes, merged by name.
+
+    liberty=True keeps the corners that name a Liberty file (the characterised ones), False those that do not.
+    """
+    merged = {}
+    _configuration(path, merged, set())
+    found = []
+    for name, entry in merged.items():
+        missing = [key for key in ("process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise CharacteriseError(f"{path}: corner {name} has no {', '.join(missing)}")
+        if liberty is None or bool(entry.get("lib")) == liberty:
+            found.append({"name": name, "process": entry["process"], "vdd": float(entry["vdd"]),
+                          "temp": float(entry["temp"])})
     if not found:
-        raise CharacteriseError(f"{path}: no [[corner]]")
-    return [{"name": c["name"], "process": c["process"], "vdd": float(c["vdd"]), "temp": float(c["temp"])} for c in found]
-
-
-def slow_corner(every):
-    slow = [corner for corner in every if corner["process"] == "ss"]
-    if not slow:
-        raise CharacteriseError("no ss corner to take the slew index from")
-    return slow[0]
+        kind = {None: "", True: " with a Liberty file", False: " without a Liberty file"}[liberty]
+        raise CharacteriseError(f"{path}: no [[corner]]{kind}")
+    return found
 
 
 def rounded_up(value):
     """The next preferred number (1, 1.2, 1.5, 2, 2.5, 3, 4, 5, 6, 8) times a power of ten."""
     power = 10 ** math.floor(math.log10(value))
-    for step in (1, 1.2, 1.5, 2, 2.5, 3, 4, 5, 6, 8, 10):
+    for step in PREFERRED + (10,):
         if step * power >= value * (1 - 1e-9):
             return step * power
     raise AssertionError(value)
 
 
-def slew_index(worst_slew):
-    top = rounded_up(SLEW_HEADROOM * worst_slew)
-    if top <= SLEW_FLOOR:
-        raise CharacteriseError(f"worst slew {worst_slew:.3g} s is under the index floor")
-    ratio = (top / SLEW_FLOOR) ** (1 / (SLEW_POINTS - 1))
-    return [float(f"{SLEW_FLOOR * ratio ** k:.3g}") for k in range(SLEW_POINTS - 1)] + [top]
+def rounded_down(value):
+    """The preferred number times a power of ten at or just under value."""
+    power = 10 ** math.floor(math.log10(value))
+    for step in reversed(PREFERRED):
+        if step * power <= value * (1 + 1e-9):
+            return step * power
+    raise AssertionError(value)
+
+
+def slew_index(fastest_slew, worst_slew):
+    """Geometric points from the fastest slew a corner produces, rounded down, to the worst with headroom, rounded up."""
+    if not 0 < fastest_slew <= worst_slew:
+        raise CharacteriseError(f"fastest slew {fastest_slew:.3g} s and worst slew {worst_slew:.3g} s do not make an index")
+    bottom, top = rounded_down(fastest_slew), rounded_up(SLEW_HEADROOM * worst_slew)
+    ratio = (top / bottom) ** (1 / (SLEW_POINTS - 1))
+    return [float(f"{bottom * ratio ** k:.3g}") for k in range(SLEW_POINTS - 1)] + [float(f"{top:.3g}")]
 
 
 def input_edge(arc, output_rising):
@@ -98,31 +135,43 @@ def slowest(candidates):
     return max(candidates, key=lambda figures: figures["delay"])
 
 
-def probe(models, corner, folder):
-    """Worst delay and slew of every arc at the largest load, from one session at the slow corner."""
-    plan, keys = [], []
-    supply = corner["vdd"]
-    for model in models:
-        for arc, output_rising in itertools.product(model.arcs, (True, False)):
-            plan.append(transient(model, arc, arc.sides[0], output_rising, PROBE_SLEW, LOADS[-1], PROBE_WINDOW, supply))
-            keys.append((model, arc, output_rising))
+def probe_plan(model, corner):
+    """Each arc's edges at the largest load behind a 10 ns input, and at the smallest load behind a near step."""
+    plan = []
+    for arc, output_rising in itertools.product(model.arcs, (True, False)):
+        for slew, load in ((PROBE_SLEW, LOADS[-1]), (PROBE_FAST_SLEW, LOADS[0])):
+            plan.append(((arc, output_rising, load),
+                         transient(model, arc, arc.sides[0], output_rising, slew, load, PROBE_WINDOW, corner["vdd"])))
+    return plan
+
+
+def probe(model, corner, folder):
+    """The probe's figures of one cell at one corner, from one session, each with the load it was taken at."""
+    plan = probe_plan(model, corner)
+    if not plan:
+        return []
+    waves, _ = session.run(model, corner, EXTRACTED / f"{model.name}.spice", [run for _, run in plan], [], folder)
     measured = []
-    for model in models:
-        runs = [(k, t) for k, t in zip(keys, plan) if k[0] is model]
-        if not runs:
-            continue
-        waves, _ = session.run(model, corner, EXTRACTED / f"{model.name}.spice", [t for _, t in runs], [],
-                               pathlib.Path(folder) / model.name)
-        for ((_, arc, output_rising), _), wave in zip(runs, waves):
-            measured.append(arc_figures(model, arc, wave, output_rising, LOADS[-1], supply, f"{model.name} probe"))
-    return worst(measured)
+    for ((arc, output_rising, load), _), wave in zip(plan, waves):
+        figures = arc_figures(model, arc, wave, output_rising, load, corner["vdd"], f"{model.name} probe at {corner['name']}")
+        measured.append({**figures, "load": load})
+    return measured
 
 
 def worst(measured):
-    """(longest delay, longest slew) over the probed edges, which need not come from the same edge."""
-    if not measured:
+    """(longest delay, longest slew) at the largest load, which need not come from the same edge."""
+    heavy = [figures for figures in measured if figures["load"] == LOADS[-1]]
+    if not heavy:
         raise CharacteriseError("no arc to probe")
-    return max(figures["delay"] for figures in measured), max(figures["slew"] for figures in measured)
+    return max(figures["delay"] for figures in heavy), max(figures["slew"] for figures in heavy)
+
+
+def fastest(measured):
+    """The shortest slew at the smallest load."""
+    light = [figures["slew"] for figures in measured if figures["load"] == LOADS[0]]
+    if not light:
+        raise CharacteriseError("no arc to probe")
+    return min(light)
 
 
 def check_index(result):
@@ -197,42 +246,65 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to characterise (default: every cell with a cell.toml)")
     parser.add_argument("--out", default=str(BUILD))
     parser.add_argument("--jobs", type=int, default=workers())
+    parser.add_argument("--configuration", default=str(CONFIGURATION), help="the signoff configuration that names the corners")
     options = parser.parse_args(argv)
 
     names = options.cells or sorted(path.parent.name for path in (ROOT / "cells").glob("*/cell.toml"))
     models = [cell_model.load(name) for name in names]
     logic = [model for model in models if not model.physical]
-    every = corners()
+    every = corners(options.configuration)
+    characterised = corners(options.configuration, liberty=True)
     out = pathlib.Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
+    jobs = max(1, options.jobs)
 
-    began = time.perf_counter()
-    worst_delay, worst_slew = probe(logic, slow_corner(every), out / "probe")
-    slews = slew_index(worst_slew)
-    response = RESPONSE_FACTOR * (worst_delay + worst_slew) + measure.ramp_duration(slews[-1])
-    index = {"slew": slews, "load": list(LOADS), "response": response,
-             "probe": {"corner": slow_corner(every)["name"], "load": LOADS[-1], "input_slew": PROBE_SLEW,
-                       "worst_delay": worst_delay, "worst_slew": worst_slew}}
-    (out / "index.json").write_text(json.dumps(index, indent=1) + "\n")
-    print(f"probe at {slow_corner(every)['name']}: worst delay {worst_delay * 1e9:.4g} ns, worst slew "
-          f"{worst_slew * 1e9:.4g} ns at {LOADS[-1] * 1e15:g} fF; slew index {[round(s * 1e9, 4) for s in slews]} ns "
-          f"({time.perf_counter() - began:.0f} s)")
+    # probes, at every corner of the configuration
+    def probe_one(job):
+        model, corner = job
+        start = time.perf_counter()
+        return corner["name"], probe(model, corner, out / "probe" / corner["name"] / model.name), time.perf_counter() - start
 
-    jobs = [(model, corner) for model in logic for corner in every]
+    measured = {corner["name"]: [] for corner in every}
+    seconds = {corner["name"]: 0.0 for corner in every}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for name, figures, spent in pool.map(probe_one, [(model, corner) for corner in every for model in logic]):
+            measured[name] += figures
+            seconds[name] += spent
 
+    indexes = {}
+    for corner in every:
+        name = corner["name"]
+        worst_delay, worst_slew = worst(measured[name])
+        fastest_slew = fastest(measured[name])
+        found = {"probe": {"load": LOADS[-1], "input_slew": PROBE_SLEW, "worst_delay": worst_delay, "worst_slew": worst_slew,
+                           "light_load": LOADS[0], "light_input_slew": PROBE_FAST_SLEW, "fastest_slew": fastest_slew}}
+        line = (f"probe at {name}: worst delay {worst_delay * 1e9:.4g} ns and worst slew {worst_slew * 1e9:.4g} ns at "
+                f"{LOADS[-1] * 1e15:g} fF, fastest slew {fastest_slew * 1e9:.4g} ns at {LOADS[0] * 1e15:g} fF")
+        if corner in characterised:
+            slews = slew_index(fastest_slew, worst_slew)
+            found |= {"slew": slews, "load": list(LOADS),
+                      "response": RESPONSE_FACTOR * (worst_delay + worst_slew) + measure.ramp_duration(slews[-1])}
+            line += f"; slew index {[round(slew * 1e9, 4) for slew in slews]} ns"
+        else:
+            line += "; no Liberty"
+        indexes[name] = found
+        print(f"{line} ({seconds[name]:.0f} s)")
+    (out / "index.json").write_text(json.dumps(indexes, indent=1) + "\n")
+
+    # tables, at the corners with a Liberty file
     def one(job):
         model, corner = job
         start = time.perf_counter()
-        result = characterise(model, corner, index, out / corner["name"] / model.name)
+        result = characterise(model, corner, indexes[corner["name"]], out / corner["name"] / model.name)
         (out / corner["name"] / f"{model.name}.json").write_text(json.dumps(result, indent=1) + "\n")
         return model.name, corner["name"], time.perf_counter() - start
 
-    with ThreadPoolExecutor(max_workers=max(1, min(options.jobs, len(jobs) or 1))) as pool:
-        for name, corner_name, seconds in pool.map(one, jobs):
-            print(f"{name} at {corner_name}: {seconds:.0f} s")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for name, corner_name, spent in pool.map(one, [(model, corner) for model in logic for corner in characterised]):
+            print(f"{name} at {corner_name}: {spent:.0f} s")
     for model in models:
         if model.physical:
-            for corner in every:
+            for corner in characterised:
                 (out / corner["name"]).mkdir(parents=True, exist_ok=True)
                 (out / corner["name"] / f"{model.name}.json").write_text(
                     json.dumps({"cell": model.name, "corner": corner, "physical": True}, indent=1) + "\n")

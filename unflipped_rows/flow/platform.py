@@ -20,7 +20,7 @@ RCX_RULES = pathlib.Path("platforms", "sky130hd", "rcx_patterns.rules")
 METALS = ("li1", "met1", "met2", "met3", "met4", "met5")
 CUTS = ("mcon", "via", "via2", "via3", "via4")
 STRAPS = ("met4", "met5")
-CORNERS = ("tt_025C_0v50", "ss_025C_0v50")
+CORNERS = ("tt_025C_0v50", "ss_025C_0v50", "ff_025C_0v50")
 LIBRARY = "unflipped_rows"
 
 

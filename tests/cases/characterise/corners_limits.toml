@@ -1,0 +1,13 @@
+kind = "cells"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 0.5
+temp = 25
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 0.5
+temp = 25
