@@ -8,6 +8,6 @@ module INV_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (13.827, 16.344);
+        (A => Y) = (11.416, 13.603);
     endspecify
 endmodule
