@@ -43,9 +43,10 @@ Characterisation
 ----------------
 
 Every logic cell is characterised on the netlist that ``signoff extract`` writes, with the kit's
-combined models, at the two corners of the specification: tt and ss, both at 0.50 V and 25 C. One
-ngspice session serves a cell at one corner and runs its whole table through ``alter`` and ``tran``,
-so the models load once. Inputs are driven by straight rail-to-rail ramps and outputs carry a plain
+combined models, at each corner of ``signoff/library.toml`` that names a Liberty file: tt and ss, the
+two corners of the specification, and ff, which hold checks need, all at 0.50 V and 25 C. One ngspice
+session serves a cell at one corner and runs its whole table through ``alter`` and ``tran``, so the
+models load once. Inputs are driven by straight rail-to-rail ramps and outputs carry a plain
 capacitor. Delays are taken at 50% of the supply and transitions from 20% to 80%.
 
 .. list-table::
@@ -57,8 +58,10 @@ capacitor. Delays are taken at 50% of the supply and transitions from 20% to 80%
      - 5 x 5 tables over input transition and output load; a multi-input arc keeps, at each point, the
        side state whose delay is longest
    * - slew index
-     - five points from 1 ns to the next preferred number above 1.25 times the worst output transition
-       at ss and the largest load (25 fF), probed with a 10 ns input
+     - each corner's own: five points evenly spaced on a log scale, from the preferred number at or under
+       the fastest output transition of that corner (0.5 fF, behind a 0.1 ns input) to the next preferred
+       number above 1.25 times its worst output transition (25 fF, behind a 10 ns input); the largest
+       point is every pin's max_transition
    * - load index
      - 0.5, 1.5, 4, 10 and 25 fF; 25 fF is each output's max_capacitance
    * - pin capacitance
@@ -68,7 +71,7 @@ capacitor. Delays are taken at 50% of the supply and transitions from 20% to 80%
      - energy from VPWR and VPB over the edge, less the standing current; on a rising output the load's
        C V\ :sup:`2` is taken out
    * - leakage
-     - operating point in every input state with gmin at 1e-15 S, summed over every source
+     - operating point in every input state with gmin at 1e-18 S, summed over every source
 
 The characteriser fails rather than writing a table when an output does not settle, crosses a
 threshold more than once, or reaches a transition beyond the slew index. The Verilog timing views
@@ -76,14 +79,63 @@ take their path delays from the typical corner's tables at the middle entry (thi
 Other temperatures are not characterised. Near 0.5 V these devices show temperature inversion, so a
 cold corner is not necessarily faster.
 
-Leakage and energy are also compared with a second simulation in the tests: the leakage of each input
-state against a separate operating point of the same netlist (within 2%), and the rise energy at 25 fF
-against the load's C V\ :sup:`2` plus an own capacitance that must come out between 0 and 5 fF.
+Before the tables, a probe runs at every corner of the configuration, sf and fs included, and prints
+its fastest and worst transitions and its worst delay. At ss nothing switches faster than 5.4 ns, so an
+index shared with tt would waste its lower points there. The skewed sections sf and fs have no Liberty,
+so signoff's logic check holds each vector for ``step_ns`` (500 ns), above the slowest delay the probe
+finds there. The figures below are from ``make check`` on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fastest transition at 0.5 fF (ns)
+     - worst transition at 25 fF (ns)
+     - worst delay at 25 fF (ns)
+     - slew index and max_transition (ns)
+   * - tt
+     - 2.00
+     - 37.2
+     - 37.3
+     - 2, 4.47, 10, 22.4, 50
+   * - ss
+     - 5.44
+     - 135
+     - 111
+     - 5, 12.6, 31.6, 79.5, 200
+   * - ff
+     - 0.757
+     - 17.6
+     - 21.3
+     - 0.6, 1.52, 3.87, 9.84, 25
+   * - sf
+     - 0.901
+     - 371
+     - 290
+     - no Liberty
+   * - fs
+     - 0.583
+     - 121
+     - 106
+     - no Liberty
+
+The operating points run at a gmin of 1e-18 S, because at 1e-15 S every reverse-biased junction draws
+about 0.5 fA more. That read the kit inverter's mean leakage at ss as 0.00235 pW, 12% over the
+0.00210 pW found at both 1e-18 S and 1e-21 S (``unflipped_rows.characterise.compare`` on 2026-12-20,
+run once with each gmin). INV_1 leaks far more, so in the same runs its mean leakage at ss moved by
+only 0.1% (0.1628 pW against 0.1626 pW).
+
+Leakage and energy are also compared with a second simulation in the tests. The leakage of each input
+state of an inverter made of the kit inverter's devices (nfet_01v8 and pfet_01v8_hvt) is taken at ss and
+must lie within 1% of a separate operating point of the same netlist at a gmin of 1e-21 S. That
+inverter leaks 5 to 9 fW at ss, so the 0.25 fW that a gmin of 1e-15 S adds to each state fails the test.
+The rise energy at 25 fF is compared with the load's C V\ :sup:`2` plus an own capacitance that must
+come out between 0 and 5 fF.
 
 The kit's sky130_fd_sc_hd__inv_1 was extracted and characterised the same way, at an input slew of
 22.4 ns and a load of 4 fF, for the document "INV_1 beside the kit's inverter" (``make compare``). At tt
 and 0.50 V INV_1 is about 54 times faster on a rising output and six times faster on a falling one. It
-is twice the area, and it leaks about 400 times more, because every device is lvt.
+is twice the area, and it leaks about 430 times more, because every device is lvt.
 
 Planned cells
 -------------

@@ -6,8 +6,9 @@ CI runs ``bash .ci/run`` in a fresh clone, which checks that the tools are insta
 and prints its wall time, and ends by printing ``signoff/pending``. CI must end within 60 minutes on
 two cores.
 
-The times below are from two runs of ``.ci/run`` in a fresh clone with an empty HOME on 2026-12-20, one
-on all eight cores of this machine and one held to two cores by ``taskset -c 0,1``.
+The times below are from two runs of ``.ci/run`` in a checkout emptied by ``git clean -xdf``, with an
+empty HOME, on 2026-12-20, one on all eight cores of this machine and one held to two cores by
+``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -18,49 +19,50 @@ on all eight cores of this machine and one held to two cores by ``taskset -c 0,1
      - 2 cores (s)
    * - setup
      - Python virtual environment from requirements.txt (the total less the phases)
-     - 20
-     - 24
+     - 23
+     - 23
    * - build
      - GDS, placement records, LEF and the template sheet of every cell
-     - 0
-     - 0
+     - 1
+     - 1
    * - extraction
      - ``signoff extract``
      - 2
-     - 3
+     - 2
    * - device trial
      - the DC rule and FO4 delays of the extracted INV_1 at five sections
-     - 13
-     - 36
+     - 12
+     - 35
    * - characterisation
-     - slew probe at ss, INV_1 at tt and ss, Liberty and Verilog timing views
+     - slew probes at all five sections, INV_1 at tt, ss and ff, Liberty and Verilog timing views
      - 19
-     - 19
+     - 37
    * - platform
      - the OpenROAD platform in build/platform
-     - 0
-     - 0
+     - 1
+     - 1
    * - block
      - Yosys and OpenROAD on the 32-inverter block
      - 4
-     - 5
+     - 4
    * - timing
-     - OpenSTA at tt and ss
+     - OpenSTA at tt, ss and ff
      - 0
      - 0
    * - tests
-     - pytest, 143 tests, four of them running ngspice and two running Yosys
-     - 70
-     - 107
+     - pytest, 162 tests, four of them running ngspice and two running Yosys
+     - 55
+     - 97
    * - signoff run
      - ``signoff run signoff/library.toml``
-     - 11
+     - 9
      - 24
    * - total
      -
-     - 139
-     - 218
+     - 126
+     - 224
 
-Characterising INV_1 takes about 10 s a corner, most of it loading the models. The probe at ss that
-sets the slew index takes 8 s. The schematic sweep of the device trial (``make trial-sweep``, 53
+Characterising INV_1 takes about 8 s a corner, most of it loading the models. The probe that sets a
+corner's slew index takes 6 to 9 s. It runs at sf and fs too, where it gives the slowest delay that
+signoff's logic step must exceed. The schematic sweep of the device trial (``make trial-sweep``, 53
 minutes on eight cores) is not part of CI.

@@ -30,10 +30,11 @@ part is not built yet, the row names the build step that will cover it, and sign
      - Liberty indices were ten times too short. INV_1 of minimum devices into 10 fF at ss gave 410 ns delay
        and 575 ns fall slew.
      - serious
-     - Breakpoints come from measured ss slews at the largest load.
-     - Built: the characteriser probes the ss slews at 25 fF and fails when any table's transition lies
-       beyond the largest slew index (tested both ways), and a test holds the routed block's worst slew
-       at each corner under the largest index.
+     - Breakpoints come from each corner's own measured slews, from the fastest at the smallest load to
+       the worst at the largest load, and the largest is every pin's max_transition.
+     - Built: the characteriser probes each corner's slews at 0.5 fF and 25 fF and fails when any table's
+       transition lies beyond the largest slew index (tested both ways), and a test holds the routed
+       block's worst slew at each corner under the largest index.
    * - R3
      - An ideal current source across one device of a three-device stack flips the cell at 2 fC and drives
        the inner node to 4.6 V at 50 fC.
@@ -57,7 +58,7 @@ part is not built yet, the row names the build step that will cover it, and sign
        through transmission gates, and reset acts through devices that nothing opposes. The triple-stacked
        latch's feedback is cut the same way.
      - Build steps 4 and 5: a schematic bench of write, hold and reset at all five sections, then signoff's
-       logic check at tt and ss.
+       logic check, which runs at all five sections.
    * - R6
      - The isotropic sampler weighted every direction equally: 6633 hits through one small box against
        4843 for isotropic lines (Cauchy value 4970).

@@ -14,12 +14,14 @@ table (`tech/rules.toml`), and the LEF views are written from the same shapes.
 | FILL_1 | rails, well and implants only | drawn; a rail bench stands in for logic |
 
 Liberty is written for the specification's two corners, `unflipped_rows__tt_025C_0v50` and
-`unflipped_rows__ss_025C_0v50`, from the project's own ngspice runs on the extracted netlists. The
-committed views are in `views/` (LEF, Liberty, and Verilog timing views whose specify delays come from
-the typical Liberty).
+`unflipped_rows__ss_025C_0v50`, and for `unflipped_rows__ff_025C_0v50`, which hold checks need, from the
+project's own ngspice runs on the extracted netlists. The skewed sections sf and fs at 0.5 V have no
+Liberty, but signoff's logic check and every spec row run there too. The characteriser takes its corners
+from `signoff/library.toml`. The committed views are in `views/` (LEF, Liberty, and Verilog timing views
+whose specify delays come from the typical Liberty).
 
 The row is proved by a routed block of 32 INV_1 in four chains, placed and routed by OpenROAD on
-`unflipped_rows_12t` with TAP every 27.6 um and FILL_1 in the gaps, and timed by OpenSTA at tt and ss.
+`unflipped_rows_12t` with TAP every 27.6 um and FILL_1 in the gaps, and timed by OpenSTA at tt, ss and ff.
 signoff's routed check runs DRC and LVS on it.
 
 Everything else that the specification asks for (the hardened latches, the voter, the flip-flop, the
