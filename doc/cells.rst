@@ -92,10 +92,10 @@ Other temperatures are not characterised. Near 0.5 V these devices show temperat
 cold corner is not necessarily faster.
 
 Before the tables, a probe runs at every corner of the configuration, sf and fs included, and prints
-its fastest and worst transitions and its worst delay. At ss nothing switches faster than 5.4 ns, so an
+its fastest and worst transitions and its worst delay. At ss nothing switches faster than 4.5 ns, so an
 index shared with tt would waste its lower points there. The skewed sections sf and fs have no Liberty,
 so signoff's logic check holds each vector for ``step_ns`` (500 ns), above the slowest delay the probe
-finds there. The figures below are from ``make check`` on 2026-12-20.
+finds there. The figures below are from ``make check`` on 2026-12-20, on the three-site INV_1.
 
 .. list-table::
    :header-rows: 1
@@ -106,29 +106,29 @@ finds there. The figures below are from ``make check`` on 2026-12-20.
      - worst delay at 25 fF (ns)
      - slew index and max_transition (ns)
    * - tt
-     - 2.00
-     - 37.2
-     - 37.3
-     - 2, 4.47, 10, 22.4, 50
+     - 1.65
+     - 36.8
+     - 36.8
+     - 1.5, 3.6, 8.66, 20.8, 50
    * - ss
-     - 5.44
-     - 135
-     - 111
-     - 5, 12.6, 31.6, 79.5, 200
+     - 4.53
+     - 133
+     - 110
+     - 4, 10.6, 28.3, 75.2, 200
    * - ff
-     - 0.757
-     - 17.6
-     - 21.3
+     - 0.623
+     - 17.4
+     - 21.0
      - 0.6, 1.52, 3.87, 9.84, 25
    * - sf
-     - 0.901
-     - 371
-     - 290
+     - 0.747
+     - 367
+     - 285
      - no Liberty
    * - fs
-     - 0.583
-     - 121
-     - 106
+     - 0.488
+     - 120
+     - 105
      - no Liberty
 
 The operating points run at a gmin of 1e-18 S, because at 1e-15 S every reverse-biased junction draws
@@ -153,11 +153,10 @@ in Verilog even though its schematic and LEF have only the rails, as the kit's t
 VNB are left open in the powered netlist. The view writer refuses a model that lacks any of the four
 under the macro or declares them without it.
 
-
 The kit's sky130_fd_sc_hd__inv_1 was extracted and characterised the same way, at an input slew of
 22.4 ns and a load of 4 fF, for the document "INV_1 beside the kit's inverter" (``make compare``). At tt
-and 0.50 V INV_1 is about 54 times faster on a rising output and six times faster on a falling one. It
-is twice the area, and it leaks about 430 times more, because every device is lvt.
+and 0.50 V INV_1 is about 55 times faster on a rising output and seven times faster on a falling one. It
+is 1.5 times the area, and it leaks about 430 times more, because every device is lvt.
 
 Planned cells
 -------------

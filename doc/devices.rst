@@ -160,7 +160,7 @@ Consequences
 The high noise margin at fs is 54 mV, 4 mV above the limit. The trial does not include mismatch, so
 cells with several devices in series, or with wider ratios, must repeat the DC rule on their own
 extraction. Because every device is lvt, lvtn covers every cell and leakage is high: INV_1 leaks about
-400 times more than the kit's inv_1 at tt (see "INV_1 beside the kit's inverter").
+430 times more than the kit's inv_1 at tt (see "INV_1 beside the kit's inverter").
 
 The pfet is wider than the nfet, so the p side of the row is the larger one. Two rows of 0.42 um nfet
 islands need 1.785 um above VGND and two rows of 0.63 um pfet islands need 2.045 um below VPWR, which

@@ -2,12 +2,24 @@
 `timescale 1ns / 1ps
 
 module INV_1 (
+`ifdef USE_POWER_PINS
+    inout  VPWR,
+    inout  VGND,
+    inout  VPB,
+    inout  VNB,
+`endif
     input  A,
     output Y
 );
-    assign Y = ~A;
+`ifdef USE_POWER_PINS
+    wire powered = VPWR === 1'b1 && VGND === 1'b0;
+`else
+    wire powered = 1'b1;
+`endif
+
+    assign Y = powered ? ~A : 1'bx;
 
     specify
-        (A => Y) = (11.416, 13.603);
+        (A => Y) = (10.217, 12.198);
     endspecify
 endmodule
