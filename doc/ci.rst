@@ -6,9 +6,8 @@ CI runs ``bash .ci/run`` in a fresh clone, which checks that the tools are insta
 and prints its wall time, and ends by printing ``signoff/pending``. CI must end within 60 minutes on
 two cores.
 
-The times below are from two runs of ``.ci/run`` in a checkout emptied by ``git clean -xdf``, with an
-empty HOME, on 2026-12-20, one on all eight cores of this machine and one held to two cores by
-``taskset -c 0,1``.
+The times below are from two runs of ``.ci/run`` in fresh clones of main, with an empty HOME, on
+2026-12-20, one on all eight cores of this machine and one held to two cores by ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -19,48 +18,48 @@ empty HOME, on 2026-12-20, one on all eight cores of this machine and one held t
      - 2 cores (s)
    * - setup
      - Python virtual environment from requirements.txt (the total less the phases)
-     - 23
-     - 23
+     - 25
+     - 26
    * - build
      - GDS, placement records, LEF and the template sheet of every cell
      - 1
-     - 1
+     - 0
    * - extraction
      - ``signoff extract``
      - 2
-     - 2
+     - 3
    * - device trial
      - the DC rule and FO4 delays of the extracted INV_1 at five sections
-     - 12
-     - 35
+     - 14
+     - 40
    * - characterisation
      - slew probes at all five sections, INV_1 at tt, ss and ff, Liberty and Verilog timing views
-     - 19
-     - 37
+     - 18
+     - 41
    * - platform
      - the OpenROAD platform in build/platform
-     - 1
+     - 0
      - 1
    * - block
      - Yosys and OpenROAD on the 32-inverter block
-     - 4
-     - 4
+     - 6
+     - 5
    * - timing
      - OpenSTA at tt, ss and ff
      - 0
      - 0
    * - tests
-     - pytest, 162 tests, four of them running ngspice and two running Yosys
-     - 55
-     - 97
+     - pytest, 245 tests, four of them running ngspice, and the block and powered-netlist tests running Yosys and Icarus Verilog
+     - 69
+     - 83
    * - signoff run
      - ``signoff run signoff/library.toml``
-     - 9
-     - 24
+     - 13
+     - 23
    * - total
-     -
-     - 126
-     - 224
+     - 
+     - 148
+     - 222
 
 Characterising INV_1 takes about 8 s a corner, most of it loading the models. The probe that sets a
 corner's slew index takes 6 to 9 s. It runs at sf and fs too, where it gives the slowest delay that
