@@ -2,6 +2,7 @@
 
 import dataclasses
 import pathlib
+import re
 import tomllib
 
 from unflipped_rows.characterise import function
@@ -9,6 +10,9 @@ from unflipped_rows.views.lef import subckt_ports
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 SUPPLIES = {"VPWR": "power", "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
+LATCH_KEYS = ("enable", "data_in", "clear")
+LATCH_STATES = ("IQ", "IQN")
+NODE_ROLES = ("storage", "storage stack", "enable", "data")
 
 
 class CellError(ValueError):
@@ -24,6 +28,12 @@ class Arc:
 
 
 @dataclasses.dataclass
+class Strike:
+    storage: dict
+    nodes: dict
+
+
+@dataclasses.dataclass
 class CellModel:
     name: str
     ports: list
@@ -31,6 +41,13 @@ class CellModel:
     outputs: dict
     arcs: list
     physical: bool
+    latch: dict = None
+    groups: dict = None
+    strike: Strike = None
+
+    @property
+    def sequential(self):
+        return self.latch is not None
 
     @property
     def supplies(self):
@@ -47,7 +64,7 @@ def load(name, root=ROOT):
     except tomllib.TOMLDecodeError as error:
         raise CellError(f"{path}: {error}") from None
     ports = subckt_ports(folder / f"{name}.spice", name)
-    unknown = sorted(set(data) - {"physical", "pins"})
+    unknown = sorted(set(data) - {"physical", "pins", "latch", "groups", "strike"})
     if unknown:
         raise CellError(f"{path}: unknown entries {unknown}")
     physical = data.get("physical", False)
@@ -81,8 +98,17 @@ def load(name, root=ROOT):
     missing = [port for port in ports if port not in SUPPLIES and port not in pins]
     if missing:
         raise CellError(f"{path}: ports {missing} are not described")
+    latch = _latch(path, data.get("latch"), inputs)
+    groups = _groups(path, data.get("groups"))
+    strike = _strike(path, data.get("strike"))
+    states = set(LATCH_STATES) if latch else set()
     arcs = []
     for pin, (text, tree) in outputs.items():
+        strangers = function.pins(tree) - set(inputs) - states
+        if strangers:
+            raise CellError(f"{path}: {pin} = {text} names {sorted(strangers)}, which are no inputs")
+        if latch:
+            continue
         strangers = function.pins(tree) - set(inputs)
         if strangers:
             raise CellError(f"{path}: {pin} = {text} names {sorted(strangers)}, which are no inputs")
@@ -94,4 +120,84 @@ def load(name, root=ROOT):
             if len(senses) != 1:
                 raise CellError(f"{path}: {pin} is not unate in {related}; such arcs are not characterised yet")
             arcs.append(Arc(pin, related, senses.pop(), [side for side, _ in states]))
-    return CellModel(name, ports, inputs, outputs, arcs, False)
+    return CellModel(name, ports, inputs, outputs, arcs, False, latch, groups, strike)
+
+
+def _latch(path, table, inputs):
+    if table is None:
+        return None
+    if not isinstance(table, dict) or set(table) != set(LATCH_KEYS):
+        raise CellError(f"{path}: [latch] must give exactly {', '.join(LATCH_KEYS)}")
+    for key, text in table.items():
+        if not isinstance(text, str):
+            raise CellError(f"{path}: latch {key} is not a function")
+        try:
+            tree = function.parse(text)
+        except function.FunctionError as error:
+            raise CellError(f"{path}: latch {key}: {error}") from None
+        strangers = function.pins(tree) - set(inputs)
+        if strangers:
+            raise CellError(f"{path}: latch {key} = {text} names {sorted(strangers)}, which are no inputs")
+    return dict(table)
+
+
+def _groups(path, table):
+    if table is None:
+        return None
+    if not isinstance(table, dict) or not table:
+        raise CellError(f"{path}: [groups] is empty")
+    owner = {}
+    for group, devices in table.items():
+        if not isinstance(devices, list) or not devices or not all(isinstance(d, str) and d for d in devices):
+            raise CellError(f"{path}: group {group} is not a list of device names")
+        for device in devices:
+            if device in owner:
+                raise CellError(f"{path}: device {device} is in groups {owner[device]} and {group}")
+            owner[device] = group
+    return {group: list(devices) for group, devices in table.items()}
+
+
+def _strike(path, table):
+    if table is None:
+        return None
+    if not isinstance(table, dict) or set(table) != {"storage", "nodes"}:
+        raise CellError(f"{path}: [strike] must give storage and nodes")
+    storage, nodes = table["storage"], table["nodes"]
+    if not isinstance(storage, dict) or len(storage) < 2 or not all(level in (0, 1) and not isinstance(level, bool)
+                                                                     for level in storage.values()):
+        raise CellError(f"{path}: strike.storage must give each storage node a level of 0 or 1")
+    if not isinstance(nodes, dict) or not nodes:
+        raise CellError(f"{path}: strike.nodes is empty")
+    for node, role in nodes.items():
+        if role not in NODE_ROLES:
+            raise CellError(f"{path}: strike node {node} has role {role!r}, not one of {', '.join(NODE_ROLES)}")
+    missing = [node for node in storage if nodes.get(node) != "storage"]
+    if missing:
+        raise CellError(f"{path}: storage nodes {missing} are not listed as storage in strike.nodes")
+    return Strike(dict(storage), dict(nodes))
+
+
+def schematic_nets(path, name):
+    """{net: set of diffusion kinds ('n', 'p')} of every net of one .subckt, ports included, from its MOS devices."""
+    ports = subckt_ports(path, name)
+    text = re.sub(r"\n\+", " ", pathlib.Path(path).read_text())
+    nets, inside = {port: set() for port in ports}, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "XxMm":
+            positional = [word for word in words if "=" not in word]
+            model = positional[-1]
+            if len(positional) != 6 or not ("nfet" in model or "pfet" in model):
+                raise CellError(f"{path}: device line not understood: {line.strip()!r}")
+            drain, gate, source = positional[1:4]
+            kind = "n" if "nfet" in model else "p"
+            for net in (drain, source):
+                nets.setdefault(net, set()).add(kind)
+            nets.setdefault(gate, set())
+    return nets

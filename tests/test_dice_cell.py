@@ -1,0 +1,69 @@
+import shutil
+
+import pytest
+
+from unflipped_rows.characterise import cell as cell_model
+from unflipped_rows.layout import record
+from helpers import ROOT
+
+FOLDER = ROOT / "cells" / "DLRTP_DICE"
+SCHEMATIC = FOLDER / "DLRTP_DICE.spice"
+
+
+@pytest.fixture(scope="module")
+def dice():
+    return cell_model.load("DLRTP_DICE")
+
+
+def test_groups_hold_every_device_once(dice):
+    devices = record.schematic_devices(SCHEMATIC, "DLRTP_DICE")
+    grouped = [device for members in dice.groups.values() for device in members]
+    assert sorted(grouped) == sorted(devices)
+    assert sorted(dice.groups) == ["G1", "G2", "G3", "G4"]
+
+
+def test_strike_nodes_are_every_internal_net(dice):
+    nets = cell_model.schematic_nets(SCHEMATIC, "DLRTP_DICE")
+    internal = {net for net in nets if net not in dice.ports}
+    assert set(dice.strike.nodes) == internal
+    assert {node for node, role in dice.strike.nodes.items() if role == "storage"} == set(dice.strike.storage)
+
+
+def test_storage_levels_are_two_complementary_pairs(dice):
+    levels = dice.strike.storage
+    assert levels == {"X1": 1, "X2": 0, "X3": 1, "X4": 0}
+
+
+@pytest.mark.parametrize("node, kinds", [("X1", {"n", "p"}), ("SP1", {"p"}), ("SN3", {"n"}), ("ES2", {"n"})])
+def test_diffusion_kinds_of_nodes(node, kinds):
+    assert cell_model.schematic_nets(SCHEMATIC, "DLRTP_DICE")[node] == kinds
+
+
+def copy_cell(tmp_path, edit):
+    folder = tmp_path / "cells" / "DLRTP_DICE"
+    shutil.copytree(FOLDER, folder)
+    path = folder / "cell.toml"
+    path.write_text(edit(path.read_text()))
+    return tmp_path
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace('clear = "!RESET_B"\n', ""), r"\[latch\] must give exactly"),
+    (lambda text: text.replace('data_in = "D"', 'data_in = "E"'), r"latch data_in = E names \['E'\]"),
+    (lambda text: text.replace('"XSN4",\n]', '"XSN4", "XGP1",\n]'), "XGP1 is in groups G1 and G4"),
+    (lambda text: text.replace('X4 = "storage"', 'X4 = "data"'), r"storage nodes \['X4'\]"),
+    (lambda text: text.replace('GB2 = "enable"', 'GB2 = "clock"'), "GB2 has role 'clock'"),
+    (lambda text: text.replace("X2 = 0\n", "X2 = 2\n"), "level of 0 or 1"),
+    (lambda text: text.replace("[strike.nodes]", "[strike.others]"), "must give storage and nodes"),
+])
+def test_garbled_cell_description_fails(tmp_path, edit, message):
+    root = copy_cell(tmp_path, edit)
+    with pytest.raises(cell_model.CellError, match=message):
+        cell_model.load("DLRTP_DICE", root=root)
+
+
+def test_unknown_device_line_fails(tmp_path):
+    path = tmp_path / "bad.spice"
+    path.write_text(".subckt BAD A Y VGND VPWR\nXR A Y sky130_fd_pr__res_generic_po w=1 l=1\n.ends\n")
+    with pytest.raises(cell_model.CellError, match="not understood"):
+        cell_model.schematic_nets(path, "BAD")
