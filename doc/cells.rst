@@ -158,19 +158,91 @@ The kit's sky130_fd_sc_hd__inv_1 was extracted and characterised the same way, a
 and 0.50 V INV_1 is about 55 times faster on a rising output and seven times faster on a falling one. It
 is 1.5 times the area, and it leaks about 430 times more, because every device is lvt.
 
+DLRTP_DICE
+----------
+
+DLRTP_DICE is a D latch with an active-low reset: Q follows D while GATE is high, holds while GATE is
+low, and goes to 0 while RESET_B is low, whatever GATE does. Its schematic is drawn and proved at all
+five sections. Its layout is the next build step, so for now it stands in the library run on its
+schematic, and signoff/pending lists every check that needs the layout or Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - D
+     - input
+     - data, stored while GATE is high
+   * - GATE
+     - input
+     - transparent while high
+   * - RESET_B
+     - input
+     - clears the latch while low
+   * - Q
+     - output
+     - the stored value, buffered from X2
+   * - VPWR, VGND, VPB, VNB
+     - supply
+     - rails, n-well and substrate
+
+The state sits on four nodes in the dual interlocked arrangement of Calin, Nicolaidis and Velasco
+("Upset hardened memory design for submicron CMOS technology"). X1 and X3 hold Q, X2 and X4 hold its
+complement. Each node Xi is pulled up by a pfet gated by the node before it and pulled down by an nfet
+gated by the node after it (X1 by X4 and X2, X2 by X1 and X3, and so on), so a single disturbed node
+is driven back by its two neighbours. Q is an inverter on X2, so the output load never sits on the loop.
+
+Each node belongs to a group of its own, G1 for X1 to G4 for X4, and every group carries its own copy
+of the control and data logic, made from the pins alone:
+
+* an inverter of GATE and a NAND2 of that and RESET_B, giving EN (high while GATE is high or RESET_B is
+  low), and an inverter giving ENB;
+* a data gate, D AND RESET_B for X1 and X3, D NAND RESET_B for X2 and X4, giving DD;
+* a transmission gate from DD to Xi, open while EN is high;
+* the storage pfet and nfet, each in series with a device gated by EN or ENB that cuts the feedback
+  while the node is written.
+
+A reset is a write of the reset levels. While RESET_B is low every EN is high, so every transmission
+gate is open and every feedback path is cut, and each data gate drives its node's reset level (0 on X1
+and X3, 1 on X2 and X4). No write or reset is ratioed, because nothing opposes the transmission gate
+while it drives. No internal node reaches more than one storage node: a hit on a group's GB, EN, ENB or
+DD can upset only that group's node, which its neighbours restore. Only the pins are shared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - node
+     - devices
+   * - G1
+     - X1 (Q)
+     - XGP1 XGN1 (GATE inverter), XEPA1 XEPB1 XENA1 XENB1 (EN NAND2), XBP1 XBN1 (ENB), XDPA1 XDPB1
+       XDNA1 XDNB1 XIP1 XIN1 (D AND RESET_B), XTN1 XTP1 (write gate), XSP1 XCP1 XCN1 XSN1 (storage)
+   * - G2
+     - X2 (!Q)
+     - XGP2 XGN2, XEPA2 XEPB2 XENA2 XENB2, XBP2 XBN2, XDPA2 XDPB2 XDNA2 XDNB2 (D NAND RESET_B), XTN2
+       XTP2, XSP2 XCP2 XCN2 XSN2, XQP XQN (output inverter)
+   * - G3
+     - X3 (Q)
+     - as G1, with suffix 3
+   * - G4
+     - X4 (!Q)
+     - as G2, with suffix 4 and no output inverter
+
+Every device is nfet_01v8_lvt 0.42/0.50 or pfet_01v8_lvt 0.63/0.80, 78 in all. cell.toml declares
+each device's group, the storage levels, each node's enables and every internal node with its role, and
+the strike bench and the coming island check read those lists from there.
+
+The strike bench and its results are in the hardening document. The function bench writes, holds and
+resets the schematic at all five sections and under mismatch.
+
 Planned cells
 -------------
 
 The cells below are not built yet and stand in the pending list. The rules here are part of their
 design from the start.
-
-DLRTP_DICE is a D latch (GATE high transparent, RESET_B active low) whose state is held by a dual
-interlocked cell of four nodes, X1 to X4. Writes and resets are never ratioed: every storage device has
-a series device that opens while GATE is high or RESET_B is low, D enters through transmission gates,
-and reset acts through devices that nothing opposes. The enables made inside the cell from GATE and
-RESET_B are themselves nodes an ion can hit. No single enable node may both open the storage feedback
-and drive D onto a sensitive pair, so the enable drivers are split per pair, and the immunity benches
-strike every internal node, enables included, with D opposite to the stored value.
 
 DFRTP_DICE is a rising-edge flip-flop of two DICE latches. While CLK is high the slave is transparent,
 and a slave fed from one buffered master node would copy a struck master node and keep it if CLK fell

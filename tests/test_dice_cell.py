@@ -54,7 +54,10 @@ def copy_cell(tmp_path, edit):
     (lambda text: text.replace('X4 = "storage"', 'X4 = "data"'), r"storage nodes \['X4'\]"),
     (lambda text: text.replace('GB2 = "enable"', 'GB2 = "clock"'), "GB2 has role 'clock'"),
     (lambda text: text.replace("X2 = 0\n", "X2 = 2\n"), "level of 0 or 1"),
-    (lambda text: text.replace("[strike.nodes]", "[strike.others]"), "must give storage and nodes"),
+    (lambda text: text.replace("[strike.nodes]", "[strike.others]"), "must give storage, enables and nodes"),
+    (lambda text: text.replace("[strike.enables.X4]\nEN4 = 1\nENB4 = 0\n", ""), "enables of every storage node"),
+    (lambda text: text.replace("ENB2 = 0\n\n", "ENB2 = 2\n\n"), "strike.enables.X2 must give"),
+    (lambda text: text.replace("ENB3 = 0\n\n", "ENB3 = 0\nDD3 = 1\n\n"), r"enables \['DD3'\] of X3"),
 ])
 def test_garbled_cell_description_fails(tmp_path, edit, message):
     root = copy_cell(tmp_path, edit)

@@ -30,6 +30,7 @@ class Arc:
 @dataclasses.dataclass
 class Strike:
     storage: dict
+    enables: dict
     nodes: dict
 
 
@@ -160,9 +161,9 @@ def _groups(path, table):
 def _strike(path, table):
     if table is None:
         return None
-    if not isinstance(table, dict) or set(table) != {"storage", "nodes"}:
-        raise CellError(f"{path}: [strike] must give storage and nodes")
-    storage, nodes = table["storage"], table["nodes"]
+    if not isinstance(table, dict) or set(table) != {"storage", "enables", "nodes"}:
+        raise CellError(f"{path}: [strike] must give storage, enables and nodes")
+    storage, enables, nodes = table["storage"], table["enables"], table["nodes"]
     if not isinstance(storage, dict) or len(storage) < 2 or not all(level in (0, 1) and not isinstance(level, bool)
                                                                      for level in storage.values()):
         raise CellError(f"{path}: strike.storage must give each storage node a level of 0 or 1")
@@ -174,7 +175,16 @@ def _strike(path, table):
     missing = [node for node in storage if nodes.get(node) != "storage"]
     if missing:
         raise CellError(f"{path}: storage nodes {missing} are not listed as storage in strike.nodes")
-    return Strike(dict(storage), dict(nodes))
+    if not isinstance(enables, dict) or set(enables) != set(storage):
+        raise CellError(f"{path}: strike.enables must give the enables of every storage node and no other")
+    for node, levels in enables.items():
+        if (not isinstance(levels, dict) or not levels
+                or not all(level in (0, 1) and not isinstance(level, bool) for level in levels.values())):
+            raise CellError(f"{path}: strike.enables.{node} must give each enable's level while writing, 0 or 1")
+        strangers = [enable for enable in levels if nodes.get(enable) != "enable"]
+        if strangers:
+            raise CellError(f"{path}: enables {strangers} of {node} are not listed as enable in strike.nodes")
+    return Strike(dict(storage), {node: dict(levels) for node, levels in enables.items()}, dict(nodes))
 
 
 def schematic_nets(path, name):

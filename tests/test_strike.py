@@ -1,0 +1,262 @@
+import math
+import subprocess
+
+import numpy
+import pytest
+
+from unflipped_rows.characterise import cell as cell_model, session
+from unflipped_rows.hardening import strike
+from helpers import ROOT
+
+SCHEMATIC = ROOT / "cells" / "DLRTP_DICE" / "DLRTP_DICE.spice"
+SUPPLY = 0.5
+HOLD1 = {"X1": 1, "X2": 0, "X3": 1, "X4": 0}
+
+
+@pytest.fixture(scope="module")
+def dice():
+    return cell_model.load("DLRTP_DICE")
+
+
+# pulse
+
+def test_pulse_carries_its_charge():
+    # by hand: the double exponential integrates to Q, whatever its time constants
+    assert strike.pulse_charge(strike.pulse()) == pytest.approx(50e-15, rel=0.01)
+    assert strike.pulse_charge(strike.pulse(charge=10e-15)) == pytest.approx(10e-15, rel=0.01)
+
+
+def test_pulse_peak_by_hand():
+    # i(t) peaks at t = rise fall / (fall - rise) ln(fall / rise), 12.79 ps for 5 ps and 50 ps
+    points = strike.pulse()
+    peak_time = 5e-12 * 50e-12 / 45e-12 * math.log(10)
+    peak = 50e-15 / 45e-12 * (math.exp(-peak_time / 50e-12) - math.exp(-peak_time / 5e-12))
+    assert max(value for _, value in points) == pytest.approx(peak, rel=0.01)
+    assert points[0] == (0, 0) and points[-1][1] == 0
+
+
+RC_DECK = """* charge into a capacitor
+.include "{header}"
+c1 n 0 1p
+r1 n 0 1e12
+{source}
+.option {options}
+.control
+tran {step:g} 1u 0 {step:g}
+meas tran held find v(n) at=0.5u
+.endc
+.end
+"""
+
+
+def delivered(tmp_path, source, step):
+    (tmp_path / ".spiceinit").write_text(session.SPICE_INIT)
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    (tmp_path / "deck.spice").write_text(RC_DECK.format(header=header, source=source, step=step,
+                                                       options=strike.OPTIONS))
+    ran = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stdout[-2000:]
+    held = [line for line in ran.stdout.splitlines() if line.startswith("held")]
+    assert held, ran.stdout[-2000:]
+    return float(held[0].split("=")[1]) * 1e-12
+
+
+@pytest.mark.ngspice
+def test_production_pulse_delivers_its_charge(tmp_path):
+    shape = [(100e-9 + t, value) for t, value in strike.pulse()]
+    source = f"i1 0 n pwl(0 0 {strike.pwl_text(shape)})"
+    assert delivered(tmp_path, source, 1e-6 / strike.STEPS) == pytest.approx(50e-15, rel=0.01)
+
+
+@pytest.mark.ngspice
+def test_exp_source_at_a_1_ns_step_misses_the_pulse(tmp_path):
+    peak = 50e-15 / (50e-12 - 5e-12)
+    source = f"i1 0 n exp(0 {peak:.6g} 100n 5p 100n 50p)"
+    assert delivered(tmp_path, source, 1e-9) < 0.5 * 50e-15
+
+
+# settle rule
+
+def levels(x1, x2, x3, x4):
+    return {"X1": x1, "X2": x2, "X3": x3, "X4": x4}
+
+
+def test_held():
+    outcome, margin = strike.judge(levels(0.49, 0.01, 0.5, 0.0), HOLD1, SUPPLY)
+    assert outcome == "held" and margin == pytest.approx(0.04)
+
+
+def test_flipped():
+    outcome, margin = strike.judge(levels(0.0, 0.5, 0.02, 0.47), HOLD1, SUPPLY)
+    assert outcome == "flipped" and margin == pytest.approx(0.02)
+
+
+def test_unsettled():
+    with pytest.raises(strike.StrikeError, match="unsettled"):
+        strike.judge(levels(0.3, 0.2, 0.5, 0.0), HOLD1, SUPPLY)
+
+
+@pytest.mark.parametrize("x1, outcome", [(0.449, None), (0.451, "held")])
+def test_either_side_of_the_ten_percent_band(x1, outcome):
+    if outcome is None:
+        with pytest.raises(strike.StrikeError, match="unsettled"):
+            strike.judge(levels(x1, 0.0, 0.5, 0.0), HOLD1, SUPPLY)
+    else:
+        assert strike.judge(levels(x1, 0.0, 0.5, 0.0), HOLD1, SUPPLY)[0] == outcome
+
+
+@pytest.mark.parametrize("late", ["X1", "X2"])
+def test_recovery_is_the_last_node_back(late):
+    time = numpy.linspace(0, 100e-9, 101)
+    waves = {"X1": numpy.full(101, 0.5), "X2": numpy.zeros(101), "X3": numpy.full(101, 0.5), "X4": numpy.zeros(101)}
+    early = "X2" if late == "X1" else "X1"
+    waves[late][(time >= 10e-9) & (time < 60e-9)] = 0.25
+    waves[early][(time >= 10e-9) & (time < 30e-9)] = 0.25
+    assert strike.recovery(time, waves, HOLD1, SUPPLY, 10e-9) == pytest.approx(49e-9)
+
+
+def test_recovery_ignores_a_disturbance_before_the_strike():
+    time = numpy.linspace(0, 100e-9, 101)
+    waves = {"X1": numpy.full(101, 0.5), "X2": numpy.zeros(101), "X3": numpy.full(101, 0.5), "X4": numpy.zeros(101)}
+    waves["X3"][time < 5e-9] = 0.0
+    assert strike.recovery(time, waves, HOLD1, SUPPLY, 10e-9) == 0.0
+
+
+# node list
+
+def test_every_internal_node_is_struck_with_each_diffusion_kind(dice):
+    nodes = strike.strike_nodes(dice, SCHEMATIC)
+    assert ("X1", "n") in nodes and ("X1", "p") in nodes
+    assert ("SP1", "p") in nodes and ("SP1", "n") not in nodes
+    assert {node for node, _ in nodes} == set(dice.strike.nodes)
+
+
+def test_node_missing_from_the_schematic(dice, tmp_path):
+    path = tmp_path / "DLRTP_DICE.spice"
+    path.write_text(SCHEMATIC.read_text().replace("SP1", "SQ1"))
+    with pytest.raises(strike.StrikeError, match=r"strike nodes \['SP1'\] are not nets"):
+        strike.strike_nodes(dice, path)
+
+
+def test_internal_net_missing_from_the_node_list(dice, tmp_path):
+    path = tmp_path / "DLRTP_DICE.spice"
+    text = SCHEMATIC.read_text().replace("XQP Q X2 VPWR", "XQP Q X2 QS")
+    path.write_text(text.replace(".ends DLRTP_DICE", "XQS QS X2 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8\n"
+                                                     ".ends DLRTP_DICE"))
+    with pytest.raises(strike.StrikeError, match=r"internal nets \['QS'\]"):
+        strike.strike_nodes(dice, path)
+
+
+# log and waveforms
+
+GOOD_LOG = """reference write1 write 3.8e-08 close 2.7e-08
+reference write0 write 2.3e-08 close 2.8e-08
+skip hold1_X1_p
+"""
+
+
+def cases_of(dice):
+    return [strike.Case(f"hold1_X1_{kind}", "hold1", 1, "X1", kind, 1e-6) for kind in ("p", "n")]
+
+
+def test_log_is_read(dice):
+    skipped, timing = strike.read_log(GOOD_LOG, cases_of(dice))
+    assert skipped == {"hold1_X1_p"} and timing[1] == (3.8e-08, 2.7e-08)
+
+
+@pytest.mark.parametrize("text, message", [
+    (GOOD_LOG.replace("reference write0 write 2.3e-08 close 2.8e-08\n", ""), "no write and closing times of value 0"),
+    (GOOD_LOG.replace("2.3e-08", "2.3e-0x"), "not numbers"),
+    (GOOD_LOG.replace("2.3e-08", "-2.3e-08"), "out of range"),
+    (GOOD_LOG + "skip hold9_X7_n\n", "unknown case hold9_X7_n"),
+    (GOOD_LOG + "Error: measure  settle_x1  (WHEN) : out of interval\n", "ngspice reported"),
+    (GOOD_LOG + "doAnalyses: TRAN:  Timestep too small\n", "ngspice reported"),
+])
+def test_garbled_log_fails(dice, text, message):
+    with pytest.raises(strike.StrikeError, match=message):
+        strike.read_log(text, cases_of(dice))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "holds no samples"),
+    ("0 0.5 0 0.5 0\n", "1 rows"),
+    ("0 0.5 0\n1e-9 0.5\n", "cannot read"),
+    ("0 0.5 0\n1e-9 0.5 0\n", "3 columns"),
+    ("0 0.5 0 0.5 0\n1e-9 nan 0 0.5 0\n", "not finite"),
+])
+def test_garbled_waveforms_fail(tmp_path, text, message):
+    path = tmp_path / "case.txt"
+    path.write_text(text)
+    with pytest.raises(strike.StrikeError, match=message):
+        strike.read_waves(path, ["X1", "X2", "X3", "X4"])
+
+
+def test_missing_waveforms_fail(tmp_path):
+    with pytest.raises(strike.StrikeError, match="cannot read"):
+        strike.read_waves(tmp_path / "hold1_X1_n.txt", ["X1"])
+
+
+# analysis of a session's files
+
+CORNER = {"name": "tt_025C_0v50", "process": "tt", "vdd": SUPPLY}
+
+
+def write_run(path, dice, value, disturbed=None, until=0.0):
+    """A waveform file holding value, with one storage node off its rail until the given time."""
+    nodes = list(dice.strike.nodes)
+    levels = strike.levels_for(dice, value)
+    time = numpy.linspace(0, 3e-6, 301)
+    columns = [time]
+    for node in nodes:
+        wave = numpy.full(len(time), SUPPLY * levels.get(node, 0))
+        if node == disturbed:
+            wave[(time >= 1e-6) & (time < until)] = SUPPLY / 2
+        columns.append(wave)
+    numpy.savetxt(path, numpy.column_stack(columns))
+
+
+def session_files(tmp_path, dice, stored=None):
+    for scenario in strike.scenarios():
+        write_run(tmp_path / f"ref_{scenario.name}.txt", dice, scenario.value if stored is None else stored)
+    return [strike.Case("hold1_X1_n", "hold1", 1, "X1", "n", 1e-6)]
+
+
+def test_analysis_of_a_held_case(dice, tmp_path):
+    cases = session_files(tmp_path, dice)
+    write_run(tmp_path / "hold1_X1_n.txt", dice, 1, "X1", 1.1e-6)
+    results, skipped, _ = strike.analyse(dice, CORNER, tmp_path, cases, GOOD_LOG.replace("skip hold1_X1_p\n", ""))
+    assert [result.outcome for result in results] == ["held"] and not skipped
+    assert results[0].recovery == pytest.approx(0.09e-6, abs=0.011e-6)
+
+
+def test_reference_that_does_not_store_its_value(dice, tmp_path):
+    cases = session_files(tmp_path, dice, stored=0)
+    write_run(tmp_path / "hold1_X1_n.txt", dice, 1)
+    with pytest.raises(strike.StrikeError, match="hold1: without a strike the cell does not store 1"):
+        strike.analyse(dice, CORNER, tmp_path, cases, GOOD_LOG.replace("skip hold1_X1_p\n", ""))
+
+
+@pytest.mark.parametrize("until, fails", [(1.24e-6, False), (1.27e-6, True)])
+def test_recovery_against_a_quarter_of_the_window(dice, tmp_path, until, fails):
+    cases = session_files(tmp_path, dice)
+    write_run(tmp_path / "hold1_X1_n.txt", dice, 1, "X1", until)
+    log = GOOD_LOG.replace("skip hold1_X1_p\n", "")
+    if fails:
+        with pytest.raises(strike.StrikeError, match="over a quarter of the 1000 ns window"):
+            strike.analyse(dice, CORNER, tmp_path, cases, log)
+    else:
+        assert strike.analyse(dice, CORNER, tmp_path, cases, log)[0][0].outcome == "held"
+
+
+def test_case_with_neither_waveforms_nor_a_skip_line(dice, tmp_path):
+    cases = session_files(tmp_path, dice)
+    with pytest.raises(strike.StrikeError, match="cannot read"):
+        strike.analyse(dice, CORNER, tmp_path, cases, GOOD_LOG.replace("skip hold1_X1_p\n", ""))
+
+
+def test_flipped_case_is_counted(dice, tmp_path):
+    cases = session_files(tmp_path, dice)
+    write_run(tmp_path / "hold1_X1_n.txt", dice, 0)
+    results, _, _ = strike.analyse(dice, CORNER, tmp_path, cases, GOOD_LOG.replace("skip hold1_X1_p\n", ""))
+    assert [result.outcome for result in results] == ["flipped"]
