@@ -50,14 +50,15 @@ def copy_cell(tmp_path, edit):
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace('clear = "!RESET_B"\n', ""), r"\[latch\] must give exactly"),
     (lambda text: text.replace('data_in = "D"', 'data_in = "E"'), r"latch data_in = E names \['E'\]"),
-    (lambda text: text.replace('"XSN4",\n]', '"XSN4", "XGP1",\n]'), "XGP1 is in groups G1 and G4"),
+    (lambda text: text.replace('"XRS4",\n]', '"XRS4", "XEPA1",\n]'), "XEPA1 is in groups G1 and G4"),
     (lambda text: text.replace('X4 = "storage"', 'X4 = "data"'), r"storage nodes \['X4'\]"),
-    (lambda text: text.replace('GB2 = "enable"', 'GB2 = "clock"'), "GB2 has role 'clock'"),
+    (lambda text: text.replace('RST2 = "enable"', 'RST2 = "clock"'), "RST2 has role 'clock'"),
     (lambda text: text.replace("X2 = 0\n", "X2 = 2\n"), "level of 0 or 1"),
     (lambda text: text.replace("[strike.nodes]", "[strike.others]"), "must give storage, enables and nodes"),
-    (lambda text: text.replace("[strike.enables.X4]\nEN4 = 1\nENB4 = 0\n", ""), "enables of every storage node"),
-    (lambda text: text.replace("ENB2 = 0\n\n", "ENB2 = 2\n\n"), "strike.enables.X2 must give"),
-    (lambda text: text.replace("ENB3 = 0\n\n", "ENB3 = 0\nDD3 = 1\n\n"), r"enables \['DD3'\] of X3"),
+    (lambda text: text.replace("[strike.enables.X4]\nEN4 = 1\nENB4 = 0\nCUT4 = 1\nCUTB4 = 0\n", ""),
+     "enables of every storage node"),
+    (lambda text: text.replace("CUTB2 = 0\n\n", "CUTB2 = 2\n\n"), "strike.enables.X2 must give"),
+    (lambda text: text.replace("CUTB3 = 0\n\n", "CUTB3 = 0\nDD3 = 1\n\n"), r"enables \['DD3'\] of X3"),
 ])
 def test_garbled_cell_description_fails(tmp_path, edit, message):
     root = copy_cell(tmp_path, edit)

@@ -9,10 +9,9 @@ from helpers import ROOT
 BENCH = ROOT / "benches" / "dice_function.sp"
 SCHEMATIC = ROOT / "cells" / "DLRTP_DICE" / "DLRTP_DICE.spice"
 
-# G1's data NAND no longer sees RESET_B, so a reset writes D into X1 instead of 0.
+# G1's reset device never turns on, so a reset leaves X1 floating at its old level.
 RESET_IGNORED = [
-    ("XDPB1 DN1 RESET_B VPWR", "XDPB1 DN1 VPWR VPWR"),
-    ("XDNB1 DS1 RESET_B VGND", "XDNB1 DS1 VPWR VGND"),
+    ("XRS1 X1 RST1 VGND", "XRS1 X1 VGND VGND"),
 ]
 
 

@@ -260,3 +260,42 @@ def test_flipped_case_is_counted(dice, tmp_path):
     write_run(tmp_path / "hold1_X1_n.txt", dice, 0)
     results, _, _ = strike.analyse(dice, CORNER, tmp_path, cases, GOOD_LOG.replace("skip hold1_X1_p\n", ""))
     assert [result.outcome for result in results] == ["flipped"]
+
+
+def test_held_write_results(dice, tmp_path):
+    write_run(tmp_path / "held1_X1.txt", dice, 0)
+    write_run(tmp_path / "held1_X2.txt", dice, 1)
+    found = strike.held_results(dice, CORNER, tmp_path, [("held1_X1", 1), ("held1_X2", 1)], "")
+    assert [(name, outcome) for name, outcome, _ in found] == [("held1_X1", "flipped"), ("held1_X2", "held")]
+
+
+def test_held_write_with_an_unsettled_run(dice, tmp_path):
+    write_run(tmp_path / "held1_X1.txt", dice, 1, "X1", 5e-6)
+    with pytest.raises(strike.StrikeError, match="held1_X1: unsettled"):
+        strike.held_results(dice, CORNER, tmp_path, [("held1_X1", 1)], "")
+
+
+def test_held_write_of_no_time(tmp_path):
+    with pytest.raises(strike.StrikeError, match="a held write of 0.0 s"):
+        strike.main(["DLRTP_DICE", "--corner", "fs_025C_0v50", "--netlist", str(SCHEMATIC), "--out", str(tmp_path),
+                     "--held", "0"])
+
+
+def test_unknown_scenario(tmp_path):
+    with pytest.raises(strike.StrikeError, match=r"unknown scenarios \['hold2'\]"):
+        strike.main(["DLRTP_DICE", "--corner", "tt_025C_0v50", "--netlist", str(SCHEMATIC), "--out", str(tmp_path),
+                     "--scenario", "hold2"])
+
+
+def test_outside_signoff_without_a_corner(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(strike.StrikeError, match="give --corner and --netlist"):
+        strike.main(["DLRTP_DICE", "--out", str(tmp_path)])
+
+
+def test_garbled_signoff_environment(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_025C_0v50")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "half a volt")
+    with pytest.raises(strike.StrikeError, match="incomplete or garbled"):
+        strike.main(["DLRTP_DICE"])

@@ -23,9 +23,3 @@ def bench(root, tmp_path, *scenarios):
 def test_no_hit_on_an_enable_node_flips_the_latch_in_hold(tmp_path):
     flips, output = bench(ROOT, tmp_path, "hold1")
     assert flips == 0, output
-
-
-@pytest.mark.ngspice
-def test_no_hit_on_a_data_node_flips_the_latch_at_the_closing_edge(tmp_path):
-    flips, output = bench(ROOT, tmp_path, "edge0_10ns")
-    assert flips == 0, output

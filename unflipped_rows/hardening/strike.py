@@ -469,7 +469,7 @@ def run_ngspice(folder, text):
     return output
 
 
-def held_results(model, corner, folder, runs, log_text, held):
+def held_results(model, corner, folder, runs, log_text):
     read_log_errors(log_text)
     supply = corner["vdd"]
     nodes = list(model.strike.nodes)
@@ -512,6 +512,18 @@ def corner_from_environment(options):
     return corner, header, pathlib.Path(options.netlist).resolve(), folder
 
 
+def held_write(model, corner, deck, folder, duration):
+    control, runs = deck.held_control(duration)
+    found = held_results(model, corner, folder, runs, run_ngspice(folder, "\n".join(deck.top() + control)))
+    for name, outcome, _ in found:
+        if outcome == "flipped":
+            print(f"flipped: {name}")
+    print(f"held_ns = {duration * 1e9:.4g}")
+    print(f"held_flips = {sum(outcome == 'flipped' for _, outcome, _ in found)}")
+    print(f"held_margin_mv = {min(margin for _, _, margin in found) * 1e3:.4g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m unflipped_rows.hardening.strike")
     parser.add_argument("cell")
@@ -520,6 +532,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=0.5)
     parser.add_argument("--root", default=str(ROOT), help="the folder holding cells/")
     parser.add_argument("--out", default=str(ROOT / "build" / "strike"))
+    parser.add_argument("--held", type=float, help="run only the held write, for this many seconds, to probe "
+                        "how long a forced node is held")
     parser.add_argument("--scenario", action="append", help="strike only in this scenario, such as hold1 or "
                         "edge0_10ns; signoff runs every scenario")
     options = parser.parse_args(argv)
@@ -531,6 +545,10 @@ def main(argv=None):
     if corner["process"] not in WINDOW:
         raise StrikeError(f"no strike window for section {corner['process']!r}")
     deck = Deck(model, corner, header, netlist, options.scenario)
+    if options.held is not None:
+        if options.held <= 0:
+            raise StrikeError(f"a held write of {options.held} s")
+        return held_write(model, corner, deck, folder / "held", options.held)
     text, cases = deck.text(strike_nodes(model, netlist))
     results, skipped, timing = analyse(model, corner, folder, cases, run_ngspice(folder, text), options.scenario)
     if not results:
@@ -555,17 +573,7 @@ def main(argv=None):
     if corner["process"] == HELD_SECTION and options.scenario is None:
         if not enable:
             raise StrikeError("no enable strike ran, so no recovery sets the held write")
-        duration = 2 * max(enable)
-        held_folder = folder / "held"
-        control, runs = deck.held_control(duration)
-        text = "\n".join(deck.top() + control)
-        found = held_results(model, corner, held_folder, runs, run_ngspice(held_folder, text), duration)
-        for name, outcome, _ in found:
-            if outcome == "flipped":
-                print(f"flipped: {name}")
-        print(f"held_ns = {duration * 1e9:.4g}")
-        print(f"held_flips = {sum(outcome == 'flipped' for _, outcome, _ in found)}")
-        print(f"held_margin_mv = {min(margin for _, _, margin in found) * 1e3:.4g}")
+        held_write(model, corner, deck, folder / "held", 2 * max(enable))
     return 0
 
 
