@@ -197,18 +197,29 @@ is driven back by its two neighbours. Q is an inverter on X2, so the output load
 Each node belongs to a group of its own, G1 for X1 to G4 for X4, and every group carries its own copy
 of the control and data logic, made from the pins alone:
 
-* an inverter of GATE and a NAND2 of that and RESET_B, giving EN (high while GATE is high or RESET_B is
-  low), and an inverter giving ENB;
-* a data gate, D AND RESET_B for X1 and X3, D NAND RESET_B for X2 and X4, giving DD;
+* a NAND2 of GATE and RESET_B giving ENB, and an inverter giving EN, which is high while GATE is high
+  and RESET_B is high;
+* an inverter of RESET_B giving RST, a NOR2 of GATE and RST giving CUTB, and an inverter giving CUT,
+  which is high while GATE is high or RESET_B is low;
+* a data driver, a buffer of D for X1 and X3 and an inverter of D for X2 and X4, giving DD;
 * a transmission gate from DD to Xi, open while EN is high;
-* the storage pfet and nfet, each in series with a device gated by EN or ENB that cuts the feedback
-  while the node is written.
+* the storage pfet and nfet, each in series with a device gated by CUT or CUTB that cuts the feedback
+  while the node is written or reset;
+* a reset device, an nfet to VGND gated by RST on X1 and X3 and a pfet to VPWR gated by RESET_B on X2
+  and X4.
 
-A reset is a write of the reset levels. While RESET_B is low every EN is high, so every transmission
-gate is open and every feedback path is cut, and each data gate drives its node's reset level (0 on X1
-and X3, 1 on X2 and X4). No write or reset is ratioed, because nothing opposes the transmission gate
-while it drives. No internal node reaches more than one storage node: a hit on a group's GB, EN, ENB or
-DD can upset only that group's node, which its neighbours restore. Only the pins are shared.
+While RESET_B is low the transmission gates are shut and the feedback is cut, so the reset devices
+act alone. A write is never ratioed either, because nothing opposes the transmission gate while it
+drives. When RESET_B rises with GATE low, the write gates stay shut and the feedback returns within two
+gate delays, so D cannot reach the nodes. No internal node reaches more than one storage node: a hit on
+a group's EN, ENB, CUT, CUTB, RST or DD can upset only that group's node, which its neighbours restore.
+Only the pins are shared.
+
+A first version reset the cell by writing the reset levels through the transmission gates, with one
+enable doing both jobs. It passed at all five sections, but under mismatch at fs 11 of 30 samples
+stored a 1 when RESET_B rose with GATE low and D high, because the data left its reset level no later
+than the write gate closed. The separate reset devices remove that race, and the mismatch rows below
+hold it.
 
 .. list-table::
    :header-rows: 1
@@ -218,12 +229,13 @@ DD can upset only that group's node, which its neighbours restore. Only the pins
      - devices
    * - G1
      - X1 (Q)
-     - XGP1 XGN1 (GATE inverter), XEPA1 XEPB1 XENA1 XENB1 (EN NAND2), XBP1 XBN1 (ENB), XDPA1 XDPB1
-       XDNA1 XDNB1 XIP1 XIN1 (D AND RESET_B), XTN1 XTP1 (write gate), XSP1 XCP1 XCN1 XSN1 (storage)
+     - XEPA1 XEPB1 XENA1 XENB1 (ENB NAND2), XBP1 XBN1 (EN), XRP1 XRN1 (RST), XKPA1 XKPB1 XKNA1 XKNB1
+       (CUTB NOR2), XUP1 XUN1 (CUT), XIP1 XIN1 XDP1 XDN1 (D buffer), XTN1 XTP1 (write gate), XSP1 XCP1
+       XCN1 XSN1 (storage), XRS1 (reset nfet)
    * - G2
      - X2 (!Q)
-     - XGP2 XGN2, XEPA2 XEPB2 XENA2 XENB2, XBP2 XBN2, XDPA2 XDPB2 XDNA2 XDNB2 (D NAND RESET_B), XTN2
-       XTP2, XSP2 XCP2 XCN2 XSN2, XQP XQN (output inverter)
+     - as G1 with suffix 2, but XDP2 XDN2 (D inverter) and XRS2 (reset pfet), and XQP XQN (output
+       inverter)
    * - G3
      - X3 (Q)
      - as G1, with suffix 3
@@ -231,12 +243,64 @@ DD can upset only that group's node, which its neighbours restore. Only the pins
      - X4 (!Q)
      - as G2, with suffix 4 and no output inverter
 
-Every device is nfet_01v8_lvt 0.42/0.50 or pfet_01v8_lvt 0.63/0.80, 78 in all. cell.toml declares
-each device's group, the storage levels, each node's enables and every internal node with its role, and
-the strike bench and the coming island check read those lists from there.
+Every device is nfet_01v8_lvt 0.42/0.50 or pfet_01v8_lvt 0.63/0.80, 98 in all (25 in each of G1 to G3
+and 23 in G4). cell.toml declares each device's group, the storage levels, each node's write controls
+and every internal node with its role, and the strike bench and the coming island check read those lists
+from there.
 
-The strike bench and its results are in the hardening document. The function bench writes, holds and
-resets the schematic at all five sections and under mismatch.
+Function
+~~~~~~~~
+
+The function bench (``benches/dice_function.sp``) runs eleven phases in one transient: resets with
+GATE low and with GATE high and D = 1, writes of 1 and 0, holds of 11 us with D opposite, and a release
+of RESET_B with GATE low and D = 1. Each write or reset gets 3 us, ten times the slowest settling seen.
+At the end of every phase Q and X1 to X4 must lie within 10% of their rails. The rows hold the failures
+to 0 and the least margin inside the band to 25 mV, at all five sections, and again in 30 mismatch
+samples at tt and at fs, the section with the least margin. The table is from ``signoff run
+signoff/library.toml --only spec`` on 2026-12-20, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - section
+     - failures
+     - least margin (mV)
+     - write 1 (ns)
+     - write 0 (ns)
+     - reset, GATE low (ns)
+   * - tt
+     - 0
+     - 49.99
+     - 50.2
+     - 53.7
+     - 26.5
+   * - ss
+     - 0
+     - 49.99
+     - 112
+     - 136
+     - 75.6
+   * - ff
+     - 0
+     - 49.87
+     - 27.7
+     - 30.1
+     - 15.0
+   * - sf
+     - 0
+     - 49.97
+     - 144
+     - 229
+     - 158
+   * - fs
+     - 0
+     - 46.72
+     - 108
+     - 78.2
+     - 42.2
+
+Under mismatch every one of the 30 samples passes at tt and at fs. The least margin over the samples is
+42.67 mV (fs, sample 20).
 
 Planned cells
 -------------

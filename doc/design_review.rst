@@ -58,8 +58,9 @@ part is not built yet, the row names the build step that will cover it, and sign
      - Every storage device has a series device that opens while GATE is high or RESET_B is low, D enters
        through transmission gates, and reset acts through devices that nothing opposes. The triple-stacked
        latch's feedback is cut the same way.
-     - Build steps 4 and 5: a schematic bench of write, hold and reset at all five sections, then signoff's
-       logic check, which runs at all five sections.
+     - Built for DLRTP_DICE: its schematic writes, holds and resets at all five sections and in 30 mismatch
+       samples at tt and fs (the function rows, see the cells document). signoff's logic check follows with
+       the layout. DLRTP_TS3 is build step 5.
    * - R6
      - The isotropic sampler weighted every direction equally: 6633 hits through one small box against
        4843 for isotropic lines (Cauchy value 4970).
@@ -82,15 +83,17 @@ part is not built yet, the row names the build step that will cover it, and sign
      - serious
      - A flip counts only when every storage node is within 10% of a rail in the opposite legal state at the
        end of a 2 us window. An unsettled run is an error.
-     - Build step 9: the ss bench at 50 fC reports not flipped, and the same run cut at 100 ns fails as
-       unsettled.
+     - Built: the strike bench judges every case by this rule at the end of a window set per section, stops
+       on an unsettled case or one that recovers in more than a quarter of its window, and is tested on
+       held, flipped and unsettled levels and either side of the 10% band.
    * - R9
      - An ``exp`` source at a 1 ns step misses the strike, and a 10 ps step costs 8 s a transient.
      - serious
      - PWL injection with breakpoints. CI runs single-transient immunity benches, and the full bisection
        is ``make study``.
-     - Build step 9: the RC closed-form check at the production source and step, and a copy with ``exp`` at
-       a 1 ns step that must fail.
+     - Built: the tests hold the PWL pulse to 50 fC within 1% by hand, charge a 1 pF node to Q/C within 1%
+       in ngspice at the production step, and show that an ``exp`` source at a 1 ns step delivers less than
+       half the charge. The bisection of build step 9 is not built yet.
    * - R10
      - OpenROAD-flow-scripts stops with RSZ-0022 without a buffer, and Yosys's ``abc -liberty`` asserts
        with only INV, BUF and MAJ3.
@@ -137,11 +140,13 @@ part is not built yet, the row names the build step that will cover it, and sign
        gate and cuts every feedback device, and the latch stores 1. The immunity rows struck only storage
        nodes, so they would still pass.
      - serious
-     - Not built yet. Each storage node has its own enable and reset drivers inside its group, so no internal
-       node can write or reset more than one storage node, and the bench strikes every internal node with D
+     - Each storage node has its own write controls and reset device inside its group, so no internal node
+       can write or reset more than one storage node, and the bench strikes every internal node with D
        opposite. DLRTP_TS3 cannot split its single loop, so its enable node is a one-volume group of the
        search and the screen.
-     - Build steps 4, 5 and 9; listed in signoff/pending.
+     - Built for DLRTP_DICE: the strike rows at all five sections on the schematic (no flips in 608 cases
+       a section, see the hardening document), and the fault ``dice_shared_enable``, which gives the four
+       nodes one set of controls and is caught in hold at tt. The TS3 enable node is build steps 5 and 10.
    * - R17
      - With Q of the DFRTP_DICE master buffered from one node, a hit on that node just before CLK falls is
        copied into all four slave nodes, and the slave closes on a legal wrong state while the master
@@ -178,8 +183,11 @@ part is not built yet, the row names the build step that will cover it, and sign
        10 ns before the enables close leaves the cell storing 0 at tt, ss, sf and fs, 10 fC is enough at tt,
        ss and fs, and at fs a hit 40 ns early still flips it.
      - serious
-     - Not built yet. Each group has its own D driver, and only the D pin is shared.
-     - Build step 4: strikes on data-path and enable nodes 2, 10 and 40 ns before the enables close.
+     - Each group has its own D driver, and only the D pin is shared.
+     - Built for DLRTP_DICE: the strike rows strike every data and control node 2, 10 and 40 ns before the
+       write controls close, at all five sections, with no flip. On the current circuit a copy with one
+       inverter driving X2 and X4 did not flip at 50 fC at tt, ss or fs either, so R21 is not a fault entry
+       (see the hardening document).
    * - R22
      - With the DFRTP_DICE slave closing 30 ns after the master opens, a D change 400 ns before CLK falls
        races into the slave at fs (60 ns edges), and at 60 ns of skew at tt and sf. Liberty corners are tt,
@@ -196,8 +204,9 @@ part is not built yet, the row names the build step that will cover it, and sign
      - sf and fs are corners of the library's sign-off configuration with no Liberty, so every spec row
        runs at all five sections, and one held-write row runs at fs for twice the worst recovery the bench
        measures.
-     - Built for the corners: the library's sign-off run covers sf_025C_0v50 and fs_025C_0v50. The
-       held-write row is build step 4.
+     - Built: the library run covers sf_025C_0v50 and fs_025C_0v50, and the strike bench holds each node's
+       write controls at fs for twice the longest control recovery (75 ns) with no flip. Probed further, the
+       cell holds a forced node for 300 ns at fs and flips at 600 ns.
    * - R24
      - Mismatch runs were missing from the CI budget: 30 samples at five sections for four storage cells
        add about 13 CPU minutes, which takes the 2-core estimate past an hour on paper.

@@ -12,6 +12,7 @@ table (`tech/rules.toml`), and the LEF views are written from the same shapes.
 | INV_1 | Y = !A | drawn and characterised; every drawn and model check passes in signoff |
 | TAP | ties the n-well to VPWR and the substrate to VGND | drawn; a rail bench stands in for logic |
 | FILL_1 | rails, well and implants only | drawn; a rail bench stands in for logic |
+| DLRTP_DICE | D latch, GATE high transparent, RESET_B low clears; DICE storage | schematic and Verilog model; write, hold, reset and single-node strikes pass on the schematic at five sections; layout and Liberty not done yet |
 
 Liberty is written for the specification's two corners, `unflipped_rows__tt_025C_0v50` and
 `unflipped_rows__ss_025C_0v50`, and for `unflipped_rows__ff_025C_0v50`, which hold checks need, from the
@@ -27,9 +28,12 @@ signoff's routed check runs DRC and LVS on it. OpenROAD writes the routed netlis
 (`build/block/6_final.v`) and with its supply connections (`build/block/6_final_powered.v`), and a test
 simulates the two in Icarus Verilog on the same seeded stimulus and compares every output each cycle.
 
-Everything else that the specification asks for (the hardened latches, the voter, the flip-flop, the
-critical-charge search, the ion-track screen, the specification's own block and the planted faults) is
-listed in `signoff/pending` until it is built.
+The strike bench (`unflipped_rows.hardening.strike`) hits every internal node of DLRTP_DICE with 50 fC,
+in hold and as the latch closes. The hardening document gives its method and results.
+
+Everything else that the specification asks for (DLRTP_DICE's layout, the other hardened latches, the
+voter, the flip-flop, the critical-charge search, the ion-track screen, the specification's own block
+and the planted faults) is listed in `signoff/pending` until it is built.
 
 ## Commands
 
@@ -58,11 +62,12 @@ The project needs the machine's sign-off command, `signoff`, with the SKY130 PDK
 Magic, Netgen, KLayout, ngspice 45, Yosys, OpenROAD, OpenSTA and Icarus Verilog on the path. signoff is the
 project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off.
 
-`signoff run signoff/library.toml` judges the cells that `[library]` lists (INV_1, TAP and FILL_1 today), their
-views and the routed block, and ends `SIGNOFF PASS` when all of them pass. That PASS covers those cells and
-nothing more. The rows of `signoff/pending` carry the project's own keys (`unflipped-rows:...`), which
-name no check of signoff, so they do not turn the run into `SIGNOFF OPEN`. They list every cell, study,
-row and fault of the specification that is not built yet, and no release is cut while the list holds a
+`signoff run signoff/library.toml` judges the cells it lists (INV_1, TAP, FILL_1 and DLRTP_DICE), their
+views, the routed block, the specification's rows and the planted faults. DLRTP_DICE has no layout or
+Liberty yet, so its drawn and model checks fail and each of them is a `library:` row of
+`signoff/pending`. Its rows stand on the schematic until then, and the run ends `SIGNOFF OPEN`, which is
+not signed off. The rows with the project's own keys (`unflipped-rows:...`) list every cell, study, row
+and fault of the specification that is not built yet. No release is cut while `signoff/pending` holds a
 row.
 
 Python 3.11 runs the generators and tests with gdstk, jinja2, numpy, scipy and pytest, all installed from
