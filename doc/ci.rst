@@ -18,50 +18,54 @@ The times below are from two runs of ``.ci/run`` in fresh clones of main, with a
      - 2 cores (s)
    * - setup
      - Python virtual environment from requirements.txt (the total less the phases)
-     - 25
-     - 26
+     - 32
+     - 34
    * - build
      - GDS, placement records, LEF and the template sheet of every cell
      - 1
-     - 0
+     - 1
    * - extraction
      - ``signoff extract``
      - 2
      - 3
    * - device trial
      - the DC rule and FO4 delays of the extracted INV_1 at five sections
-     - 14
-     - 40
+     - 16
+     - 49
    * - characterisation
      - slew probes at all five sections, INV_1 at tt, ss and ff, Liberty and Verilog timing views
-     - 18
-     - 41
+     - 22
+     - 54
    * - platform
      - the OpenROAD platform in build/platform
      - 0
-     - 1
+     - 0
    * - block
      - Yosys and OpenROAD on the 32-inverter block
      - 6
-     - 5
+     - 6
    * - timing
      - OpenSTA at tt, ss and ff
      - 0
      - 0
    * - tests
-     - pytest, 245 tests, four of them running ngspice, and the block and powered-netlist tests running Yosys and Icarus Verilog
-     - 69
-     - 83
+     - pytest, 306 tests, nine of them running ngspice, and the block and powered-netlist tests running Yosys and Icarus Verilog
+     - 129
+     - 198
    * - signoff run
-     - ``signoff run signoff/library.toml``
-     - 13
-     - 23
+     - ``signoff run signoff/library.toml``, of which the spec group (DLRTP_DICE's strike bench at five sections, its function rows and 60 mismatch samples) took 248 s and 748 s and the faults 64 s and 60 s
+     - 313
+     - 810
    * - total
      - 
-     - 148
-     - 222
+     - 521
+     - 1155
 
 Characterising INV_1 takes about 8 s a corner, most of it loading the models. The probe that sets a
 corner's slew index takes 6 to 9 s. It runs at sf and fs too, where it gives the slowest delay that
 signoff's logic step must exceed. The schematic sweep of the device trial (``make trial-sweep``, 53
 minutes on eight cores) is not part of CI.
+
+The strike bench of DLRTP_DICE costs about three minutes of one core a section, and signoff runs the
+five sections side by side, so on two cores it sets the length of the run. It is the first place to look
+when the two-core total grows.
