@@ -34,7 +34,7 @@ def test_storage_levels_are_two_complementary_pairs(dice):
     assert levels == {"X1": 1, "X2": 0, "X3": 1, "X4": 0}
 
 
-@pytest.mark.parametrize("node, kinds", [("X1", {"n", "p"}), ("SP1", {"p"}), ("SN3", {"n"}), ("ES2", {"n"})])
+@pytest.mark.parametrize("node, kinds", [("X1", {"n", "p"}), ("SPA1", {"p"}), ("SNB3", {"n"}), ("TN2", {"n"})])
 def test_diffusion_kinds_of_nodes(node, kinds):
     assert cell_model.schematic_nets(SCHEMATIC, "DLRTP_DICE")[node] == kinds
 
@@ -50,15 +50,18 @@ def copy_cell(tmp_path, edit):
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace('clear = "!RESET_B"\n', ""), r"\[latch\] must give exactly"),
     (lambda text: text.replace('data_in = "D"', 'data_in = "E"'), r"latch data_in = E names \['E'\]"),
-    (lambda text: text.replace('"XRS4",\n]', '"XRS4", "XEPA1",\n]'), "XEPA1 is in groups G1 and G4"),
+    (lambda text: text.replace('"XRS4",\n]', '"XRS4", "XRP1",\n]'), "XRP1 is in groups G1 and G4"),
     (lambda text: text.replace('X4 = "storage"', 'X4 = "data"'), r"storage nodes \['X4'\]"),
     (lambda text: text.replace('RST2 = "enable"', 'RST2 = "clock"'), "RST2 has role 'clock'"),
     (lambda text: text.replace("X2 = 0\n", "X2 = 2\n"), "level of 0 or 1"),
-    (lambda text: text.replace("[strike.nodes]", "[strike.others]"), "must give storage, enables and nodes"),
-    (lambda text: text.replace("[strike.enables.X4]\nEN4 = 1\nENB4 = 0\nCUT4 = 1\nCUTB4 = 0\n", ""),
-     "enables of every storage node"),
-    (lambda text: text.replace("CUTB2 = 0\n\n", "CUTB2 = 2\n\n"), "strike.enables.X2 must give"),
-    (lambda text: text.replace("CUTB3 = 0\n\n", "CUTB3 = 0\nDD3 = 1\n\n"), r"enables \['DD3'\] of X3"),
+    (lambda text: text.replace("[strike.nodes]", "[strike.others]"), "must give storage, enables, nodes and pairs"),
+    (lambda text: text.replace('q0 = [["X2", "X4"]', 'q0 = [["X2", "X9"]'), r"q0 holds \['X2', 'X9'\]"),
+    (lambda text: text.replace('q1 = [["X1", "X3"], ["X1", "X4"]', 'q1 = [["X1", "X3"], ["X3", "X1"]'),
+     r"q1 lists \['X3', 'X1'\] twice"),
+    (lambda text: text.replace("q0 = ", "q2 = "), "must give q1 and q0"),
+    (lambda text: text.replace("[strike.enables.X4]\nGB4 = 0\n", ""), "enables of every storage node"),
+    (lambda text: text.replace("GB2 = 0\n\n", "GB2 = 2\n\n"), "strike.enables.X2 must give"),
+    (lambda text: text.replace("GB3 = 0\n\n", "GB3 = 0\nDD3 = 1\n\n"), r"enables \['DD3'\] of X3"),
 ])
 def test_garbled_cell_description_fails(tmp_path, edit, message):
     root = copy_cell(tmp_path, edit)
@@ -71,3 +74,8 @@ def test_unknown_device_line_fails(tmp_path):
     path.write_text(".subckt BAD A Y VGND VPWR\nXR A Y sky130_fd_pr__res_generic_po w=1 l=1\n.ends\n")
     with pytest.raises(cell_model.CellError, match="not understood"):
         cell_model.schematic_nets(path, "BAD")
+
+
+def test_off_diffusion_of_each_storage_node(dice):
+    assert [dice.strike.kind(node, 1) for node in ("X1", "X2", "X3", "X4")] == ["n", "p", "n", "p"]
+    assert [dice.strike.kind(node, 0) for node in ("X1", "X2", "X3", "X4")] == ["p", "n", "p", "n"]

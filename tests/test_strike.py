@@ -128,14 +128,14 @@ def test_recovery_ignores_a_disturbance_before_the_strike():
 def test_every_internal_node_is_struck_with_each_diffusion_kind(dice):
     nodes = strike.strike_nodes(dice, SCHEMATIC)
     assert ("X1", "n") in nodes and ("X1", "p") in nodes
-    assert ("SP1", "p") in nodes and ("SP1", "n") not in nodes
+    assert ("SPA1", "p") in nodes and ("SPA1", "n") not in nodes
     assert {node for node, _ in nodes} == set(dice.strike.nodes)
 
 
 def test_node_missing_from_the_schematic(dice, tmp_path):
     path = tmp_path / "DLRTP_DICE.spice"
-    path.write_text(SCHEMATIC.read_text().replace("SP1", "SQ1"))
-    with pytest.raises(strike.StrikeError, match=r"strike nodes \['SP1'\] are not nets"):
+    path.write_text(SCHEMATIC.read_text().replace("SPA1", "SQA1"))
+    with pytest.raises(strike.StrikeError, match=r"strike nodes \['SPA1'\] are not nets"):
         strike.strike_nodes(dice, path)
 
 

@@ -2,133 +2,105 @@
 .subckt DLRTP_DICE D GATE RESET_B VGND VNB VPB VPWR Q
 
 * G1: X1 holds Q
-* write enable: EN high while GATE is high and RESET_B is high
-XEPA1 ENB1 GATE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XEPB1 ENB1 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XENA1 ENB1 GATE ES1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XENB1 ES1 RESET_B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XBP1 EN1 ENB1 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XBN1 EN1 ENB1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-* feedback cut: CUT high while GATE is high or RESET_B is low
+* GATE and RESET_B inverted
+XGP1 GB1 GATE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8 m=2
+XGN1 GB1 GATE VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 m=2
 XRP1 RST1 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XRN1 RST1 RESET_B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XKPA1 KS1 GATE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XKPB1 CUTB1 RST1 KS1 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XKNA1 CUTB1 GATE VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XKNB1 CUTB1 RST1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XUP1 CUT1 CUTB1 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XUN1 CUT1 CUTB1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XRN1 RST1 RESET_B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 m=2
 * data buffer
 XIP1 DN1 D VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
 XIN1 DN1 D VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 XDP1 DD1 DN1 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
 XDN1 DD1 DN1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-* write gate
-XTN1 X1 EN1 DD1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XTP1 X1 ENB1 DD1 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-* storage: pfet gated by X4, nfet by X2, each cut while CUT is high
-XSP1 SP1 X4 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XCP1 X1 CUT1 SP1 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XCN1 X1 CUTB1 SN1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XSN1 SN1 X2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+* write gate, open while GATE and RESET_B are high
+XTNA1 DD1 GATE TN1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XTNB1 TN1 RESET_B X1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XTPA1 DD1 GB1 TP1 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+XTPB1 TP1 RST1 X1 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+* storage: pfet gated by X4 and nfet by X2, both cut while GATE is high or RESET_B low
+XSP1 SPA1 X4 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+XCPR1 SPB1 RST1 SPA1 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+XCPG1 X1 GATE SPB1 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+XCNG1 X1 GB1 SNB1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XCNR1 SNB1 RESET_B SNA1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XSN1 SNA1 X2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 * reset to 0, unopposed because the write gate is shut and the feedback cut
 XRS1 X1 RST1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 
 * G2: X2 holds the complement of Q
-* write enable: EN high while GATE is high and RESET_B is high
-XEPA2 ENB2 GATE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XEPB2 ENB2 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XENA2 ENB2 GATE ES2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XENB2 ES2 RESET_B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XBP2 EN2 ENB2 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XBN2 EN2 ENB2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-* feedback cut: CUT high while GATE is high or RESET_B is low
+* GATE and RESET_B inverted
+XGP2 GB2 GATE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8 m=2
+XGN2 GB2 GATE VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 m=2
 XRP2 RST2 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
 XRN2 RST2 RESET_B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XKPA2 KS2 GATE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XKPB2 CUTB2 RST2 KS2 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XKNA2 CUTB2 GATE VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XKNB2 CUTB2 RST2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XUP2 CUT2 CUTB2 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XUN2 CUT2 CUTB2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 * data inverter
 XDP2 DD2 D VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
 XDN2 DD2 D VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-* write gate
-XTN2 X2 EN2 DD2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XTP2 X2 ENB2 DD2 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-* storage: pfet gated by X1, nfet by X3, each cut while CUT is high
-XSP2 SP2 X1 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XCP2 X2 CUT2 SP2 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XCN2 X2 CUTB2 SN2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XSN2 SN2 X3 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+* write gate, open while GATE and RESET_B are high
+XTNA2 DD2 GATE TN2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XTNB2 TN2 RESET_B X2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XTPA2 DD2 GB2 TP2 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+XTPB2 TP2 RST2 X2 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+* storage: pfet gated by X1 and nfet by X3, both cut while GATE is high or RESET_B low
+XSP2 SPA2 X1 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+XCPR2 SPB2 RST2 SPA2 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+XCPG2 X2 GATE SPB2 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+XCNG2 X2 GB2 SNB2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XCNR2 SNB2 RESET_B SNA2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XSN2 SNA2 X3 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 * reset to 1, unopposed because the write gate is shut and the feedback cut
-XRS2 X2 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+XRS2 X2 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8 m=2
 * output buffer
 XQP Q X2 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
 XQN Q X2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 
 * G3: X3 holds Q
-* write enable: EN high while GATE is high and RESET_B is high
-XEPA3 ENB3 GATE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XEPB3 ENB3 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XENA3 ENB3 GATE ES3 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XENB3 ES3 RESET_B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XBP3 EN3 ENB3 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XBN3 EN3 ENB3 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-* feedback cut: CUT high while GATE is high or RESET_B is low
+* GATE and RESET_B inverted
+XGP3 GB3 GATE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8 m=2
+XGN3 GB3 GATE VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 m=2
 XRP3 RST3 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XRN3 RST3 RESET_B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XKPA3 KS3 GATE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XKPB3 CUTB3 RST3 KS3 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XKNA3 CUTB3 GATE VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XKNB3 CUTB3 RST3 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XUP3 CUT3 CUTB3 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XUN3 CUT3 CUTB3 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XRN3 RST3 RESET_B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 m=2
 * data buffer
 XIP3 DN3 D VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
 XIN3 DN3 D VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 XDP3 DD3 DN3 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
 XDN3 DD3 DN3 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-* write gate
-XTN3 X3 EN3 DD3 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XTP3 X3 ENB3 DD3 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-* storage: pfet gated by X2, nfet by X4, each cut while CUT is high
-XSP3 SP3 X2 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XCP3 X3 CUT3 SP3 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XCN3 X3 CUTB3 SN3 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XSN3 SN3 X4 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+* write gate, open while GATE and RESET_B are high
+XTNA3 DD3 GATE TN3 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XTNB3 TN3 RESET_B X3 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XTPA3 DD3 GB3 TP3 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+XTPB3 TP3 RST3 X3 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+* storage: pfet gated by X2 and nfet by X4, both cut while GATE is high or RESET_B low
+XSP3 SPA3 X2 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+XCPR3 SPB3 RST3 SPA3 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+XCPG3 X3 GATE SPB3 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+XCNG3 X3 GB3 SNB3 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XCNR3 SNB3 RESET_B SNA3 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XSN3 SNA3 X4 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 * reset to 0, unopposed because the write gate is shut and the feedback cut
 XRS3 X3 RST3 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 
 * G4: X4 holds the complement of Q
-* write enable: EN high while GATE is high and RESET_B is high
-XEPA4 ENB4 GATE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XEPB4 ENB4 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XENA4 ENB4 GATE ES4 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XENB4 ES4 RESET_B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XBP4 EN4 ENB4 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XBN4 EN4 ENB4 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-* feedback cut: CUT high while GATE is high or RESET_B is low
+* GATE and RESET_B inverted
+XGP4 GB4 GATE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8 m=2
+XGN4 GB4 GATE VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 XRP4 RST4 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
 XRN4 RST4 RESET_B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XKPA4 KS4 GATE VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XKPB4 CUTB4 RST4 KS4 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XKNA4 CUTB4 GATE VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XKNB4 CUTB4 RST4 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XUP4 CUT4 CUTB4 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XUN4 CUT4 CUTB4 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 * data inverter
 XDP4 DD4 D VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
 XDN4 DD4 D VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-* write gate
-XTN4 X4 EN4 DD4 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XTP4 X4 ENB4 DD4 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-* storage: pfet gated by X3, nfet by X1, each cut while CUT is high
-XSP4 SP4 X3 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XCP4 X4 CUT4 SP4 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
-XCN4 X4 CUTB4 SN4 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-XSN4 SN4 X1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+* write gate, open while GATE and RESET_B are high
+XTNA4 DD4 GATE TN4 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XTNB4 TN4 RESET_B X4 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XTPA4 DD4 GB4 TP4 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+XTPB4 TP4 RST4 X4 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+* storage: pfet gated by X3 and nfet by X1, both cut while GATE is high or RESET_B low
+XSP4 SPA4 X3 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+XCPR4 SPB4 RST4 SPA4 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+XCPG4 X4 GATE SPB4 VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
+XCNG4 X4 GB4 SNB4 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XCNR4 SNB4 RESET_B SNA4 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+XSN4 SNA4 X1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 * reset to 1, unopposed because the write gate is shut and the feedback cut
 XRS4 X4 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8
 .ends DLRTP_DICE

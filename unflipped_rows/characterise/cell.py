@@ -32,6 +32,12 @@ class Strike:
     storage: dict
     enables: dict
     nodes: dict
+    pairs: dict
+
+    def kind(self, node, value):
+        """The diffusion of node that collects a flipping charge while Q is value: n when the node is high."""
+        level = self.storage[node] if value else 1 - self.storage[node]
+        return "n" if level else "p"
 
 
 @dataclasses.dataclass
@@ -161,8 +167,8 @@ def _groups(path, table):
 def _strike(path, table):
     if table is None:
         return None
-    if not isinstance(table, dict) or set(table) != {"storage", "enables", "nodes"}:
-        raise CellError(f"{path}: [strike] must give storage, enables and nodes")
+    if not isinstance(table, dict) or set(table) != {"storage", "enables", "nodes", "pairs"}:
+        raise CellError(f"{path}: [strike] must give storage, enables, nodes and pairs")
     storage, enables, nodes = table["storage"], table["enables"], table["nodes"]
     if not isinstance(storage, dict) or len(storage) < 2 or not all(level in (0, 1) and not isinstance(level, bool)
                                                                      for level in storage.values()):
@@ -184,7 +190,29 @@ def _strike(path, table):
         strangers = [enable for enable in levels if nodes.get(enable) != "enable"]
         if strangers:
             raise CellError(f"{path}: enables {strangers} of {node} are not listed as enable in strike.nodes")
-    return Strike(dict(storage), {node: dict(levels) for node, levels in enables.items()}, dict(nodes))
+    return Strike(dict(storage), {node: dict(levels) for node, levels in enables.items()}, dict(nodes),
+                  _pairs(path, table["pairs"], storage))
+
+
+def _pairs(path, table, storage):
+    """{Q: [(node, node)]} of the storage node pairs that flip the cell when struck together while Q holds."""
+    if not isinstance(table, dict) or set(table) != {"q1", "q0"}:
+        raise CellError(f"{path}: strike.pairs must give q1 and q0")
+    found = {}
+    for key, value in (("q1", 1), ("q0", 0)):
+        pairs = table[key]
+        if not isinstance(pairs, list):
+            raise CellError(f"{path}: strike.pairs.{key} is not a list of pairs")
+        seen = set()
+        for pair in pairs:
+            if (not isinstance(pair, list) or len(pair) != 2 or pair[0] == pair[1]
+                    or not all(node in storage for node in pair)):
+                raise CellError(f"{path}: strike.pairs.{key} holds {pair!r}, not two storage nodes")
+            if frozenset(pair) in seen:
+                raise CellError(f"{path}: strike.pairs.{key} lists {pair} twice")
+            seen.add(frozenset(pair))
+        found[value] = [tuple(pair) for pair in pairs]
+    return found
 
 
 def schematic_nets(path, name):

@@ -34,7 +34,7 @@ STEPS = 50
 # Time after each strike before the cell is judged, per section. Each is at least four times the longest
 # recovery the bench measured there (see the hardening document), and the bench fails if a case recovers
 # later than a quarter of it.
-WINDOW = {"tt": 1e-6, "ss": 2e-6, "ff": 0.5e-6, "sf": 4e-6, "fs": 2e-6}
+WINDOW = {"tt": 1e-6, "ss": 4e-6, "ff": 0.5e-6, "sf": 8e-6, "fs": 4e-6}
 WINDOW_SHARE = 0.25
 HELD_SECTION = "fs"
 

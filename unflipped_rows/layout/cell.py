@@ -36,6 +36,7 @@ class Gate:
     name: str
     net: str
     length: float
+    finger: int = 1
 
 
 @dataclasses.dataclass
@@ -55,6 +56,7 @@ class Device:
     length: float
     gate_net: str
     channel: str = "x"
+    finger: int = 1
 
 
 @dataclasses.dataclass
@@ -197,8 +199,9 @@ class Cell:
                 columns.append((item.net, low, low + size))
                 cursor, piece_net = low + size, item.net
             elif isinstance(item, Gate):
-                if item.name in gates or any(item.name == d.name for d in self.devices):
-                    raise ValueError(f"{self.name}: device {item.name} is drawn twice")
+                key = (item.name, item.finger)
+                if key in gates or any(key == (d.name, d.finger) for d in self.devices):
+                    raise ValueError(f"{self.name}: device {item.name} finger {item.finger} is drawn twice")
                 if previous is None:
                     low = cursor + r["poly.extension.diff"]
                 elif isinstance(previous, Contact):
@@ -206,7 +209,7 @@ class Cell:
                 else:
                     low = cursor + r["poly.spacing"]
                 pieces.append((piece_net or f"{name}.{len(pieces)}", piece_start, low))
-                gates[item.name] = (item, low, low + item.length)
+                gates[key] = (item, low, low + item.length)
                 cursor = piece_start = low + item.length
                 piece_net = None
             else:
@@ -217,9 +220,10 @@ class Cell:
         box = self.rect("diff", *_oriented(channel, start, side, end, side + width))
         self._check_island(name, kind, box, gates)
         model = r.devices["nfet" if kind == "n" else "pfet"]["model"]
-        for gate_name, (gate, low, high) in gates.items():
+        for (gate_name, finger), (gate, low, high) in gates.items():
             rectangle = tuple(snap(v) for v in _oriented(channel, low, side, high, side + width))
-            self.devices.append(Device(gate_name, model, name, rectangle, snap(width), gate.length, gate.net, channel))
+            self.devices.append(Device(gate_name, model, name, rectangle, snap(width), gate.length, gate.net, channel,
+                                       finger))
         island = Island(name, kind, box, columns, gates, pieces, channel)
         self.islands[name] = island
         for net, low, high in columns:
@@ -272,16 +276,16 @@ class Cell:
         return self.rect("li1", *_oriented(island.channel, low, first - end, high,
                                            first + (count - 1) * pitch + size + end), net)
 
-    def device(self, name):
+    def device(self, name, finger=1):
         for device in self.devices:
-            if device.name == name:
+            if device.name == name and device.finger == finger:
                 return device
-        raise KeyError(f"{self.name}: no device {name}")
+        raise KeyError(f"{self.name}: no device {name} finger {finger}")
 
-    def gate_poly(self, device_name, low=None, high=None):
+    def gate_poly(self, device_name, low=None, high=None, finger=1):
         """The gate strip of a device, with its end caps or reaching across its island to low and high
         (y for a channel along x, x for a channel along y)."""
-        device = self.device(device_name)
+        device = self.device(device_name, finger)
         cap = self.rules["poly.endcap"]
         x0, y0, x1, y1 = device.gate
         near, far = (y0, y1) if device.channel == "x" else (x0, x1)
@@ -346,7 +350,7 @@ class Cell:
             "cell": self.name,
             "devices": [
                 {"name": d.name, "model": d.model, "island": d.island, "gate": list(d.gate),
-                 "width": d.width, "length": d.length, "channel": d.channel}
+                 "width": d.width, "length": d.length, "channel": d.channel, "finger": d.finger}
                 for d in self.devices
             ],
         }

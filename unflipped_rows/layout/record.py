@@ -7,7 +7,8 @@ import re
 import gdstk
 
 TOLERANCE = 0.0005
-FIELDS = {"name": str, "model": str, "island": str, "gate": list, "width": float, "length": float, "channel": str}
+FIELDS = {"name": str, "model": str, "island": str, "gate": list, "width": float, "length": float, "channel": str,
+          "finger": int}
 CHANNELS = ("x", "y")
 
 
@@ -46,18 +47,26 @@ def read(path, name):
                       and value[0] < value[2] and value[1] < value[3])
             elif key == "channel":
                 ok = value in CHANNELS
+            elif kind is int:
+                ok = isinstance(value, int) and not isinstance(value, bool) and value >= 1
             else:
                 ok = isinstance(value, str) and value != ""
             if not ok:
                 raise RecordError(f"{path}: device {index} has a garbled {key!r}: {value!r}")
-        if device["name"] in names:
-            raise RecordError(f"{path}: device {device['name']} is recorded twice")
-        names.add(device["name"])
+        key = (device["name"], device["finger"])
+        if key in names:
+            raise RecordError(f"{path}: device {device['name']} finger {device['finger']} is recorded twice")
+        names.add(key)
     return devices
 
 
 def schematic_devices(path, name):
     """{device name: model} of one .subckt in a hand-written schematic."""
+    return {device: model for device, (model, _) in schematic_fingers(path, name).items()}
+
+
+def schematic_fingers(path, name):
+    """{device name: (model, m)} of one .subckt in a hand-written schematic; m is 1 unless the line sets it."""
     text = re.sub(r"\n\+", " ", pathlib.Path(path).read_text())
     inside, found = False, {}
     for line in text.splitlines():
@@ -70,7 +79,14 @@ def schematic_devices(path, name):
             inside = False
         elif inside and words[0][0] in "XxMm":
             positional = [word for word in words if "=" not in word]
-            found[words[0]] = positional[-1]
+            settings = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            try:
+                fingers = int(settings.get("m", "1"))
+            except ValueError:
+                raise RecordError(f"{path}: {words[0]} has m={settings['m']!r}, not a count") from None
+            if fingers < 1:
+                raise RecordError(f"{path}: {words[0]} has m={fingers}")
+            found[words[0]] = (positional[-1], fingers)
     return found
 
 
@@ -86,17 +102,26 @@ def drawn_gates(gds_cell, rules):
 
 
 def check(devices, gds_cell, rules, schematic, name):
-    """Hold a record to the gates drawn in the GDS and to the schematic's devices."""
+    """Hold a record to the gates drawn in the GDS and to the schematic's devices and their fingers."""
     faults = []
-    wanted = schematic_devices(schematic, name)
-    recorded = {device["name"]: device for device in devices}
+    wanted = schematic_fingers(schematic, name)
+    recorded = {}
+    for device in devices:
+        recorded.setdefault(device["name"], []).append(device)
     for device in sorted(set(wanted) - set(recorded)):
         faults.append(f"schematic device {device} is missing from the record")
     for device in sorted(set(recorded) - set(wanted)):
         faults.append(f"recorded device {device} is not in the schematic")
-    for device_name, device in recorded.items():
-        if device_name in wanted and wanted[device_name] != device["model"]:
-            faults.append(f"{device_name} is {device['model']} in the record and {wanted[device_name]} in the schematic")
+    for device_name, entries in recorded.items():
+        if device_name not in wanted:
+            continue
+        model, fingers = wanted[device_name]
+        if sorted(entry["finger"] for entry in entries) != list(range(1, fingers + 1)):
+            faults.append(f"{device_name} has fingers {sorted(entry['finger'] for entry in entries)} in the record "
+                          f"and m={fingers} in the schematic")
+        for entry in entries:
+            if entry["model"] != model:
+                faults.append(f"{device_name} is {entry['model']} in the record and {model} in the schematic")
     gates = drawn_gates(gds_cell, rules)
     claimed = [0] * len(gates)
     for device in devices:
@@ -114,7 +139,8 @@ def check(devices, gds_cell, rules, schematic, name):
     for gate, count in zip(gates, claimed):
         if count != 1:
             faults.append(f"the drawn gate at {tuple(round(v, 3) for v in gate)} is claimed by {count} devices")
-    if len(gates) != len(wanted):
-        faults.append(f"{len(gates)} gates are drawn and the schematic has {len(wanted)} devices")
+    expected = sum(fingers for _, fingers in wanted.values())
+    if len(gates) != expected:
+        faults.append(f"{len(gates)} gates are drawn and the schematic has {expected} device fingers")
     if faults:
         raise RecordError(f"{name}: " + "; ".join(faults))
