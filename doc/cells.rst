@@ -197,29 +197,30 @@ is driven back by its two neighbours. Q is an inverter on X2, so the output load
 Each node belongs to a group of its own, G1 for X1 to G4 for X4, and every group carries its own copy
 of the control and data logic, made from the pins alone:
 
-* a NAND2 of GATE and RESET_B giving ENB, and an inverter giving EN, which is high while GATE is high
-  and RESET_B is high;
-* an inverter of RESET_B giving RST, a NOR2 of GATE and RST giving CUTB, and an inverter giving CUT,
-  which is high while GATE is high or RESET_B is low;
+* inverters of GATE and RESET_B, giving GB and RST;
 * a data driver, a buffer of D for X1 and X3 and an inverter of D for X2 and X4, giving DD;
-* a transmission gate from DD to Xi, open while EN is high;
-* the storage pfet and nfet, each in series with a device gated by CUT or CUTB that cuts the feedback
-  while the node is written or reset;
+* a write gate from DD to Xi, two nfets in series gated by GATE and RESET_B and two pfets in series
+  gated by GB and RST, so it conducts only while GATE is high and RESET_B is high;
+* the storage pfet and nfet, the pfet in series with pfets gated by RST and GATE and the nfet with nfets
+  gated by GB and RESET_B, so the feedback is cut while the node is written or reset;
 * a reset device, an nfet to VGND gated by RST on X1 and X3 and a pfet to VPWR gated by RESET_B on X2
   and X4.
 
-While RESET_B is low the transmission gates are shut and the feedback is cut, so the reset devices
-act alone. A write is never ratioed either, because nothing opposes the transmission gate while it
-drives. When RESET_B rises with GATE low, the write gates stay shut and the feedback returns within two
-gate delays, so D cannot reach the nodes. No internal node reaches more than one storage node: a hit on
-a group's EN, ENB, CUT, CUTB, RST or DD can upset only that group's node, which its neighbours restore.
-Only the pins are shared.
+The pins gate half of every write path and half of every cut directly. An internal node of a group
+(GB or RST) can therefore open only the pfet half of its own node's write gate, and a hit on it acts
+like a weak, ratioed write into one node, which the other three restore. While RESET_B is low the write
+gates are shut and the feedback is cut, so the reset devices act alone. A write is not ratioed either,
+because nothing opposes the write gate while it drives. When RESET_B rises with GATE low, the write gates
+stay shut and the feedback returns within a gate delay, so D cannot reach the nodes.
 
-A first version reset the cell by writing the reset levels through the transmission gates, with one
-enable doing both jobs. It passed at all five sections, but under mismatch at fs 11 of 30 samples
-stored a 1 when RESET_B rose with GATE low and D high, because the data left its reset level no later
-than the write gate closed. The separate reset devices remove that race, and the mismatch rows below
-hold it.
+The circuit went through two earlier versions. The first reset the cell by writing the reset levels
+through the write gates, with one enable per group doing both jobs. It passed at all five sections, but
+under mismatch at fs 11 of 30 samples stored a 1 when RESET_B rose with GATE low and D high, because the
+data left its reset level no later than the write gate closed. The second added separate reset devices
+and per-group NAND and NOR gates for the enables and cuts (98 devices). The third, the current one, drives the
+series devices from the pins and needs 74 devices. Ten of them are drawn as two fingers (``m=2``) so
+that each group's nfets, and each group's pfets, form a single diffusion strip: with them, every island's
+nets have at most two odd-degree nodes, so one Euler path through the island exists.
 
 .. list-table::
    :header-rows: 1
@@ -229,9 +230,8 @@ hold it.
      - devices
    * - G1
      - X1 (Q)
-     - XEPA1 XEPB1 XENA1 XENB1 (ENB NAND2), XBP1 XBN1 (EN), XRP1 XRN1 (RST), XKPA1 XKPB1 XKNA1 XKNB1
-       (CUTB NOR2), XUP1 XUN1 (CUT), XIP1 XIN1 XDP1 XDN1 (D buffer), XTN1 XTP1 (write gate), XSP1 XCP1
-       XCN1 XSN1 (storage), XRS1 (reset nfet)
+     - XGP1 XGN1 (GB), XRP1 XRN1 (RST), XIP1 XIN1 XDP1 XDN1 (D buffer), XTNA1 XTNB1 XTPA1 XTPB1 (write
+       gate), XSP1 XCPR1 XCPG1 XCNG1 XCNR1 XSN1 (storage), XRS1 (reset nfet)
    * - G2
      - X2 (!Q)
      - as G1 with suffix 2, but XDP2 XDN2 (D inverter) and XRS2 (reset pfet), and XQP XQN (output
@@ -243,9 +243,10 @@ hold it.
      - X4 (!Q)
      - as G2, with suffix 4 and no output inverter
 
-Every device is nfet_01v8_lvt 0.42/0.50 or pfet_01v8_lvt 0.63/0.80, 98 in all (25 in each of G1 to G3
-and 23 in G4). cell.toml declares each device's group, the storage levels, each node's write controls
-and every internal node with its role, and the strike bench and the coming island check read those lists
+Every device is nfet_01v8_lvt 0.42/0.50 or pfet_01v8_lvt 0.63/0.80: 74 devices, 19 in each of G1 to G3
+and 17 in G4, of which XGN1, XRN1, XGP1, XGN2, XGP2, XRS2, XGN3, XRN3, XGP3 and XGP4 have two fingers.
+cell.toml declares each device's group, the storage levels, each node's write control, the sensitive
+pairs and every internal node with its role, and the strike bench and the island check read those lists
 from there.
 
 Function
@@ -270,37 +271,37 @@ signoff/library.toml --only spec`` on 2026-12-20, on the schematic.
      - reset, GATE low (ns)
    * - tt
      - 0
-     - 49.99
-     - 50.2
-     - 53.7
-     - 26.5
+     - 49.97
+     - 44.4
+     - 53.3
+     - 25.4
    * - ss
      - 0
-     - 49.99
-     - 112
-     - 136
-     - 75.6
+     - 49.96
+     - 99.2
+     - 156
+     - 55.6
    * - ff
      - 0
-     - 49.87
-     - 27.7
-     - 30.1
-     - 15.0
+     - 49.75
+     - 25.0
+     - 26.3
+     - 15.6
    * - sf
      - 0
-     - 49.97
-     - 144
-     - 229
-     - 158
+     - 49.90
+     - 211
+     - 348
+     - 91.6
    * - fs
      - 0
-     - 46.72
-     - 108
-     - 78.2
-     - 42.2
+     - 43.30
+     - 123
+     - 76.2
+     - 55.8
 
 Under mismatch every one of the 30 samples passes at tt and at fs. The least margin over the samples is
-42.67 mV (fs, sample 20).
+36.19 mV (fs, sample 8).
 
 Planned cells
 -------------

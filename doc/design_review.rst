@@ -140,13 +140,14 @@ part is not built yet, the row names the build step that will cover it, and sign
        gate and cuts every feedback device, and the latch stores 1. The immunity rows struck only storage
        nodes, so they would still pass.
      - serious
-     - Each storage node has its own write controls and reset device inside its group, so no internal node
-       can write or reset more than one storage node, and the bench strikes every internal node with D
-       opposite. DLRTP_TS3 cannot split its single loop, so its enable node is a one-volume group of the
-       search and the screen.
-     - Built for DLRTP_DICE: the strike rows at all five sections on the schematic (no flips in 608 cases
-       a section, see the hardening document), and the fault ``dice_shared_enable``, which gives the four
-       nodes one set of controls and is caught in hold at tt. The TS3 enable node is build steps 5 and 10.
+     - Each storage node has its own control inverters and reset device inside its group, and the pins
+       gate half of every write gate and feedback cut directly, so no internal node can open a whole write
+       path or reach more than one storage node. The bench strikes every internal node with D opposite.
+       DLRTP_TS3 cannot split its single loop, so its enable node is a one-volume group of the search and
+       the screen.
+     - Built for DLRTP_DICE: the strike rows at all five sections on the schematic (no flips in 480 cases a
+       section, see the hardening document), and the fault ``dice_shared_enable``, which plants one enable
+       pair for all four nodes and is caught in hold at tt. The TS3 enable node is build steps 5 and 10.
    * - R17
      - With Q of the DFRTP_DICE master buffered from one node, a hit on that node just before CLK falls is
        copied into all four slave nodes, and the slave closes on a legal wrong state while the master
@@ -185,9 +186,8 @@ part is not built yet, the row names the build step that will cover it, and sign
      - serious
      - Each group has its own D driver, and only the D pin is shared.
      - Built for DLRTP_DICE: the strike rows strike every data and control node 2, 10 and 40 ns before the
-       write controls close, at all five sections, with no flip. On the current circuit a copy with one
-       inverter driving X2 and X4 did not flip at 50 fC at tt, ss or fs either, so R21 is not a fault entry
-       (see the hardening document).
+       write gates close, at all five sections, with no flip, and the fault ``dice_shared_data`` plants one
+       inverter for X2 and X4 and is caught at fs 2 ns before closing.
    * - R22
      - With the DFRTP_DICE slave closing 30 ns after the master opens, a D change 400 ns before CLK falls
        races into the slave at fs (60 ns edges), and at 60 ns of skew at tt and sf. Liberty corners are tt,
@@ -205,8 +205,9 @@ part is not built yet, the row names the build step that will cover it, and sign
        runs at all five sections, and one held-write row runs at fs for twice the worst recovery the bench
        measures.
      - Built: the library run covers sf_025C_0v50 and fs_025C_0v50, and the strike bench holds each node's
-       write controls at fs for twice the longest control recovery (75 ns) with no flip. Probed further, the
-       cell holds a forced node for 300 ns at fs and flips at 600 ns.
+       internal write control at fs for twice the longest control recovery (67 ns) with no flip. Probed
+       further, the current cell holds a forced control for 1.2 us at fs, because the pins keep half of
+       each write path shut.
    * - R24
      - Mismatch runs were missing from the CI budget: 30 samples at five sections for four storage cells
        add about 13 CPU minutes, which takes the 2-core estimate past an hour on paper.

@@ -38,8 +38,8 @@ Each node is struck in eight scenarios:
      - GATE high, D turned to the new value two write times before the strike
      - 2, 10 or 40 ns before the write controls close
 
-The write time and the closing delay (from GATE's 50% point to the last of EN, ENB, CUT and CUTB
-crossing 50%) are measured at the start of the same ngspice session, and the closing-edge stimulus is
+The write time and the closing delay (from GATE's 50% point to the last group's GB crossing 50%, which
+shuts the pfet half of every write gate after GATE has shut the nfet half) are measured at the start of the same ngspice session, and the closing-edge stimulus is
 placed from them, so the offsets hold on any netlist. A run without a strike is made for every
 scenario, and it must store the intended value. A strike that would drive a node to the rail it
 already sits at (within 10% of the supply) cannot change the cell, and is counted as skipped without
@@ -59,18 +59,18 @@ an error when any case takes longer than a quarter of its window to recover.
    * - tt
      - 1
    * - ss
-     - 2
+     - 4
    * - ff
      - 0.5
    * - sf
-     - 4
+     - 8
    * - fs
-     - 2
+     - 4
 
-At fs the bench also holds one storage node's write controls (EN and CUT high, ENB and CUTB low) at
-their write levels, with D opposite, for twice the longest recovery of any struck control node in hold.
-The controls are forced through switches of 1 kOhm to the rails. This repeats, for each of the four
-nodes and both states, what a long hit on a control node would do.
+At fs the bench also holds one storage node's internal write control (its group's GB, low) at its write
+level, with D opposite, for twice the longest recovery of any struck control node in hold. The control
+is forced through a switch of 1 kOhm to the rail. This repeats, for each of the four nodes and both
+states, what a long hit on a control node would do.
 
 The bench prints the number of flips, the least margin inside the 10% band at the end of any case, the
 longest recovery, the longest recovery of a struck control node, and the write and closing times. The
@@ -80,7 +80,7 @@ Results
 -------
 
 The figures are from ``signoff run signoff/library.toml --only spec`` on 2026-12-20, on the schematic
-of DLRTP_DICE (98 devices, 46 internal nodes, 608 cases a section).
+of DLRTP_DICE (74 devices, 42 internal nodes, 480 cases a section).
 
 .. list-table::
    :header-rows: 1
@@ -95,59 +95,61 @@ of DLRTP_DICE (98 devices, 46 internal nodes, 608 cases a section).
      - write 1 / 0 (ns)
      - closing delay (ns)
    * - tt
-     - 284
-     - 324
+     - 192
+     - 288
      - 0
-     - 49.98
-     - 54
-     - 26
-     - 24.5 / 23.7
-     - 20.5
+     - 49.94
+     - 103
+     - 11
+     - 39.1 / 39.4
+     - 3.4
    * - ss
-     - 292
-     - 316
+     - 208
+     - 272
      - 0
-     - 49.98
-     - 234
-     - 102
-     - 67.5 / 84.9
-     - 67.1
+     - 49.96
+     - 428
+     - 21
+     - 102 / 142
+     - 8.1
    * - ff
-     - 276
-     - 332
+     - 192
+     - 288
      - 0
-     - 49.87
-     - 38
-     - 13
-     - 14.4 / 12.4
-     - 10.0
+     - 49.75
+     - 57
+     - 6
+     - 23.0 / 19.3
+     - 2.2
    * - sf
-     - 296
-     - 312
+     - 217
+     - 263
      - 0
-     - 49.97
-     - 509
-     - 241
-     - 145 / 227
-     - 128
+     - 49.93
+     - 1035
+     - 35
+     - 233 / 360
+     - 18.2
    * - fs
-     - 284
-     - 324
+     - 192
+     - 288
      - 0
-     - 46.72
-     - 168
-     - 37
-     - 84.3 / 57.3
-     - 15.7
+     - 43.30
+     - 317
+     - 33
+     - 137 / 92.2
+     - 1.7
 
-No strike flips the cell at any section. The slowest recovery is at sf (509 ns, an eighth of its
-window). At fs the held write lasts 75 ns, twice the 37 ns control recovery, and no node flips.
+No strike flips the cell at any section. The slowest recovery is at sf (1035 ns, an eighth of its
+window). At fs the held write lasts 67 ns, twice the 33 ns control recovery, and no node flips.
 
-The held write was also probed for longer, with ``--held`` at fs: the cell holds a forced node for
-300 ns in every case and flips when X1 is held at 0 for 600 ns (runs of 2026-12-20). A node forced
-to the wrong level is held against only dynamically, as the design review found, so the margin at
-fs is about eight times the longest control recovery. Run by hand on 2026-12-20 with three sections at
-once, one section's bench took 183 s (tt) to 197 s (sf) of wall time, on one core each.
+The held write was also probed for longer, with ``--held`` at fs: the cell holds every forced node for
+150, 300, 600 and 1200 ns (runs of 2026-12-20). A forced GB opens only the pfet half of its write gate
+and cuts only the nfet half of the feedback, so the forced write stays ratioed and the node is not
+pulled over. In the 98-device version, whose enables opened whole write gates, a node held 300 ns and
+flipped at 600 ns. Run by hand on 2026-12-20 with three sections at once, one section's bench took 183 s
+(tt) to 197 s (sf) of wall time on one core each, on the 98-device version, and its cases have since
+dropped from 608 to 480 a section.
 
 Checks of the bench
 -------------------
@@ -159,12 +161,13 @@ The settle rule is tested on held, flipped and unsettled levels and either side 
 the bench fails on a node list that differs from the netlist, a garbled or missing log line or
 waveform, a reference that does not store its value and a case that recovers too slowly.
 
-The fault ``dice_shared_enable`` gives all four nodes one set of write controls, the failing case of
-the design review's R16. The bench finds it at tt in hold: a hit on ENB1 flips the cell in both
-states.
+The fault ``dice_shared_enable`` plants the failing case of the design review's R16: one enable pair,
+GB1 and a new EN1, opens the whole write gate and cuts the whole feedback of all four nodes. The bench
+finds it at tt in hold, where a hit on GB1 flips the cell. On the current circuit a shared GB alone does
+not flip it, because the pins still hold the nfet half of every write gate shut.
 
-We also tried R21's failing case on the current circuit: a copy of the schematic in which X4's data
-inverter was removed and its write gate fed from DD2, so one inverter drives X2 and X4. In the closing
-edge scenarios at 2 and 10 ns, at tt, ss and fs, no strike flipped that copy. A hit on X2 at tt 10 ns
-before closing took about 300 ns to recover, which the bench reports as too slow for its window. The
-separate data drivers therefore stay, but no fault entry can show R21 on this circuit at 50 fC.
+The fault ``dice_shared_data`` plants R21's failing case: X4 loses its data inverter and its write gate
+takes DD2, so one inverter drives the data of X2 and X4. The bench finds it at fs 2 ns before the write
+gate closes, where hits on DD2, on X2 and on the series nodes of both write gates flip the cell. At tt
+the same copy ends one case unsettled and at ss one case recovers too slowly for its window, and the
+bench stops on both, as it should.

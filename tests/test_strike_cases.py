@@ -6,10 +6,10 @@ import pytest
 from helpers import ROOT
 
 
-def bench(root, tmp_path, *scenarios):
-    """The strike bench of DLRTP_DICE under root, at tt, in the given scenarios only."""
+def bench(root, tmp_path, *scenarios, corner="tt_025C_0v50"):
+    """The strike bench of DLRTP_DICE under root, at one corner, in the given scenarios only."""
     command = [sys.executable, "-m", "unflipped_rows.hardening.strike", "DLRTP_DICE", "--root", str(root),
-               "--corner", "tt_025C_0v50", "--netlist", str(root / "cells" / "DLRTP_DICE" / "DLRTP_DICE.spice"),
+               "--corner", corner, "--netlist", str(root / "cells" / "DLRTP_DICE" / "DLRTP_DICE.spice"),
                "--out", str(tmp_path / "run")]
     for scenario in scenarios:
         command += ["--scenario", scenario]
@@ -22,4 +22,10 @@ def bench(root, tmp_path, *scenarios):
 @pytest.mark.ngspice
 def test_no_hit_on_an_enable_node_flips_the_latch_in_hold(tmp_path):
     flips, output = bench(ROOT, tmp_path, "hold1")
+    assert flips == 0, output
+
+
+@pytest.mark.ngspice
+def test_no_hit_on_a_data_node_flips_the_latch_as_it_closes_at_fs(tmp_path):
+    flips, output = bench(ROOT, tmp_path, "edge0_2ns", corner="fs_025C_0v50")
     assert flips == 0, output
