@@ -10,6 +10,7 @@ CORNERS := tt_025C_0v50 ss_025C_0v50 ff_025C_0v50
 TYPICAL_LIB := build/lib/unflipped_rows__tt_025C_0v50.lib
 
 BUILD_CELLS = $(PYTHON) -m unflipped_rows.build && $(PYTHON) -m unflipped_rows.views.sheet --out build/doc/template.rst
+ISLANDS = $(PYTHON) -m unflipped_rows.hardening.islands
 EXTRACT = $(SIGNOFF) extract $(LIBRARY)
 TRIAL = $(PYTHON) -m unflipped_rows.characterise.trial --netlist build/extracted/INV_1.spice --subckt INV_1 --out build/trial/extracted
 CHARACTERISE = $(PYTHON) -m unflipped_rows.characterise.run $(CELLS) \
@@ -25,10 +26,11 @@ STA = rm -f build/block/sta_*.rpt && sta -no_init -exit flow/block/sta.tcl > bui
 
 phase = start=$$(date +%s); $(2); status=$$?; echo "phase $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all check venv cells template views extract trial trial-sweep liberty platform block sta compare signoff test pending clean
+.PHONY: all check venv cells islands template views extract trial trial-sweep liberty platform block sta compare signoff test pending clean
 
 all: venv
 	$(BUILD_CELLS)
+	$(ISLANDS)
 	$(EXTRACT)
 	$(TRIAL)
 	$(CHARACTERISE)
@@ -39,6 +41,7 @@ all: venv
 
 check: venv
 	@$(call phase,build,$(BUILD_CELLS))
+	@$(call phase,islands,$(ISLANDS))
 	@$(call phase,extraction,$(EXTRACT))
 	@$(call phase,device trial,$(TRIAL))
 	@$(call phase,characterisation,$(CHARACTERISE))
@@ -58,6 +61,10 @@ $(VENV)/.installed: requirements.txt
 
 cells: venv
 	$(BUILD_CELLS)
+
+# island check of every cell that has a layout and [groups]
+islands: cells
+	$(ISLANDS)
 
 template: venv
 	$(PYTHON) -m unflipped_rows.views.sheet --out doc/template.rst

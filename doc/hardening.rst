@@ -2,7 +2,8 @@ Hardening
 =========
 
 This document covers what has been measured of the storage cells' resistance to charge from an ion.
-So far that is the single-node strike bench of DLRTP_DICE on its schematic. The critical-charge search,
+So far that is the single-node strike bench of DLRTP_DICE on its schematic and the island check, which
+waits for the cell's layout. The critical-charge search,
 the channel strikes of DLRTP_TS3 and the ion-track screen are not built yet and stand in
 signoff/pending.
 
@@ -168,3 +169,52 @@ inverter was removed and its write gate fed from DD2, so one inverter drives X2 
 edge scenarios at 2 and 10 ns, at tt, ss and fs, no strike flipped that copy. A hit on X2 at tt 10 ns
 before closing took about 300 ns to recover, which the bench reports as too slow for its window. The
 separate data drivers therefore stay, but no fault entry can show R21 on this circuit at 50 fC.
+
+Island check
+------------
+
+``unflipped_rows.hardening.islands`` reads a cell's GDS and finds its diffusion islands: diff shapes
+that overlap or abut are merged, and shapes that meet only at a corner are joined too, so that a doubtful
+contact counts as one island. Each island is n or p by the implant (nsdm or psdm) over it. The gates are the
+poly over diff, found as the placement record's own check finds them, and the record is held to them
+and to the schematic first: every gate is claimed by exactly one finger of a named device, and the gate
+count equals the schematic's devices counted with their m. Every recorded finger is then put on the
+island under its gate. A recorded island drawn as two, two recorded islands drawn as one, and an nfet on
+a p island are all faults.
+
+The groups come from ``[groups]`` in cell.toml. Every device of the schematic must be in exactly one
+group and every group must name devices of the schematic, and no island may hold devices of two
+groups. A storage node belongs to the group of the devices whose drain or source it is, so X1 belongs
+to G1, and a node that touches devices of two groups stops the check. For each sensitive pair of
+``[strike.pairs]`` we take, for each node, the island of the node's struck kind (n while the node is
+high) that holds its group's devices, and measure the least edge-to-edge distance between the two.
+A pair closer than ``pair_spacing`` of the rule table's ``[hardening]`` fails the cell.
+
+``pair_spacing`` is 2 um. It is our own floor, not a kit rule. With the island order of the
+architecture every pair of DLRTP_DICE is two island pitches apart, so a whole group island lies
+between its two islands, and the smallest group island holds eight gates (about 6 um). The floor
+leaves room for n and p strips of unequal length, which shift the diagonal pairs.
+
+``make islands`` builds the cells and checks every cell that has a layout and ``[groups]``; ``make
+check`` runs it as its own phase after the build. A cell with ``[groups]`` and a layout but no GDS
+fails. One cell can be run by hand::
+
+    .venv/bin/python -m unflipped_rows.hardening.islands DLRTP_DICE
+
+The GDS, the record and the report default to ``build/gds/CELL.gds``,
+``build/gds/CELL.placement.json`` and ``build/reports/CELL.islands.txt`` and can be given with
+``--gds``, ``--record`` and ``--report``. The report gives one line per island and one per pair, the
+least pair, any faults and the verdict, for example (shortened)::
+
+    cell RING4
+    island N1: n, G1
+    island P1: p, G1
+    pair X1n-X3n while Q=1: 5.190 um, islands N1 and N3
+    least pair: X2n-X4n while Q=0, 4.410 um; pair_spacing 2 um
+    verdict: pass
+
+A failing cell exits with status 1 and prints each fault on stderr. Until DLRTP_DICE is drawn the tests
+use RING4 (``tests/cases/islands``), four interlocked nodes in the groups, pairs and island order of
+DLRTP_DICE, drawn in the tests with the project's cell builder. They cover the clean cell, merged and
+bridged diffusion, a recorded island cut in two, pairs just inside and just outside the spacing, two
+pairs at unequal distances listed in both orders, and each of the faults above.

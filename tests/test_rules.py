@@ -112,3 +112,37 @@ def test_unparsable_file(tmp_path):
     path.write_text("[template\nheight = 4.08\n")
     with pytest.raises(rule_table.RuleError):
         rule_table.load(path)
+
+
+def test_pair_spacing_loads():
+    assert rule_table.load().hardening["pair_spacing"] == pytest.approx(2.0)
+
+
+def test_missing_hardening_table():
+    def drop(data):
+        del data["hardening"]
+    with pytest.raises(rule_table.RuleError, match=r"missing \[hardening\]"):
+        rules_with(drop)
+
+
+def test_missing_pair_spacing():
+    def drop(data):
+        del data["hardening"]["pair_spacing"]
+    with pytest.raises(rule_table.RuleError, match="'pair_spacing' is missing"):
+        rules_with(drop)
+
+
+@pytest.mark.parametrize("value, message", [("2um", "not a number"), (0.0, "not positive"), (-2.0, "not positive"),
+                                            (2.002, "grid")])
+def test_garbled_pair_spacing(value, message):
+    def garble(data):
+        data["hardening"]["pair_spacing"] = value
+    with pytest.raises(rule_table.RuleError, match=message):
+        rules_with(garble)
+
+
+def test_unknown_hardening_entry():
+    def add(data):
+        data["hardening"]["triple_angle"] = 30.0
+    with pytest.raises(rule_table.RuleError, match="triple_angle"):
+        rules_with(add)

@@ -36,6 +36,7 @@ RULE_NAMES = (
     "met5.width", "met5.spacing", "implant.width", "implant.spacing", "implant.enclosure.diff",
     "lvtn.width", "lvtn.spacing", "lvtn.enclosure.gate", "lvtn.spacing.gate", "latchup.tap_distance",
 )
+HARDENING_KEYS = ("pair_spacing",)
 DEVICE_MODELS = {
     "nfet": ("sky130_fd_pr__nfet_01v8_lvt",),
     "pfet": ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"),
@@ -66,6 +67,7 @@ class Rules:
         self.layers = self._read_layers(data.get("layers"))
         self.rules = self._read_rules(data.get("rule"))
         self.devices = self._read_devices(data.get("device"))
+        self.hardening = self._read_hardening(data.get("hardening"))
         self._check_template()
 
     def __getitem__(self, name):
@@ -179,6 +181,23 @@ class Rules:
                 raise RuleError(f"{self.source}: device {kind!r} width {width} is under {self[f'{kind}.width']}")
             devices[kind] = {"model": model, "length": length, "width": width}
         return devices
+
+    def _read_hardening(self, table):
+        if not isinstance(table, dict):
+            raise RuleError(f"{self.source}: missing [hardening]")
+        hardening = {}
+        for key in HARDENING_KEYS:
+            if key not in table:
+                raise RuleError(f"{self.source}: hardening entry {key!r} is missing")
+            value = _number(f"hardening.{key}", table[key])
+            if value <= 0:
+                raise RuleError(f"{self.source}: hardening entry {key!r} is {value}, which is not positive")
+            _on_grid(f"hardening.{key}", value)
+            hardening[key] = value
+        unknown = sorted(set(table) - set(HARDENING_KEYS))
+        if unknown:
+            raise RuleError(f"{self.source}: unknown hardening entries {unknown}")
+        return hardening
 
     def _check_template(self):
         t = self.template

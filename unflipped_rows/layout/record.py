@@ -65,10 +65,10 @@ def schematic_devices(path, name):
     return {device: model for device, (model, _) in schematic_fingers(path, name).items()}
 
 
-def schematic_fingers(path, name):
-    """{device name: (model, m)} of one .subckt in a hand-written schematic; m is 1 unless the line sets it."""
+def _subckt_devices(path, name):
+    """(words, positional words, settings) of every device line of one .subckt in a hand-written schematic."""
     text = re.sub(r"\n\+", " ", pathlib.Path(path).read_text())
-    inside, found = False, {}
+    inside = False
     for line in text.splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -80,13 +80,30 @@ def schematic_fingers(path, name):
         elif inside and words[0][0] in "XxMm":
             positional = [word for word in words if "=" not in word]
             settings = dict(word.lower().split("=", 1) for word in words if "=" in word)
-            try:
-                fingers = int(settings.get("m", "1"))
-            except ValueError:
-                raise RecordError(f"{path}: {words[0]} has m={settings['m']!r}, not a count") from None
-            if fingers < 1:
-                raise RecordError(f"{path}: {words[0]} has m={fingers}")
-            found[words[0]] = (positional[-1], fingers)
+            yield words, positional, settings
+
+
+def schematic_fingers(path, name):
+    """{device name: (model, m)} of one .subckt in a hand-written schematic; m is 1 unless the line sets it."""
+    found = {}
+    for words, positional, settings in _subckt_devices(path, name):
+        try:
+            fingers = int(settings.get("m", "1"))
+        except ValueError:
+            raise RecordError(f"{path}: {words[0]} has m={settings['m']!r}, not a count") from None
+        if fingers < 1:
+            raise RecordError(f"{path}: {words[0]} has m={fingers}")
+        found[words[0]] = (positional[-1], fingers)
+    return found
+
+
+def schematic_terminals(path, name):
+    """{device name: (drain, gate, source)} of the MOS devices of one .subckt."""
+    found = {}
+    for words, positional, _ in _subckt_devices(path, name):
+        if len(positional) != 6:
+            raise RecordError(f"{path}: {words[0]} is not drain, gate, source, body and model")
+        found[words[0]] = tuple(positional[1:4])
     return found
 
 

@@ -47,14 +47,15 @@ The tests, which are what CI runs (`.ci/run` calls this after installing what it
 
     make check
 
-`make check` creates a Python virtual environment in `.venv` from `requirements.txt`, builds, extracts,
-runs the device trial, characterises, builds the platform and the routed block, times it, runs pytest
+`make check` creates a Python virtual environment in `.venv` from `requirements.txt`, builds, runs the
+island check, extracts, runs the device trial, characterises, builds the platform and the routed block, times it, runs pytest
 and `signoff run signoff/library.toml`, prints each phase's time and then prints `signoff/pending`.
 
 Other targets: `make template` rewrites the template sheet `doc/template.rst` from the rule table;
 `make views` copies freshly built LEF, Liberty and Verilog views into `views/` for committing;
 `make compare` characterises the kit's inverter beside INV_1 and rewrites `doc/inv_1_beside_kit.rst`;
 `make trial-sweep` runs the whole device trial on schematic inverters (about 55 minutes on eight cores).
+`make islands` builds the cells and runs the island check on every cell that has a layout and `[groups]`.
 
 ## Tools
 
