@@ -521,3 +521,15 @@ def test_garbled_description_of_a_drawn_cell(root, capsys):
 def test_file_options_name_one_cell(root):
     with pytest.raises(SystemExit):
         islands.main(["RING4", "OTHER", "--root", str(root), "--gds", "a.gds"])
+
+
+def test_drawn_cell_without_a_description(root, capsys):
+    (root / "cells" / "BARE").mkdir()
+    (root / "cells" / "BARE" / "layout.py").write_text("")
+    assert islands.main(["--root", str(root)]) == 1
+    assert "BARE/cell.toml: No such file or directory" in capsys.readouterr().err
+
+
+def test_command_line_with_a_missing_rule_table(root, capsys):
+    assert islands.main(["RING4", "--root", str(root), "--rules", str(root / "rules.toml")]) == 1
+    assert "rules.toml: No such file or directory" in capsys.readouterr().err
