@@ -2,9 +2,9 @@ Hardening
 =========
 
 This document covers what has been measured of the storage cells' resistance to charge from an ion.
-So far that is the single-node strike bench of DLRTP_DICE on its schematic. The critical-charge search,
-the channel strikes of DLRTP_TS3 and the ion-track screen are not built yet and stand in
-signoff/pending.
+So far that is the strike bench of DLRTP_DICE on its schematic, with single nodes and with pairs of
+storage nodes. The critical-charge search, the channel strikes of DLRTP_TS3 and the ion-track screen
+are not built yet and stand in signoff/pending.
 
 Strike bench
 ------------
@@ -149,6 +149,44 @@ to the wrong level is held against only dynamically, as the design review found,
 fs is about eight times the longest control recovery. Run by hand on 2026-12-20 with three sections at
 once, one section's bench took 183 s (tt) to 197 s (sf) of wall time, on one core each.
 
+Pair strikes
+------------
+
+With ``--pairs`` the bench strikes two storage nodes at the same instant, 50 fC each, in hold1 and
+hold0, for all six pairs of X1 to X4. Each node is struck on the diffusion that is off while it holds
+its level, so a node at 1 loses charge through its nfet drain and a node at 0 gains it through its
+pfet drain. The 12 cases share one ngspice session, and each is judged by the same settle rule and
+window as the single-node cases::
+
+    .venv/bin/python -m unflipped_rows.hardening.strike DLRTP_DICE --corner tt_025C_0v50 \
+        --netlist cells/DLRTP_DICE/DLRTP_DICE.spice --pairs
+
+The bench prints one line per case, a ``flipped pair`` line for each flip (the stored value, then the
+two nodes in the order of ``[strike.storage]``), and the totals ``pair_flips``,
+``pair_least_margin_mv`` and ``pair_longest_recovery_ns``. A test holds the flipped pairs of the
+schematic at tt to the list in ``[strike.pairs]`` of cell.toml, which the island check and the screen
+read.
+
+On the schematic, exactly the eight listed pairs flip at tt and at ss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Q
+     - flipped pairs
+     - held pairs
+   * - 1
+     - X1n-X3n, X1n-X4p, X2p-X3n, X2p-X4p
+     - X1n-X2p, X3n-X4p
+   * - 0
+     - X1p-X2n, X1p-X3p, X2n-X4n, X3p-X4n
+     - X1p-X4n, X2n-X3p
+
+Every case ends with all four nodes within 0.1 mV of a rail (least margin 49.94 mV at tt and
+49.96 mV at ss), so no run comes near the unsettled band. That margin says nothing about how close a
+pair is to its critical charge, which is left to the critical-charge search. The held pairs recover
+within 64 ns at tt and 168 ns at ss. One section takes about 18 s of wall time on one core.
+
 Checks of the bench
 -------------------
 
@@ -158,6 +196,11 @@ at the closed-form time and value. In ngspice the production pulse, at the produ
 The settle rule is tested on held, flipped and unsettled levels and either side of the 10% band, and
 the bench fails on a node list that differs from the netlist, a garbled or missing log line or
 waveform, a reference that does not store its value and a case that recovers too slowly.
+
+The pair mode's tests check that it builds six pairs per state with each node on its off diffusion,
+that both pulses of a pair start at the strike time with opposite signs for an n and a p hit, and that
+it fails on a missing or unsettled pair run, a reference that does not store its value and a storage
+node whose off diffusion is missing from the netlist.
 
 The fault ``dice_shared_enable`` gives all four nodes one set of write controls, the failing case of
 the design review's R16. The bench finds it at tt in hold: a hit on ENB1 flips the cell in both

@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 
 import numpy
@@ -299,3 +300,148 @@ def test_garbled_signoff_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "half a volt")
     with pytest.raises(strike.StrikeError, match="incomplete or garbled"):
         strike.main(["DLRTP_DICE"])
+
+
+# pairs
+
+@pytest.mark.parametrize("value, kinds", [(1, {"X1": "n", "X2": "p", "X3": "n", "X4": "p"}),
+                                          (0, {"X1": "p", "X2": "n", "X3": "p", "X4": "n"})])
+def test_pair_cases_strike_each_node_on_its_off_diffusion(dice, value, kinds):
+    cases = strike.pair_cases(dice, value, 1e-6)
+    assert [case.nodes for case in cases] == [("X1", "X2"), ("X1", "X3"), ("X1", "X4"), ("X2", "X3"), ("X2", "X4"),
+                                              ("X3", "X4")]
+    for case in cases:
+        assert case.kinds == tuple(kinds[node] for node in case.nodes)
+        assert case.scenario == f"hold{value}" and case.value == value and case.strike == 1e-6
+    assert cases[1].name == f"pair{value}_X1_X3" and cases[1].label == f"q{value} X1 X3"
+
+
+def pair_deck(dice, selected=None):
+    return strike.Deck(dice, CORNER, "header.spice", SCHEMATIC, selected).pair_control()
+
+
+def test_pair_deck_has_twelve_cases_in_hold(dice):
+    lines, cases = pair_deck(dice)
+    assert len(cases) == 12 and len({case.name for case in cases}) == 12
+    assert [case.value for case in cases] == [1] * 6 + [0] * 6
+    assert sum(line.startswith("wrdata ref_hold") for line in lines) == 2
+
+
+def test_pair_deck_in_one_scenario(dice):
+    _, cases = pair_deck(dice, ["hold0"])
+    assert [case.value for case in cases] == [0] * 6
+
+
+def pulses(lines, name):
+    """{node: (sign, start time)} of the pulses switched on just before the named case's run."""
+    end = lines.index(next(line for line in lines if line.startswith(f"wrdata {name}.txt"))) - 1
+    found = {}
+    for line in reversed(lines[:end]):
+        match = re.fullmatch(r"alter @i_(\w+)\[pwl\] = \[ 0 0 (\S+) (\S+) \S+ (\S+) .*", line)
+        if not match:
+            break
+        found[match[1]] = (1 if float(match[4]) > 0 else -1, float(match[2]))
+    return found, lines[end + 3:end + 5]
+
+
+@pytest.mark.parametrize("name, signs", [("pair1_X1_X4", {"x1": 1, "x4": -1}), ("pair1_X1_X3", {"x1": 1, "x3": 1}),
+                                         ("pair0_X1_X4", {"x1": -1, "x4": 1}), ("pair0_X2_X4", {"x2": 1, "x4": 1})])
+def test_pair_deck_strikes_both_nodes_at_once(dice, name, signs):
+    lines, _ = pair_deck(dice)
+    found, after = pulses(lines, name)
+    strike_time = strike.START + strike.WINDOW["tt"] / 4
+    assert found == {node: (sign, pytest.approx(strike_time)) for node, sign in signs.items()}
+    assert after == [f"alter @i_{node}[pwl] = [ 0 0 1 0 ]" for node in signs]
+
+
+def pair_files(tmp_path, dice, flipped=(), stored=None):
+    session_files(tmp_path, dice, stored)
+    cases = strike.pair_cases(dice, 1, 1e-6)
+    for case in cases:
+        write_run(tmp_path / f"{case.name}.txt", dice, 0 if case.name in flipped else 1)
+    return cases
+
+
+def test_pair_results(dice, tmp_path):
+    cases = pair_files(tmp_path, dice, flipped={"pair1_X1_X3", "pair1_X2_X4"})
+    results = strike.pair_results(dice, CORNER, tmp_path, cases, "")
+    assert [result.case.label for result in results if result.outcome == "flipped"] == ["q1 X1 X3", "q1 X2 X4"]
+    assert len(results) == 6
+
+
+@pytest.mark.parametrize("until, fails", [(1.24e-6, False), (1.27e-6, True)])
+def test_pair_recovery_against_a_quarter_of_the_window(dice, tmp_path, until, fails):
+    cases = pair_files(tmp_path, dice)
+    write_run(tmp_path / "pair1_X1_X2.txt", dice, 1, "X2", until)
+    if fails:
+        with pytest.raises(strike.StrikeError, match="pair1_X1_X2: recovers 260 ns after the strike, over a quarter"):
+            strike.pair_results(dice, CORNER, tmp_path, cases, "")
+    else:
+        assert strike.pair_results(dice, CORNER, tmp_path, cases, "")[0].outcome == "held"
+
+
+def test_unsettled_pair_fails(dice, tmp_path):
+    cases = pair_files(tmp_path, dice)
+    write_run(tmp_path / "pair1_X3_X4.txt", dice, 1, "X3", 5e-6)
+    with pytest.raises(strike.StrikeError, match="pair1_X3_X4: unsettled"):
+        strike.pair_results(dice, CORNER, tmp_path, cases, "")
+
+
+def test_pair_without_waveforms_fails(dice, tmp_path):
+    cases = pair_files(tmp_path, dice)
+    (tmp_path / "pair1_X2_X3.txt").unlink()
+    with pytest.raises(strike.StrikeError, match="pair1_X2_X3.txt: cannot read"):
+        strike.pair_results(dice, CORNER, tmp_path, cases, "")
+
+
+def test_pair_reference_that_does_not_store_its_value(dice, tmp_path):
+    cases = pair_files(tmp_path, dice, stored=0)
+    with pytest.raises(strike.StrikeError, match="hold1: without a strike the cell does not store 1"):
+        strike.pair_results(dice, CORNER, tmp_path, cases, "")
+
+
+def test_pair_log_with_an_error_fails(dice, tmp_path):
+    cases = pair_files(tmp_path, dice)
+    with pytest.raises(strike.StrikeError, match="ngspice reported"):
+        strike.pair_results(dice, CORNER, tmp_path, cases, "doAnalyses: TRAN:  Timestep too small\n")
+
+
+def pair_result(dice, index, outcome, margin, recovery=float("nan")):
+    return strike.Result(strike.pair_cases(dice, 1, 1e-6)[index], outcome, margin, recovery)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pair_report_takes_the_least_margin_and_longest_recovery(dice, order):
+    results = [pair_result(dice, 0, "held", 0.045, 60e-9), pair_result(dice, 1, "flipped", 0.03),
+               pair_result(dice, 5, "held", 0.049, 80e-9)][::order]
+    lines = strike.pair_report(results)
+    assert "flipped pair: q1 X1 X3" in lines and sum(line.startswith("flipped pair:") for line in lines) == 1
+    assert "pair q1 X3 X4: held, margin 49 mV, recovery 80 ns" in lines
+    assert lines[-4:] == ["pair_cases = 3", "pair_flips = 1", "pair_least_margin_mv = 30",
+                          "pair_longest_recovery_ns = 80"]
+
+
+def test_pair_report_of_no_case():
+    with pytest.raises(strike.StrikeError, match="no pair case ran"):
+        strike.pair_report([])
+
+
+def test_pairs_with_a_held_write(tmp_path):
+    with pytest.raises(strike.StrikeError, match="separate runs"):
+        strike.main(["DLRTP_DICE", "--corner", "tt_025C_0v50", "--netlist", str(SCHEMATIC), "--out", str(tmp_path),
+                     "--pairs", "--held", "1e-7"])
+
+
+def test_pairs_in_an_edge_scenario(tmp_path):
+    with pytest.raises(strike.StrikeError, match=r"hold only, not in \['edge1_2ns'\]"):
+        strike.main(["DLRTP_DICE", "--corner", "tt_025C_0v50", "--netlist", str(SCHEMATIC), "--out", str(tmp_path),
+                     "--pairs", "--scenario", "hold1", "--scenario", "edge1_2ns"])
+
+
+def test_pairs_on_a_storage_node_without_its_off_diffusion(tmp_path, monkeypatch):
+    nodes = strike.strike_nodes
+    monkeypatch.setattr(strike, "strike_nodes", lambda model, netlist: [
+        found for found in nodes(model, netlist) if found != ("X4", "p")])
+    with pytest.raises(strike.StrikeError, match="storage node X4 has no p diffusion"):
+        strike.main(["DLRTP_DICE", "--corner", "tt_025C_0v50", "--netlist", str(SCHEMATIC), "--out", str(tmp_path),
+                     "--pairs"])

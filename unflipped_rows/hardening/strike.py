@@ -1,7 +1,9 @@
-"""Strike bench of a hardened latch: one 50 fC hit on each internal node, in hold and as it closes."""
+"""Strike bench of a hardened latch: one 50 fC hit on each internal node, in hold and as it closes, or on
+two storage nodes at once in hold."""
 
 import argparse
 import dataclasses
+import itertools
 import math
 import os
 import pathlib
@@ -51,6 +53,20 @@ class Case:
     node: str
     kind: str
     strike: float
+
+
+@dataclasses.dataclass(frozen=True)
+class PairCase:
+    name: str
+    scenario: str
+    value: int
+    nodes: tuple
+    kinds: tuple
+    strike: float
+
+    @property
+    def label(self):
+        return f"q{self.value} {self.nodes[0]} {self.nodes[1]}"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -169,6 +185,15 @@ def levels_for(model, value):
     return {node: level if value else 1 - level for node, level in model.strike.storage.items()}
 
 
+def pair_cases(model, value, strike):
+    """Every unordered pair of storage nodes in the order of the storage table, each struck on its off diffusion."""
+    cases = []
+    for first, second in itertools.combinations(model.strike.storage, 2):
+        kinds = (model.strike.kind(first, value), model.strike.kind(second, value))
+        cases.append(PairCase(f"pair{value}_{first}_{second}", f"hold{value}", value, (first, second), kinds, strike))
+    return cases
+
+
 # deck
 
 class Deck:
@@ -237,6 +262,14 @@ class Deck:
             return f"$&{time} {before:.6g} $&{time}_end {after:.6g}"
         return f"{time:.9g} {before:.6g} {time + EDGE:.9g} {after:.6g}"
 
+    def hold_pins(self, value):
+        """PWL of D and the enable pin in hold: GATE falls at the start and D turns to the other value after."""
+        s = self.supply
+        start, hold_data, _ = self.times()
+        on, off = self.level(self.enable, True), self.level(self.enable, False)
+        new, old = value * s, (1 - value) * s
+        return f"0 {new:.6g} {self.ramp(hold_data, new, old)}", f"0 {on:.6g} {self.ramp(start, on, off)}"
+
     def reference(self, name, data, enable, stop, strike):
         """A run without a strike, whose node levels just before the strike decide which cases can act."""
         lines = self.pins(data, enable) + [self.tran(stop)]
@@ -247,7 +280,7 @@ class Deck:
 
     def control(self):
         s, window = self.supply, self.window
-        start, hold_data, strike = self.times()
+        start, _, strike = self.times()
         on, off = self.level(self.enable, True), self.level(self.enable, False)
         lines = [".control", "set wr_singlescale"]
         cases = []
@@ -278,12 +311,10 @@ class Deck:
 
         # hold with D opposite
         for value in (1, 0):
-            new, old = value * s, (1 - value) * s
             name = f"hold{value}"
             if name not in self.selected:
                 continue
-            data = f"0 {new:.6g} {self.ramp(hold_data, new, old)}"
-            enable = f"0 {on:.6g} {self.ramp(start, on, off)}"
+            data, enable = self.hold_pins(value)
             lines += self.reference(name, data, enable, strike + window, strike)
             lines += self.pins(data, enable)
             for node, kind in self.nodes:
@@ -323,28 +354,52 @@ class Deck:
         lines += [f"let times[{index}] = {name}" for index, name in enumerate(names)]
         return lines + [f"let {result} = vecmax(times) - {origin:.9g}"]
 
+    @staticmethod
+    def hit(node, kind, time):
+        """Control lines that put the pulse on node at time and that take it off again.
+
+        The current leaves the node on an n diffusion and enters it on a p diffusion."""
+        sign = 1 if kind == "n" else -1
+        shape = [(time + t, sign * value) for t, value in pulse()]
+        source = f"@i_{node.lower()}[pwl]"
+        return f"alter {source} = [ 0 0 {pwl_text(shape)} ]", f"alter {source} = [ 0 0 1 0 ]"
+
     def strike_run(self, case, stop):
         """The case's run, or a skip line when its node already sits at the rail the strike drives it to."""
         if case.kind == "n":
-            sign, skip = 1, f"< {SETTLE_SHARE * self.supply:.6g}"
+            skip = f"< {SETTLE_SHARE * self.supply:.6g}"
         else:
-            sign, skip = -1, f"> {(1 - SETTLE_SHARE) * self.supply:.6g}"
-        shape = [(case.strike + t, sign * value) for t, value in pulse()]
-        source = f"@i_{case.node.lower()}[pwl]"
+            skip = f"> {(1 - SETTLE_SHARE) * self.supply:.6g}"
+        on, off = self.hit(case.node, case.kind, case.strike)
         return [f"if $level_{case.scenario}_{case.node.lower()} {skip}", f"echo \"skip {case.name}\"", "else",
-                f"alter {source} = [ 0 0 {pwl_text(shape)} ]", self.tran(stop),
-                f"wrdata {case.name}.txt {self.probes()}", "destroy all", f"alter {source} = [ 0 0 1 0 ]", "end"]
+                on, self.tran(stop), f"wrdata {case.name}.txt {self.probes()}", "destroy all", off, "end"]
+
+    def pair_control(self):
+        """Every pair of storage nodes struck at the same instant, in hold with D opposite."""
+        _, _, strike = self.times()
+        lines, cases = [".control", "set wr_singlescale"], []
+        for value in (1, 0):
+            name = f"hold{value}"
+            if name not in self.selected:
+                continue
+            data, enable = self.hold_pins(value)
+            lines += self.reference(name, data, enable, strike + self.window, strike)
+            lines += self.pins(data, enable)
+            for case in pair_cases(self.model, value, strike):
+                hits = [self.hit(node, kind, strike) for node, kind in zip(case.nodes, case.kinds)]
+                lines += [on for on, _ in hits]
+                lines += [self.tran(strike + self.window), f"wrdata {case.name}.txt {self.probes()}", "destroy all"]
+                lines += [off for _, off in hits]
+                cases.append(case)
+        return lines + ["quit", ".endc", ".end", ""], cases
 
     def held_control(self, held):
         """One storage node's enables held at their write levels for held seconds, in hold with D opposite."""
-        s, window = self.supply, self.window
-        start, hold_data, strike = self.times()
-        on, off = self.level(self.enable, True), self.level(self.enable, False)
+        window = self.window
+        _, _, strike = self.times()
         lines, runs = [".control", "set wr_singlescale"], []
         for value in (1, 0):
-            new, old = value * s, (1 - value) * s
-            data = f"0 {new:.6g} {self.ramp(hold_data, new, old)}"
-            lines += self.pins(data, f"0 {on:.6g} {self.ramp(start, on, off)}")
+            lines += self.pins(*self.hold_pins(value))
             for node in self.model.strike.storage:
                 name = f"held{value}_{node}"
                 source = f"@vforce_{node.lower()}[pwl]"
@@ -408,7 +463,7 @@ class Result:
     outcome: str
     margin: float
     recovery: float
-    node_recovery: float
+    node_recovery: float = None
 
 
 def node_recovery(time, wave, reference_time, reference, supply, after, share=SETTLE_SHARE):
@@ -419,35 +474,45 @@ def node_recovery(time, wave, reference_time, reference, supply, after, share=SE
     return float(time[numpy.flatnonzero(outside)[-1]] - after)
 
 
-def analyse(model, corner, folder, cases, log_text, selected=None):
+def stored_reference(model, corner, folder, scenario):
+    """(time, waves) of a scenario's run without a strike, which must store the scenario's value."""
+    time, waves = read_waves(folder / f"ref_{scenario.name}.txt", list(model.strike.nodes))
+    expected = levels_for(model, scenario.value)
+    outcome, _ = judge({node: waves[node][-1] for node in expected}, expected, corner["vdd"])
+    if outcome != "held":
+        raise StrikeError(f"{scenario.name}: without a strike the cell does not store {scenario.value}")
+    return time, waves
+
+
+def settled_run(model, corner, folder, case):
+    """(Result without a node recovery, time, waves) of one case's run by the settle rule."""
     supply, window = corner["vdd"], WINDOW[corner["process"]]
-    nodes = list(model.strike.nodes)
+    time, waves = read_waves(folder / f"{case.name}.txt", list(model.strike.nodes))
+    expected = levels_for(model, case.value)
+    try:
+        outcome, margin = judge({node: waves[node][-1] for node in expected}, expected, supply)
+    except StrikeError as error:
+        raise StrikeError(f"{case.name}: {error}") from None
+    settled = recovery(time, waves, expected, supply, case.strike) if outcome == "held" else float("nan")
+    if settled > WINDOW_SHARE * window:
+        raise StrikeError(f"{case.name}: recovers {settled * 1e9:.0f} ns after the strike, over a quarter of "
+                          f"the {window * 1e9:.0f} ns window")
+    return Result(case, outcome, margin, settled), time, waves
+
+
+def analyse(model, corner, folder, cases, log_text, selected=None):
+    supply = corner["vdd"]
     skipped, timing = read_log(log_text, cases)
-    references = {}
-    for scenario in scenarios(selected):
-        time, waves = read_waves(folder / f"ref_{scenario.name}.txt", nodes)
-        expected = levels_for(model, scenario.value)
-        outcome, _ = judge({node: waves[node][-1] for node in expected}, expected, supply)
-        if outcome != "held":
-            raise StrikeError(f"{scenario.name}: without a strike the cell does not store {scenario.value}")
-        references[scenario.name] = (time, waves)
+    references = {scenario.name: stored_reference(model, corner, folder, scenario) for scenario in scenarios(selected)}
     results = []
     for case in cases:
         if case.name in skipped:
             continue
-        time, waves = read_waves(folder / f"{case.name}.txt", nodes)
-        expected = levels_for(model, case.value)
-        try:
-            outcome, margin = judge({node: waves[node][-1] for node in expected}, expected, supply)
-        except StrikeError as error:
-            raise StrikeError(f"{case.name}: {error}") from None
-        settled = recovery(time, waves, expected, supply, case.strike) if outcome == "held" else float("nan")
-        if settled > WINDOW_SHARE * window:
-            raise StrikeError(f"{case.name}: recovers {settled * 1e9:.0f} ns after the strike, over a quarter of "
-                              f"the {window * 1e9:.0f} ns window")
+        result, time, waves = settled_run(model, corner, folder, case)
         reference_time, reference_waves = references[case.scenario]
-        results.append(Result(case, outcome, margin, settled, node_recovery(
-            time, waves[case.node], reference_time, reference_waves[case.node], supply, case.strike)))
+        result.node_recovery = node_recovery(time, waves[case.node], reference_time, reference_waves[case.node],
+                                             supply, case.strike)
+        results.append(result)
     missing = [case.name for case in cases if case.name not in skipped and not (folder / f"{case.name}.txt").exists()]
     if missing:
         raise StrikeError(f"cases {missing[:3]} have neither waveforms nor a skip line")
@@ -467,6 +532,33 @@ def run_ngspice(folder, text):
     if status != 0:
         raise StrikeError(f"ngspice exited with {status}, see {folder / 'ngspice.log'}")
     return output
+
+
+def pair_results(model, corner, folder, cases, log_text):
+    """Results of the pair cases, after each stored value's run without a strike is found to hold it."""
+    read_log_errors(log_text)
+    for scenario in scenarios(sorted({case.scenario for case in cases})):
+        stored_reference(model, corner, folder, scenario)
+    return [settled_run(model, corner, folder, case)[0] for case in cases]
+
+
+def pair_report(results):
+    """Printed lines of the pair mode: each case, each flipped pair and the totals."""
+    if not results:
+        raise StrikeError("no pair case ran")
+    lines = []
+    for result in results:
+        line = f"pair {result.case.label}: {result.outcome}, margin {result.margin * 1e3:.4g} mV"
+        if result.outcome == "held":
+            line += f", recovery {result.recovery * 1e9:.4g} ns"
+        lines.append(line)
+    flips = [result for result in results if result.outcome == "flipped"]
+    lines += [f"flipped pair: {result.case.label}" for result in flips]
+    held = [result.recovery for result in results if result.outcome == "held"]
+    lines += [f"pair_cases = {len(results)}", f"pair_flips = {len(flips)}",
+              f"pair_least_margin_mv = {min(result.margin for result in results) * 1e3:.4g}",
+              f"pair_longest_recovery_ns = {max(held or [0]) * 1e9:.4g}"]
+    return lines
 
 
 def held_results(model, corner, folder, runs, log_text):
@@ -512,6 +604,19 @@ def corner_from_environment(options):
     return corner, header, pathlib.Path(options.netlist).resolve(), folder
 
 
+def pair_bench(model, corner, deck, netlist, folder):
+    struck = set(strike_nodes(model, netlist))
+    control, cases = deck.pair_control()
+    for case in cases:
+        for node, kind in zip(case.nodes, case.kinds):
+            if (node, kind) not in struck:
+                raise StrikeError(f"{model.name}: storage node {node} has no {kind} diffusion in {netlist}")
+    results = pair_results(model, corner, folder, cases, run_ngspice(folder, "\n".join(deck.top() + control)))
+    for line in pair_report(results):
+        print(line)
+    return 0
+
+
 def held_write(model, corner, deck, folder, duration):
     control, runs = deck.held_control(duration)
     found = held_results(model, corner, folder, runs, run_ngspice(folder, "\n".join(deck.top() + control)))
@@ -534,6 +639,8 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "strike"))
     parser.add_argument("--held", type=float, help="run only the held write, for this many seconds, to probe "
                         "how long a forced node is held")
+    parser.add_argument("--pairs", action="store_true", help="strike every pair of storage nodes at once in "
+                        "hold, each on the diffusion that is off, instead of one node at a time")
     parser.add_argument("--scenario", action="append", help="strike only in this scenario, such as hold1 or "
                         "edge0_10ns; signoff runs every scenario")
     options = parser.parse_args(argv)
@@ -545,6 +652,13 @@ def main(argv=None):
     if corner["process"] not in WINDOW:
         raise StrikeError(f"no strike window for section {corner['process']!r}")
     deck = Deck(model, corner, header, netlist, options.scenario)
+    if options.pairs:
+        if options.held is not None:
+            raise StrikeError("--pairs and --held are separate runs")
+        edges = sorted(name for name in deck.selected if not name.startswith("hold"))
+        if options.scenario and edges:
+            raise StrikeError(f"the pair mode runs in hold only, not in {edges}")
+        return pair_bench(model, corner, deck, netlist, folder / "pairs")
     if options.held is not None:
         if options.held <= 0:
             raise StrikeError(f"a held write of {options.held} s")
