@@ -249,6 +249,20 @@ cell.toml declares each device's group, the storage levels, each node's write co
 pairs and every internal node with its role, and the strike bench and the island check read those lists
 from there.
 
+Layout plan
+~~~~~~~~~~~
+
+The layout is not drawn yet. The island order of the plan (n side G1 G2 G3 G4, p side G2 G3 G4 G1)
+puts every sensitive pair two island pitches apart, and it also decides how hard the cell is to route.
+Each group's nfets fit one strip of about 6 to 11 um (8 to 12 gates of 0.5 um) along the bottom of the
+row and its pfets one strip of 8 to 12 gates of 0.8 um along the top, with every gate taken to a poly
+contact in the channel between them. A group's n and p strips lie in different columns, so each of its
+nets (GB, RST, DN, DD and X) runs sideways from one to the other: one column over for G2 to G4 and
+across the whole cell for G1. With the pins D, GATE and RESET_B and the X nets, about 14 nets cross the
+boundary between two columns, while a row has 10 met1 tracks and fewer between the strips. The layout
+therefore needs a second horizontal metal (met2) or a different split of the routing, and the column
+widths and the gate order of each strip are chosen together with the track assignment.
+
 Function
 ~~~~~~~~
 

@@ -12,7 +12,7 @@ table (`tech/rules.toml`), and the LEF views are written from the same shapes.
 | INV_1 | Y = !A | drawn and characterised; every drawn and model check passes in signoff |
 | TAP | ties the n-well to VPWR and the substrate to VGND | drawn; a rail bench stands in for logic |
 | FILL_1 | rails, well and implants only | drawn; a rail bench stands in for logic |
-| DLRTP_DICE | D latch, GATE high transparent, RESET_B low clears; DICE storage | schematic and Verilog model; write, hold, reset and single-node strikes pass on the schematic at five sections; layout and Liberty not done yet |
+| DLRTP_DICE | D latch, GATE high transparent, RESET_B low clears; DICE storage | schematic and Verilog model; write, hold, reset, single-node and pair strikes pass on the schematic at five sections; layout and Liberty not done yet |
 
 Liberty is written for the specification's two corners, `unflipped_rows__tt_025C_0v50` and
 `unflipped_rows__ss_025C_0v50`, and for `unflipped_rows__ff_025C_0v50`, which hold checks need, from the
