@@ -2,10 +2,10 @@
 
 import dataclasses
 import pathlib
-import re
 import tomllib
 
 from unflipped_rows.characterise import function
+from unflipped_rows.layout import record
 from unflipped_rows.views.lef import subckt_ports
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -217,25 +217,14 @@ def _pairs(path, table, storage):
 
 def schematic_nets(path, name):
     """{net: set of diffusion kinds ('n', 'p')} of every net of one .subckt, ports included, from its MOS devices."""
-    ports = subckt_ports(path, name)
-    text = re.sub(r"\n\+", " ", pathlib.Path(path).read_text())
-    nets, inside = {port: set() for port in ports}, False
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == name
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "XxMm":
-            positional = [word for word in words if "=" not in word]
-            model = positional[-1]
-            if len(positional) != 6 or not ("nfet" in model or "pfet" in model):
-                raise CellError(f"{path}: device line not understood: {line.strip()!r}")
-            drain, gate, source = positional[1:4]
-            kind = "n" if "nfet" in model else "p"
-            for net in (drain, source):
-                nets.setdefault(net, set()).add(kind)
-            nets.setdefault(gate, set())
+    nets = {port: set() for port in subckt_ports(path, name)}
+    for words, positional, _ in record.subckt_devices(path, name):
+        model = positional[-1]
+        if len(positional) != 6 or not ("nfet" in model or "pfet" in model):
+            raise CellError(f"{path}: device line not understood: {' '.join(words)!r}")
+        drain, gate, source = positional[1:4]
+        kind = "n" if "nfet" in model else "p"
+        for net in (drain, source):
+            nets.setdefault(net, set()).add(kind)
+        nets.setdefault(gate, set())
     return nets

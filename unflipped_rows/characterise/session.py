@@ -145,21 +145,30 @@ def parse_waves(path, probes, stop):
     return Waves(data[:, 0], volts, amperes)
 
 
-def run(model, corner, netlist, transients, states, folder):
-    """[Waves] of each transient and [watts] of each state, from one ngspice session."""
+def batch(folder, text, stale="run*.txt"):
+    """ngspice -b on a deck written into folder, after removing stale results; its log, or SessionError."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("run*.txt"):
+    for old in folder.glob(stale):
         old.unlink()
-    text, probes = deck(model, corner, netlist, transients, states)
     (folder / ".spiceinit").write_text(SPICE_INIT)
     (folder / "deck.spice").write_text(text)
     with open(folder / "ngspice.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL).returncode
-    output = (folder / "ngspice.log").read_text(errors="replace")
     if status != 0:
-        raise SessionError(f"{model.name} at {corner['name']}: ngspice exited with {status}, see {folder / 'ngspice.log'}")
+        raise SessionError(f"ngspice exited with {status}, see {folder / 'ngspice.log'}")
+    return (folder / "ngspice.log").read_text(errors="replace")
+
+
+def run(model, corner, netlist, transients, states, folder):
+    """[Waves] of each transient and [watts] of each state, from one ngspice session."""
+    folder = pathlib.Path(folder)
+    text, probes = deck(model, corner, netlist, transients, states)
+    try:
+        output = batch(folder, text)
+    except SessionError as error:
+        raise SessionError(f"{model.name} at {corner['name']}: {error}") from None
     if re.search(r"(?im)^\s*(error|.*timestep too small|.*singular matrix)", output):
         raise SessionError(f"{model.name} at {corner['name']}: ngspice reported an error, see {folder / 'ngspice.log'}")
     waves = [parse_waves(folder / f"run{index}.txt", probes, run.stop) for index, run in enumerate(transients)]

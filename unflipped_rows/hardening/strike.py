@@ -8,7 +8,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy
@@ -520,18 +519,10 @@ def analyse(model, corner, folder, cases, log_text, selected=None):
 
 
 def run_ngspice(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.txt"):
-        old.unlink()
-    (folder / ".spiceinit").write_text(session.SPICE_INIT)
-    (folder / "deck.spice").write_text(text)
-    with open(folder / "ngspice.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL).returncode
-    output = (folder / "ngspice.log").read_text(errors="replace")
-    if status != 0:
-        raise StrikeError(f"ngspice exited with {status}, see {folder / 'ngspice.log'}")
-    return output
+    try:
+        return session.batch(folder, text, stale="*.txt")
+    except session.SessionError as error:
+        raise StrikeError(str(error)) from None
 
 
 def pair_results(model, corner, folder, cases, log_text):

@@ -65,7 +65,7 @@ def schematic_devices(path, name):
     return {device: model for device, (model, _) in schematic_fingers(path, name).items()}
 
 
-def _subckt_devices(path, name):
+def subckt_devices(path, name):
     """(words, positional words, settings) of every device line of one .subckt in a hand-written schematic."""
     text = re.sub(r"\n\+", " ", pathlib.Path(path).read_text())
     inside = False
@@ -86,7 +86,7 @@ def _subckt_devices(path, name):
 def schematic_fingers(path, name):
     """{device name: (model, m)} of one .subckt in a hand-written schematic; m is 1 unless the line sets it."""
     found = {}
-    for words, positional, settings in _subckt_devices(path, name):
+    for words, positional, settings in subckt_devices(path, name):
         try:
             fingers = int(settings.get("m", "1"))
         except ValueError:
@@ -100,7 +100,7 @@ def schematic_fingers(path, name):
 def schematic_terminals(path, name):
     """{device name: (drain, gate, source)} of the MOS devices of one .subckt."""
     found = {}
-    for words, positional, _ in _subckt_devices(path, name):
+    for words, positional, _ in subckt_devices(path, name):
         if len(positional) != 6:
             raise RecordError(f"{path}: {words[0]} is not drain, gate, source, body and model")
         found[words[0]] = tuple(positional[1:4])
