@@ -18,23 +18,27 @@ The times below are from two runs of ``.ci/run`` in fresh clones of main, with a
      - 2 cores (s)
    * - setup
      - Python virtual environment from requirements.txt (the total less the phases)
-     - 32
-     - 34
+     - 33
+     - 33
    * - build
      - GDS, placement records, LEF and the template sheet of every cell
+     - 0
      - 1
+   * - islands
+     - the island check of every drawn cell with groups (none is drawn yet)
      - 1
+     - 0
    * - extraction
      - ``signoff extract``
      - 2
-     - 3
+     - 4
    * - device trial
      - the DC rule and FO4 delays of the extracted INV_1 at five sections
-     - 16
-     - 49
+     - 20
+     - 50
    * - characterisation
      - slew probes at all five sections, INV_1 at tt, ss and ff, Liberty and Verilog timing views
-     - 22
+     - 25
      - 54
    * - platform
      - the OpenROAD platform in build/platform
@@ -43,29 +47,29 @@ The times below are from two runs of ``.ci/run`` in fresh clones of main, with a
    * - block
      - Yosys and OpenROAD on the 32-inverter block
      - 6
-     - 6
+     - 7
    * - timing
      - OpenSTA at tt, ss and ff
      - 0
      - 0
    * - tests
-     - pytest, 306 tests, nine of them running ngspice, and the block and powered-netlist tests running Yosys and Icarus Verilog
-     - 129
-     - 198
+     - pytest, 415 tests, eleven of them running ngspice, and the block and powered-netlist tests running Yosys and Icarus Verilog
+     - 186
+     - 206
    * - signoff run
-     - ``signoff run signoff/library.toml``, of which the spec group (DLRTP_DICE's strike bench at five sections, its function rows and 60 mismatch samples) took 248 s and 748 s and the faults 64 s and 60 s
-     - 313
-     - 810
+     - ``signoff run signoff/library.toml``, of which the spec group (DLRTP_DICE's strike bench at five sections, its function rows and 60 mismatch samples) took 178 s and 492 s and the two faults 65 s and 62 s
+     - 245
+     - 557
    * - total
      - 
-     - 521
-     - 1155
+     - 518
+     - 912
 
 Characterising INV_1 takes about 8 s a corner, most of it loading the models. The probe that sets a
 corner's slew index takes 6 to 9 s. It runs at sf and fs too, where it gives the slowest delay that
 signoff's logic step must exceed. The schematic sweep of the device trial (``make trial-sweep``, 53
 minutes on eight cores) is not part of CI.
 
-The strike bench of DLRTP_DICE costs about three minutes of one core a section, and signoff runs the
+The strike bench of DLRTP_DICE costs two to three minutes of one core a section, and signoff runs the
 five sections side by side, so on two cores it sets the length of the run. It is the first place to look
 when the two-core total grows.
