@@ -493,6 +493,7 @@ def test_no_grouped_cell_is_drawn_yet(root, capsys):
     plain = root / "cells" / "PLAIN"
     plain.mkdir()
     (plain / "cell.toml").write_text('[pins.A]\ndirection = "input"\n')
+    (plain / "PLAIN.spice").write_text(".subckt PLAIN A VGND VNB VPB VPWR\n.ends PLAIN\n")
     (plain / "layout.py").write_text("")
     assert islands.main(["--root", str(root)]) == 0
     assert "no cell with [groups] has a layout yet" in capsys.readouterr().out

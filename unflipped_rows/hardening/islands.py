@@ -5,7 +5,6 @@ import dataclasses
 import math
 import pathlib
 import sys
-import tomllib
 
 import gdstk
 
@@ -326,14 +325,11 @@ def grouped_cells(root):
     """Cells that have a layout and declare [groups]."""
     names = []
     for layout in sorted((pathlib.Path(root) / "cells").glob("*/layout.py")):
-        path = layout.parent / "cell.toml"
         try:
-            data = tomllib.loads(path.read_text())
-        except OSError as error:
-            raise IslandError(f"{path}: {error.strerror}") from None
-        except tomllib.TOMLDecodeError as error:
-            raise IslandError(f"{path}: {error}") from None
-        if "groups" in data:
+            model = cell_model.load(layout.parent.name, root=root)
+        except (cell_model.CellError, ViewError) as error:
+            raise IslandError(str(error)) from None
+        if model.groups is not None:
             names.append(layout.parent.name)
     return names
 
