@@ -18,28 +18,28 @@ The times below are from two runs of ``.ci/run`` in fresh clones of main, with a
      - 2 cores (s)
    * - setup
      - Python virtual environment from requirements.txt (the total less the phases)
-     - 33
-     - 33
+     - 22
+     - 30
    * - build
      - GDS, placement records, LEF and the template sheet of every cell
      - 0
-     - 1
+     - 0
    * - islands
      - the island check of every drawn cell with groups (none is drawn yet)
      - 1
-     - 0
+     - 1
    * - extraction
      - ``signoff extract``
      - 2
-     - 4
+     - 3
    * - device trial
      - the DC rule and FO4 delays of the extracted INV_1 at five sections
-     - 20
-     - 50
+     - 12
+     - 44
    * - characterisation
      - slew probes at all five sections, INV_1 at tt, ss and ff, Liberty and Verilog timing views
-     - 25
-     - 54
+     - 18
+     - 49
    * - platform
      - the OpenROAD platform in build/platform
      - 0
@@ -47,23 +47,23 @@ The times below are from two runs of ``.ci/run`` in fresh clones of main, with a
    * - block
      - Yosys and OpenROAD on the 32-inverter block
      - 6
-     - 7
+     - 6
    * - timing
      - OpenSTA at tt, ss and ff
      - 0
-     - 0
+     - 1
    * - tests
      - pytest, 415 tests, eleven of them running ngspice, and the block and powered-netlist tests running Yosys and Icarus Verilog
-     - 186
-     - 206
+     - 151
+     - 172
    * - signoff run
-     - ``signoff run signoff/library.toml``, of which the spec group (DLRTP_DICE's strike bench at five sections, its function rows and 60 mismatch samples) took 178 s and 492 s and the two faults 65 s and 62 s
-     - 245
-     - 557
+     - ``signoff run signoff/library.toml``, of which the spec group (DLRTP_DICE's strike bench at five sections, its function rows and 60 mismatch samples) took 163 s and 480 s and the two faults 62 s and 62 s
+     - 228
+     - 544
    * - total
      - 
-     - 518
-     - 912
+     - 440
+     - 850
 
 Characterising INV_1 takes about 8 s a corner, most of it loading the models. The probe that sets a
 corner's slew index takes 6 to 9 s. It runs at sf and fs too, where it gives the slowest delay that
