@@ -1,5 +1,5 @@
 * DLRTP_DICE write, hold and reset
-xdut d gate reset_b vgnd vgnd vpwr vpwr q DLRTP_DICE
+xdut d gate reset_b vgnd vpwr q DLRTP_DICE
 vpwr vpwr 0 dc {vdd}
 vgnd vgnd 0 0
 cq q 0 2f

@@ -32,7 +32,8 @@ RULE_NAMES = (
     "licon.poly.spacing.pdiff", "npc.enclosure.licon", "npc.spacing.licon.diff", "npc.width", "npc.spacing",
     "li.width", "li.spacing", "li.enclosure.licon.end", "li.area",
     "mcon.size", "mcon.spacing", "met1.width", "met1.spacing", "met1.enclosure.mcon", "met1.enclosure.mcon.end",
-    "met1.area", "met2.width", "met2.spacing", "met3.width", "met3.spacing", "met4.width", "met4.spacing",
+    "met1.area", "via.size", "via.spacing", "met1.enclosure.via", "met1.enclosure.via.end",
+    "met2.width", "met2.spacing", "met2.enclosure.via", "met2.enclosure.via.end", "met2.area", "met3.width", "met3.spacing", "met4.width", "met4.spacing",
     "met5.width", "met5.spacing", "implant.width", "implant.spacing", "implant.enclosure.diff",
     "lvtn.width", "lvtn.spacing", "lvtn.enclosure.gate", "lvtn.spacing.gate", "latchup.tap_distance",
 )

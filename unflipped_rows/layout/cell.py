@@ -166,6 +166,69 @@ class Cell:
         self.rect("pwell_pin", x - size, -size, x + size, size, "VNB")
         self.pins["VNB"] = Pin("VNB", "INOUT", "GROUND")
 
+    # well ties
+
+    def well_tie(self, net, x):
+        """A tap of one licon centred on x beside its rail (VGND: a p+ tap by the bottom rail, VPWR: an n+ tap by
+        the top), in an implant island cut from the template's implant, with li1 to the rail."""
+        r = self.rules
+        if net not in ("VGND", "VPWR"):
+            raise ValueError(f"{self.name}: a well tie is on VGND or VPWR, not {net!r}")
+        size, enclosure, over = r["licon.size"], r["implant.enclosure.diff"], r.implant_overhang
+        length = snap(r["tap.area"] / size)
+        bottom = snap(over + enclosure)
+        top = snap(bottom + length + enclosure)
+        island = (snap(x - size / 2 - enclosure), over, snap(x + size / 2 + enclosure), top)
+        if island[2] - island[0] < r["implant.width"] - 1e-9:
+            raise ValueError(f"{self.name}: the implant island of the tie at x = {x:g} is under implant.width")
+        flip = (lambda y: y) if net == "VGND" else (lambda y: snap(self.height - y))
+        tap = (x - size / 2, flip(bottom), x + size / 2, flip(bottom + length))
+        self.rect("tap", *tap, net)
+        middle = flip(bottom + length / 2)
+        self.rect("licon1", x - size / 2, middle - size / 2, x + size / 2, middle + size / 2, net)
+        reach = size / 2 + r["li.enclosure.licon.end"]
+        if net == "VGND":
+            self.wire(net, x - size / 2, 0, x + size / 2, middle + reach)
+        else:
+            self.wire(net, x - size / 2, middle - reach, x + size / 2, self.height)
+        own, other = ("psdm", "nsdm") if net == "VGND" else ("nsdm", "psdm")
+        self.rect(own, island[0], flip(island[1]), island[2], flip(island[3]))
+        self._cut_implant(other, (island[0], flip(island[1]), island[2], flip(island[3])))
+        for other_island in self.islands.values():
+            a = other_island.box
+            gap = max(a[0] - tap[2], tap[0] - a[2], a[1] - max(tap[1], tap[3]), min(tap[1], tap[3]) - a[3])
+            if gap < r["diff.spacing"] - 1e-9:
+                raise ValueError(f"{self.name}: the tie at x = {x:g} lies within diff.spacing of island {other_island.name}")
+            side = max(a[0] - island[2], island[0] - a[2])
+            if other_island.kind == ("n" if net == "VGND" else "p") and side < enclosure - 1e-9:
+                raise ValueError(f"{self.name}: the tie at x = {x:g} takes the implant of island {other_island.name}")
+
+    def _cut_implant(self, layer, hole):
+        """Cut a hole from the template's implant band of layer: the band keeps its full width between the hole
+        and the implant edge, and the rest goes round the hole."""
+        hole = tuple(snap(v) for v in (min(hole[0], hole[2]), min(hole[1], hole[3]), max(hole[0], hole[2]),
+                                        max(hole[1], hole[3])))
+        for index, shape in enumerate(self.shapes):
+            box = shape.box
+            if shape.layer != layer or hole[0] < box[0] or hole[2] > box[2] or box[1] >= hole[3] or box[3] <= hole[1]:
+                continue
+            del self.shapes[index]
+            low_side = hole[1] - box[1] < box[3] - hole[3]
+            pieces = []
+            if low_side:
+                pieces += [(box[0], hole[3], box[2], box[3]), (box[0], box[1], box[2], hole[1])]
+                rest = (box[1], hole[3])
+            else:
+                pieces += [(box[0], box[1], box[2], hole[1]), (box[0], hole[3], box[2], box[3])]
+                rest = (hole[1], box[3])
+            pieces += [(box[0], rest[0] if low_side else hole[1], hole[0], hole[3] if low_side else rest[1]),
+                       (hole[2], rest[0] if low_side else hole[1], box[2], hole[3] if low_side else rest[1])]
+            for piece in pieces:
+                if piece[2] - piece[0] > 1e-9 and piece[3] - piece[1] > 1e-9:
+                    self.rect(layer, *piece, net=shape.net)
+            return
+        raise ValueError(f"{self.name}: no {layer} band holds the hole {hole}")
+
     # devices
 
     def rail_clearance(self):

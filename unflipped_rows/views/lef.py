@@ -81,12 +81,12 @@ def pins_and_obstructions(cell, ports):
             layers.append((lef_layer, _outermost(boxes)))
         else:
             # a supply pin is its met1 rail alone, as in the kit's cells; its li1 goes under OBS
-            for layer in (("met1",) if pin.use != "SIGNAL" else ("li1", "met1")):
+            for layer in (("met1",) if pin.use != "SIGNAL" else ("li1", "met1", "met2")):
                 boxes = [shape.box for shape in cell.shapes if shape.layer == layer and shape.net == port]
                 if boxes:
                     layers.append((layer, _outermost(boxes)))
             if not layers:
-                raise ViewError(f"{cell.name}: pin {port} has no {'met1' if pin.use != 'SIGNAL' else 'li1 or met1'} shape")
+                raise ViewError(f"{cell.name}: pin {port} has no {'met1' if pin.use != 'SIGNAL' else 'li1, met1 or met2'} shape")
         signal = pin.use == "SIGNAL"
         pins.append({
             "name": port, "direction": pin.direction, "use": pin.use, "layers": layers,
@@ -96,7 +96,7 @@ def pins_and_obstructions(cell, ports):
         })
     supplies = {port for port in ports if cell.pins[port].use != "SIGNAL"}
     obstructions = []
-    for layer in ("li1", "met1"):
+    for layer in ("li1", "met1", "met2"):
         boxes = [shape.box for shape in cell.shapes if shape.layer == layer
                  and (shape.net not in ports or (layer == "li1" and shape.net in supplies))]
         if boxes:

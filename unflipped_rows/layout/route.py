@@ -1,0 +1,325 @@
+"""Routing a cell's nets on a grid of li1 columns and met1 and met2 tracks, by negotiated congestion.
+
+Each terminal is an li1 shape the cell already has: a diffusion contact's strip, a poly contact's pad or a pin
+column. The grid's columns are the terminals' centres, with more columns in wide gaps; its rows are tracks
+at the pin pitch, clear of the rails. li1 runs up and down a column, met1 and met2 along and across tracks,
+an mcon joins li1 to met1 and a via met1 to met2. Every grid node and every step between two nodes is a
+resource with the box it draws: li1 0.17 wide, a met pad that holds an mcon and a via at every met node, and
+met wires of their least width between nodes. Two resources conflict where their boxes break the rule
+table's spacing: always for two nets, and for one net where the boxes do not touch.
+
+Nets are routed one at a time as trees (each terminal joined to the tree by the cheapest path), all of them
+again each round, with a price on every resource that rises with the nets that use its conflicting
+resources now and with how often they did before (PathFinder). Routing ends when no resource is shared, or
+fails after a stated number of rounds."""
+
+import heapq
+import itertools
+import math
+
+from unflipped_rows.layout.cell import snap
+
+BUCKET = 1.0
+# base price of a step per um of its length, and of a cut
+PRICE = {"li1": 2.0, "li1_along": 4.0, "met1": 1.0, "met2": 0.8, "met1_across": 3.0, "met2_across": 2.0, "mcon": 0.4, "via": 0.6}
+PRESENT_GROWTH = 1.6
+HISTORY_STEP = 0.5
+
+
+class RouteError(ValueError):
+    pass
+
+
+def _gap(a, b):
+    """Euclidean distance between two boxes, 0 when they touch or overlap."""
+    dx = max(b[0] - a[2], a[0] - b[2], 0.0)
+    dy = max(b[1] - a[3], a[1] - b[3], 0.0)
+    return math.hypot(dx, dy)
+
+
+class Router:
+    def __init__(self, cell, tracks, rounds=60, gap_column=0.6):
+        r = cell.rules
+        self.cell = cell
+        self.tracks = [snap(y) for y in tracks]
+        self.rounds = rounds
+        self.gap_column = gap_column
+        self.spacing = {"li1": r["li.spacing"], "mcon": r["mcon.spacing"], "met1": r["met1.spacing"],
+                        "via": r["via.spacing"], "met2": r["met2.spacing"]}
+        self.li_half = r["li.width"] / 2
+        self.mcon_half = r["mcon.size"] / 2
+        self.via_half = r["via.size"] / 2
+        # pads lie along the tracks, their long enclosure in x, so a wire on the next track clears them
+        self.mcon_pad = (self.mcon_half + r["met1.enclosure.mcon.end"], self.mcon_half + r["met1.enclosure.mcon"])
+        self.pad = (max(self.via_half + r["met1.enclosure.via.end"], self.via_half + r["met2.enclosure.via.end"]),
+                    max(self.via_half + r["met1.enclosure.via"], self.via_half + r["met2.enclosure.via"]))
+        self.wire_half = {"met1": r["met1.width"] / 2, "met2": r["met2.width"] / 2}
+        self.terminals = []
+
+    def add(self, net, x, low, high):
+        """A terminal: an li1 column of net at x from low to high, already drawn."""
+        self.terminals.append((net, snap(x), snap(low), snap(high)))
+
+    # grid
+
+    def _columns(self):
+        xs = sorted({x for _, x, _, _ in self.terminals})
+        extra = []
+        for a, b in zip(xs, xs[1:]):
+            count = int((b - a) // self.gap_column)
+            extra += [snap(a + (b - a) * k / count) for k in range(1, count)] if count > 1 else []
+        return sorted(set(xs) | set(extra))
+
+    def _build(self):
+        self.fixed = [(shape.layer, shape.box, shape.net) for shape in self.cell.shapes if shape.layer in self.spacing]
+        for layer, box, net in self.fixed:
+            if not net:
+                raise RouteError(f"{self.cell.name}: a {layer} shape at {box} has no net")
+        xs, ys = self._columns(), self.tracks
+        self.xs = xs
+        boxes, owners, graph = [], [], {}
+
+        def resource(*shapes):
+            """One resource drawing one or more (layer, box) shapes."""
+            index = len(owners)
+            owners.append([])
+            for layer, box in shapes:
+                boxes.append((layer, tuple(snap(v) for v in box), index))
+                owners[index].append(len(boxes) - 1)
+            return index
+
+        li, m, v = self.li_half, self.mcon_half, self.via_half
+        pad, wire = self.pad, self.wire_half
+        node = {}
+        for i, x in enumerate(xs):
+            for j, y in enumerate(ys):
+                node[("li1", i, j)] = resource(("li1", (x - li, y - li, x + li, y + li)))
+                for metal in ("met1", "met2"):
+                    w = wire[metal]
+                    node[(metal, i, j)] = resource((metal, (x - w, y - w, x + w, y + w)))
+        self.node = node
+
+        def link(a, b, uses, price):
+            graph.setdefault(a, []).append((b, uses, price))
+            graph.setdefault(b, []).append((a, uses, price))
+
+        for i, x in enumerate(xs):
+            for j, y in enumerate(ys):
+                cut = resource(("mcon", (x - m, y - m, x + m, y + m)),
+                               ("met1", (x - self.mcon_pad[0], y - self.mcon_pad[1], x + self.mcon_pad[0], y + self.mcon_pad[1])))
+                link(("li1", i, j), ("met1", i, j), (cut,), PRICE["mcon"])
+                cut = resource(("via", (x - v, y - v, x + v, y + v)),
+                               ("met1", (x - pad[0], y - pad[1], x + pad[0], y + pad[1])),
+                               ("met2", (x - pad[0], y - pad[1], x + pad[0], y + pad[1])))
+                link(("met1", i, j), ("met2", i, j), (cut,), PRICE["via"])
+                if j + 1 < len(ys):
+                    up = ys[j + 1]
+                    step = resource(("li1", (x - li, y, x + li, up)))
+                    link(("li1", i, j), ("li1", i, j + 1), (step,), PRICE["li1"] * (up - y))
+                    for metal in ("met1", "met2"):
+                        w = wire[metal]
+                        step = resource((metal, (x - w, y, x + w, up)))
+                        link((metal, i, j), (metal, i, j + 1), (step,), PRICE[f"{metal}_across"] * (up - y))
+                if i + 1 < len(xs):
+                    right = xs[i + 1]
+                    step = resource(("li1", (x, y - li, right, y + li)))
+                    link(("li1", i, j), ("li1", i + 1, j), (step,), PRICE["li1_along"] * (right - x))
+                    for metal in ("met1", "met2"):
+                        w = wire[metal]
+                        step = resource((metal, (x, y - w, right, y + w)))
+                        link((metal, i, j), (metal, i + 1, j), (step,), PRICE[metal] * (right - x))
+        self.graph, self.boxes, self.owners = graph, boxes, owners
+        cut_pads = {index for index, numbers in enumerate(owners) if len(numbers) > 1}
+
+        # conflicts between resources, each with whether their shapes touch, and with drawn shapes
+        buckets = {}
+        for number, (layer, box, _) in enumerate(boxes):
+            for key in range(math.floor(box[0] / BUCKET), math.floor(box[2] / BUCKET) + 1):
+                buckets.setdefault((layer, key), []).append(number)
+        pairs = {}
+        for number, (layer, box, index) in enumerate(boxes):
+            least = self.spacing[layer]
+            for key in range(math.floor((box[0] - least) / BUCKET), math.floor((box[2] + least) / BUCKET) + 1):
+                for other_number in buckets.get((layer, key), ()):
+                    other_box, other = boxes[other_number][1], boxes[other_number][2]
+                    if other == index:
+                        continue
+                    gap = _gap(box, other_box)
+                    if gap < least - 1e-9:
+                        # one net's wires in line on a track or a column join through the steps between them
+                        in_line = layer not in ("mcon", "via") and (
+                            abs(box[1] + box[3] - other_box[1] - other_box[3]) < 1e-6
+                            or abs(box[0] + box[2] - other_box[0] - other_box[2]) < 1e-6)
+                        # One net's wires join through the tree they belong to. Its cuts do not, and two of its
+                        # pads out of line leave a notch between them.
+                        pads = index in cut_pads and other in cut_pads
+                        touching = (in_line or gap < 1e-9 or layer == "li1" or (layer in ("met1", "met2") and not pads)
+                                    ) and not (layer in ("mcon", "via") and box != other_box)
+                        key2 = (min(index, other), max(index, other))
+                        pairs[key2] = pairs.get(key2, True) and touching
+        self.conflicts = [[] for _ in owners]
+        for (a, b), touching in pairs.items():
+            self.conflicts[a].append((b, touching))
+            self.conflicts[b].append((a, touching))
+        self.blocked = [set() for _ in owners]
+        for layer, shape, net in self.fixed:
+            least = self.spacing[layer]
+            for key in range(math.floor((shape[0] - least) / BUCKET), math.floor((shape[2] + least) / BUCKET) + 1):
+                for number in buckets.get((layer, key), ()):
+                    _, box, index = boxes[number]
+                    gap = _gap(shape, box)
+                    if gap < least - 1e-9:
+                        in_line = layer not in ("mcon", "via") and (
+                            (box[0], box[2]) == (shape[0], shape[2]) or (box[1], box[3]) == (shape[1], shape[3]))
+                        if not (in_line or (gap < 1e-9 and layer not in ("mcon", "via"))):
+                            self.blocked[index].add("*")
+                        self.blocked[index].add(net)
+
+    def _allowed(self, index, net):
+        """A resource a net may use: clear of every drawn shape, or touching only its own net's."""
+        blocked = self.blocked[index]
+        return not blocked or blocked == {net}
+
+    # routing
+
+    def _net_terminals(self):
+        found = {}
+        for net, x, low, high in self.terminals:
+            i = self.xs.index(x)
+            nodes = [("li1", i, j) for j, y in enumerate(self.tracks)
+                     if y - self.li_half < high - 1e-9 and y + self.li_half > low + 1e-9]
+            if not nodes:
+                raise RouteError(f"{self.cell.name}: the {net} terminal at x = {x:g} ({low:g} to {high:g}) "
+                                 f"holds no track")
+            found.setdefault(net, []).append(nodes)
+        for net, terminals in found.items():
+            if len(terminals) < 2:
+                raise RouteError(f"{self.cell.name}: net {net} has only one terminal")
+        return found
+
+    def _price(self, uses, net):
+        total = 0.0
+        for index in uses:
+            if not self._allowed(index, net):
+                return None
+            total += (1.0 + self.history[index]) * (1.0 + self.present * self.load[index])
+        return total
+
+    def _occupy(self, net, used, sign):
+        """Add a net's resources to the users (sign 1) or take them away (sign -1), keeping each load."""
+        for index in used:
+            if sign > 0:
+                self.users[index].add(net)
+            else:
+                self.users[index].discard(net)
+            self.load[index] += sign
+            for other, _ in self.conflicts[index]:
+                self.load[other] += sign
+
+    def _route_net(self, net, terminals):
+        tree = set(terminals[0])
+        used = set()
+        for target in sorted(terminals[1:], key=lambda nodes: abs(nodes[0][1] - terminals[0][0][1])):
+            goal = set(target)
+            if goal & tree:
+                continue
+            counter = itertools.count()
+            queue = [(0.0, next(counter), start, None) for start in tree]
+            heapq.heapify(queue)
+            best, came = {start: 0.0 for start in tree}, {}
+            reached = None
+            while queue:
+                cost, _, here, _ = heapq.heappop(queue)
+                if cost > best.get(here, math.inf) + 1e-12:
+                    continue
+                if here in goal:
+                    reached = here
+                    break
+                for there, uses, price in self.graph.get(here, ()):
+                    extra = self._price(uses + (self.node[there],), net)
+                    if extra is None:
+                        continue
+                    new = cost + price * extra
+                    if new < best.get(there, math.inf) - 1e-12:
+                        best[there] = new
+                        came[there] = (here, uses)
+                        heapq.heappush(queue, (new, next(counter), there, here))
+            if reached is None:
+                raise RouteError(f"{self.cell.name}: net {net} cannot reach its terminal at "
+                                 f"x = {self.xs[target[0][1]]:g}")
+            here = reached
+            while here not in tree:
+                previous, uses = came[here]
+                used.update(uses)
+                used.add(self.node[here])
+                tree.add(here)
+                here = previous
+            tree.update(goal)
+        for nodes in terminals:
+            used.update(self.node[n] for n in nodes)
+        return used
+
+    def _bridges(self, layer, boxes):
+        """Fillers between one net's pieces that face each other closer than the layer's spacing, so that no
+        notch is left between a pad and a wire or between two pads."""
+        if layer in ("mcon", "via"):
+            return []
+        least, found = self.spacing[layer], []
+        for a, b in itertools.combinations(set(boxes), 2):
+            low, high = max(a[1], b[1]), min(a[3], b[3])
+            if high - low > 1e-9:
+                left, right = (a, b) if a[2] <= b[0] else (b, a)
+                if 1e-9 < right[0] - left[2] < least - 1e-9:
+                    found.append((left[2], low, right[0], high))
+            low, high = max(a[0], b[0]), min(a[2], b[2])
+            if high - low > 1e-9:
+                below, above = (a, b) if a[3] <= b[1] else (b, a)
+                if 1e-9 < above[1] - below[3] < least - 1e-9:
+                    found.append((low, below[3], high, above[1]))
+        return found
+
+    def _overused(self, users):
+        bad = set()
+        for index, nets in enumerate(users):
+            if len(nets) > 1:
+                bad.add(index)
+            for other, touching in self.conflicts[index]:
+                for a in nets:
+                    for b in users[other]:
+                        if a != b or not touching:
+                            bad.update((index, other))
+        return bad
+
+    def route(self):
+        """Route every net and draw it; returns the number of rounds taken."""
+        self._build()
+        terminals = self._net_terminals()
+        self.history = [0.0] * len(self.owners)
+        self.load = [0] * len(self.owners)
+        self.users = [set() for _ in self.owners]
+        self.present = 0.5
+        routes = {}
+        for round_number in range(1, self.rounds + 1):
+            for net in sorted(terminals, key=lambda n: (-len(terminals[n]), n)):
+                self._occupy(net, routes.get(net, ()), -1)
+                routes[net] = self._route_net(net, terminals[net])
+                self._occupy(net, routes[net], 1)
+            bad = self._overused(self.users)
+            if not bad:
+                break
+            for index in bad:
+                self.history[index] += HISTORY_STEP
+            self.present *= PRESENT_GROWTH
+        else:
+            raise RouteError(f"{self.cell.name}: {len(bad)} resources still conflict after {self.rounds} rounds")
+        for net, used in sorted(routes.items()):
+            drawn = {}
+            for index in sorted(used):
+                for number in self.owners[index]:
+                    layer, box, _ = self.boxes[number]
+                    drawn.setdefault(layer, []).append(box)
+            for layer, boxes in drawn.items():
+                for box in boxes + self._bridges(layer, boxes):
+                    self.cell.rect(layer, *box, net=net)
+        self.round_count = round_number
+        return round_number
