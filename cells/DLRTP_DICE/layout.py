@@ -4,7 +4,10 @@ from unflipped_rows.layout.cell import GRID, Cell, Contact, Gate, snap
 from unflipped_rows.layout.route import Router
 
 SITES = 108
-N_GAP = 0.6
+
+# The n islands are shorter than the p islands; the gaps between them spread the n row over the cell, which
+# puts every sensitive pair 7.8 um or more apart, and keep the second n tie within reach of N3.
+N_GAP = 2.5
 
 # Pins sit in the first four columns, clear of every island, so the block's router reaches them from met1.
 PINS = (("D", "INPUT"), ("GATE", "INPUT"), ("RESET_B", "INPUT"), ("Q", "OUTPUT"))
