@@ -223,13 +223,20 @@ class Router:
             goal = set(target)
             if goal & tree:
                 continue
+            # A*, with the cheapest price per um along a track as the estimate of what is left
+            aim = self.xs[target[0][1]]
+            floor = min(PRICE["met1"], PRICE["met2"])
+
+            def estimate(node):
+                return floor * abs(self.xs[node[1]] - aim)
+
             counter = itertools.count()
-            queue = [(0.0, next(counter), start, None) for start in tree]
+            queue = [(estimate(start), next(counter), 0.0, start) for start in tree]
             heapq.heapify(queue)
             best, came = {start: 0.0 for start in tree}, {}
             reached = None
             while queue:
-                cost, _, here, _ = heapq.heappop(queue)
+                _, _, cost, here = heapq.heappop(queue)
                 if cost > best.get(here, math.inf) + 1e-12:
                     continue
                 if here in goal:
@@ -243,7 +250,7 @@ class Router:
                     if new < best.get(there, math.inf) - 1e-12:
                         best[there] = new
                         came[there] = (here, uses)
-                        heapq.heappush(queue, (new, next(counter), there, here))
+                        heapq.heappush(queue, (new + estimate(there), next(counter), new, there))
             if reached is None:
                 raise RouteError(f"{self.cell.name}: net {net} cannot reach its terminal at "
                                  f"x = {self.xs[target[0][1]]:g}")
