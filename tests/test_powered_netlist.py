@@ -26,9 +26,11 @@ def write_case(tmp_path, name, edit):
 
 # supply ports of the cell views
 
+# A cell has a generated timing view once it is characterised; its model stands in until then.
 @pytest.mark.parametrize("name", build.cell_names())
 def test_cell_views_have_supply_ports_only_when_powered(name):
-    for path in (ROOT / "cells" / name / f"{name}.v", ROOT / "views" / "verilog" / f"{name}.v"):
+    view = ROOT / "views" / "verilog" / f"{name}.v"
+    for path in [ROOT / "cells" / name / f"{name}.v"] + ([view] if view.exists() else []):
         text = path.read_text()
         verilog.check_supplies(text, name, path.name)
         powered = verilog.header_ports(verilog.preprocess(text, {verilog.POWER_MACRO}, path.name), name, path.name)
@@ -187,3 +189,11 @@ def test_missing_icarus_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(netlist_bench.BenchError, match="iverilog is not on the path"):
         case_pair("pair_powered.v", tmp_path)
+
+
+def test_every_characterised_cell_has_a_timing_view():
+    line = next(line for line in (ROOT / "Makefile").read_text().splitlines() if line.startswith("CELLS :="))
+    characterised = line.split(":=", 1)[1].split()
+    assert characterised
+    for name in characterised:
+        assert (ROOT / "views" / "verilog" / f"{name}.v").exists(), name

@@ -202,3 +202,18 @@ def test_tie_without_an_implant_band(rules):
     cell = Cell("TIES", 6, rules)
     with pytest.raises(ValueError, match="no nsdm band"):
         cell.well_tie("VGND", 1.15)
+
+
+def test_merge_joins_pieces_in_line():
+    pieces = [(1.0, 2.0, 1.5, 2.14), (1.5, 2.0, 2.0, 2.14), (2.0, 2.0, 2.3, 2.14)]
+    assert route._merge(pieces) == [(1.0, 2.0, 2.3, 2.14)]
+    assert route._merge(list(reversed(pieces))) == [(1.0, 2.0, 2.3, 2.14)]
+
+
+def test_merge_keeps_apart_what_does_not_touch():
+    pieces = [(1.0, 2.0, 1.5, 2.14), (1.51, 2.0, 2.0, 2.14), (1.0, 2.2, 1.5, 2.34)]
+    assert route._merge(pieces) == sorted(pieces)
+
+
+def test_merge_drops_a_piece_inside_another():
+    assert route._merge([(1.0, 1.0, 2.0, 2.0), (1.2, 1.2, 1.4, 1.4)]) == [(1.0, 1.0, 2.0, 2.0)]

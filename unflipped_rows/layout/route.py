@@ -37,6 +37,39 @@ def _gap(a, b):
     return math.hypot(dx, dy)
 
 
+def _merge_along(boxes, axis):
+    """Boxes with the same extent across axis that touch along it, as one."""
+    rows = {}
+    for box in boxes:
+        rows.setdefault((box[1 - axis], box[3 - axis]), []).append(box)
+    found = []
+    for (near, far), row in rows.items():
+        row.sort(key=lambda b: b[axis])
+        spans = [[row[0][axis], row[0][axis + 2]]]
+        for box in row[1:]:
+            if box[axis] <= spans[-1][1] + 1e-9:
+                spans[-1][1] = max(spans[-1][1], box[axis + 2])
+            else:
+                spans.append([box[axis], box[axis + 2]])
+        for low, high in spans:
+            found.append((low, near, high, far) if axis == 0 else (near, low, far, high))
+    return found
+
+
+def _merge(boxes):
+    """The same area in fewer boxes: pieces in line along x or along y that touch become one."""
+    boxes = sorted(set(boxes))
+    while True:
+        before = boxes
+        for axis in (0, 1):
+            boxes = _merge_along(boxes, axis)
+        boxes = sorted({box for box in boxes if not any(
+            other != box and other[0] <= box[0] and other[1] <= box[1] and other[2] >= box[2] and other[3] >= box[3]
+            for other in boxes)})
+        if boxes == before:
+            return boxes
+
+
 class Router:
     def __init__(self, cell, tracks, rounds=60, gap_column=0.6):
         r = cell.rules
@@ -326,6 +359,7 @@ class Router:
                     layer, box, _ = self.boxes[number]
                     drawn.setdefault(layer, []).append(box)
             for layer, boxes in drawn.items():
+                boxes = _merge(boxes)
                 for box in boxes + self._bridges(layer, boxes):
                     self.cell.rect(layer, *box, net=net)
         self.round_count = round_number
