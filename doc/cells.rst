@@ -3,7 +3,8 @@ Cells
 
 Every cell sits on the 4.08 um row described in the template sheet. Pin names follow the kit. VPB and
 VNB are the n-well and substrate terminals, which a logic cell never ties to its rails. TAP does that,
-so the schematics carry VPB and VNB as ports of their own, as the kit's cells do.
+so the schematics carry VPB and VNB as ports of their own, as the kit's cells do. DLRTP_DICE is the
+exception, because it is too wide to rely on TAP and ties its wells itself.
 
 Built cells
 -----------
@@ -27,6 +28,10 @@ Built cells
      - none
      - 1
      - VGND VNB VPB VPWR
+   * - DLRTP_DICE
+     - latch, Q = D while GATE is high, Q = 0 while RESET_B is low
+     - 108
+     - D GATE RESET_B VGND VPWR Q
 
 INV_1 has one nfet_01v8_lvt (0.42/0.50) on an island just above VGND and one pfet_01v8_lvt (0.63/0.80)
 on an island just above the n-well edge, the devices the trial chose (see the device document). Both
@@ -162,9 +167,9 @@ DLRTP_DICE
 ----------
 
 DLRTP_DICE is a D latch with an active-low reset: Q follows D while GATE is high, holds while GATE is
-low, and goes to 0 while RESET_B is low, whatever GATE does. Its schematic is drawn and proved at all
-five sections. Its layout is the next build step, so for now it stands in the library run on its
-schematic, and signoff/pending lists every check that needs the layout or Liberty.
+low, and goes to 0 while RESET_B is low, whatever GATE does. It passes drc, abutment, lvs, pex, lef and
+original in the library run, and its function and strike rows run on its extraction. It has no Liberty
+yet, so signoff/pending lists its logic, liberty and arcs items until latch characterisation.
 
 .. list-table::
    :header-rows: 1
@@ -184,9 +189,9 @@ schematic, and signoff/pending lists every check that needs the layout or Libert
    * - Q
      - output
      - the stored value, buffered from X2
-   * - VPWR, VGND, VPB, VNB
+   * - VPWR, VGND
      - supply
-     - rails, n-well and substrate
+     - rails, which the cell's own taps also tie to the n-well and the substrate
 
 The state sits on four nodes in the dual interlocked arrangement of Calin, Nicolaidis and Velasco
 ("Upset hardened memory design for submicron CMOS technology"). X1 and X3 hold Q, X2 and X4 hold its
@@ -249,19 +254,102 @@ cell.toml declares each device's group, the storage levels, each node's write co
 pairs and every internal node with its role, and the strike bench and the island check read those lists
 from there.
 
-Layout plan
-~~~~~~~~~~~
+Layout
+~~~~~~
 
-The layout is not drawn yet. The island order of the plan (n side G1 G2 G3 G4, p side G2 G3 G4 G1)
-puts every sensitive pair two island pitches apart, and it also decides how hard the cell is to route.
-Each group's nfets fit one strip of about 6 to 11 um (8 to 12 gates of 0.5 um) along the bottom of the
-row and its pfets one strip of 8 to 12 gates of 0.8 um along the top, with every gate taken to a poly
-contact in the channel between them. A group's n and p strips lie in different columns, so each of its
-nets (GB, RST, DN, DD and X) runs sideways from one to the other: one column over for G2 to G4 and
-across the whole cell for G1. With the pins D, GATE and RESET_B and the X nets, about 14 nets cross the
-boundary between two columns, while a row has 10 met1 tracks and fewer between the strips. The layout
-therefore needs a second horizontal metal (met2) or a different split of the routing, and the column
-widths and the gate order of each strip are chosen together with the track assignment.
+DLRTP_DICE is 108 sites wide (49.68 um), 202.7 um\ :sup:`2`, 12.4 times sky130_fd_sc_hd__dlrtp_1
+(16.3 um\ :sup:`2`). Each group's nfets form one strip along the bottom of the row and its pfets one strip
+along the top, in Euler order, with shared diffusion and no contact at every series node. Along x the n
+strips run G1 G2 G3 G4 and the p strips G2 G3 G4 G1, so each group's two strips sit in different columns
+and G1's lie at the two ends of the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - island
+     - group
+     - gates
+     - x (um)
+   * - N1, P1
+     - G1
+     - 12, 10
+     - 2.07 to 11.47, 38.71 to 49.55
+   * - N2, P2
+     - G2
+     - 10, 12
+     - 12.19 to 20.03, 2.07 to 15.07
+   * - N3, P3
+     - G3
+     - 12, 10
+     - 22.53 to 31.93, 15.79 to 26.63
+   * - N4, P4
+     - G4
+     - 8, 10
+     - 34.43 to 40.71, 27.15 to 37.99
+
+The width is set by the p strips, 45.5 um of 0.8 um gates, and the n strips, 32.9 um in all, are spread
+over the same width with 2.5 um between them. That costs no area and moves the closest sensitive pair from
+4.7 um (strips 0.6 um apart) to 7.9 um. The island check measures every pair on the drawn cell in the
+islands phase of ``make``, against a least spacing of 2 um in the rule table. The distances below are
+from its report in the ``make check`` run of 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - state
+     - islands
+     - distance (um)
+   * - X1n-X3n
+     - Q = 1
+     - N1, N3
+     - 11.06
+   * - X1n-X4p
+     - Q = 1
+     - N1, P4
+     - 15.87
+   * - X3n-X2p
+     - Q = 1
+     - N3, P2
+     - 7.86
+   * - X2p-X4p
+     - Q = 1
+     - P2, P4
+     - 12.08
+   * - X2n-X4n
+     - Q = 0
+     - N2, N4
+     - 14.40
+   * - X2n-X1p
+     - Q = 0
+     - N2, P1
+     - 18.84
+   * - X4n-X3p
+     - Q = 0
+     - N4, P3
+     - 8.19
+   * - X1p-X3p
+     - Q = 0
+     - P1, P3
+     - 12.08
+
+The cell is more than twice the reach of a tap (15 um), so it ties its own wells. A p+ tap sits after N1
+and after N4, and an n+ tap after P2 and after P4, each in an implant island cut from the template's
+implant with an li1 strap to its rail. Every diffusion of the cell is then within 15 um of a tie of its
+own well, and the schematic has no VNB and VPB ports: the bodies are VGND and VPWR, as in TAP. The
+Verilog model still declares all four supplies under ``USE_POWER_PINS``, as TAP's does.
+
+Every gate has a poly contact on the side of its strip that faces the other row. About 14 nets cross the
+boundary between two columns (the pins, G1's nets across the whole cell, and the X nets), against 10
+met1 tracks, so the cell routes on met2 as well. ``unflipped_rows.layout.route`` lays a grid of li1
+columns (one per contact and gate, with more in wide gaps) and met1 and met2 tracks at the pin pitch, with
+met2 also over the rails, and routes every net by negotiated congestion: each round routes every net
+again, with a price on every grid resource that rises with the other nets that use a resource too close
+to it, until no two nets conflict. Every resource carries the boxes it draws, so the spacing it
+negotiates is the kit's. Pads on one wire that would leave a notch closer than the spacing are bridged.
+The router converges in under 20 rounds and the whole cell builds in about 25 s. The pins D, GATE,
+RESET_B and Q are li1 columns in the first four sites, with no diffusion beneath them. The LEF gives each
+pin all of its net's li1, met1 and met2, and every other li1, met1 and met2 shape as an obstruction.
 
 Function
 ~~~~~~~~

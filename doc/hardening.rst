@@ -3,7 +3,7 @@ Hardening
 
 This document covers what has been measured of the storage cells' resistance to charge from an ion.
 So far that is the strike bench of DLRTP_DICE on its schematic, with single nodes and with pairs of
-storage nodes, and the island check, which waits for the cell's layout. The critical-charge search, the
+storage nodes, and the island check on its drawn layout. The critical-charge search, the
 channel strikes of DLRTP_TS3 and the ion-track screen are not built yet and stand in signoff/pending.
 
 Strike bench
@@ -258,8 +258,11 @@ least pair, any faults and the verdict, for example (shortened)::
     least pair: X2n-X4n while Q=0, 4.410 um; pair_spacing 2 um
     verdict: pass
 
-A failing cell exits with status 1 and prints each fault on stderr. Until DLRTP_DICE is drawn the tests
-use RING4 (``tests/cases/islands``), four interlocked nodes in the groups, pairs and island order of
-DLRTP_DICE, drawn in the tests with the project's cell builder. They cover the clean cell, merged and
+A failing cell exits with status 1 and prints each fault on stderr. On DLRTP_DICE it finds eight
+islands, one group each, and a least pair of 7.86 um (X3n-X2p, islands N3 and P2); the cells document
+gives every pair. The fault ``dice_islands_merged`` draws G3's nfets on G2's n island, and the check
+fails it with "island N2 holds devices of groups G2 and G3". The tests use RING4
+(``tests/cases/islands``), four interlocked nodes in the groups, pairs and island order of DLRTP_DICE,
+drawn in the tests with the project's cell builder. They cover the clean cell, merged and
 bridged diffusion, a recorded island cut in two, pairs just inside and just outside the spacing, two
 pairs at unequal distances listed in both orders, and each of the faults above.
