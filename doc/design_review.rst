@@ -145,9 +145,10 @@ part is not built yet, the row names the build step that will cover it, and sign
        path or reach more than one storage node. The bench strikes every internal node with D opposite.
        DLRTP_TS3 cannot split its single loop, so its enable node is a one-volume group of the search and
        the screen.
-     - Built for DLRTP_DICE: the strike rows at all five sections on the schematic (no flips in 480 cases a
-       section, see the hardening document), and the fault ``dice_shared_enable``, which plants one enable
-       pair for all four nodes and is caught in hold at tt. The TS3 enable node is build steps 5 and 10.
+     - Built for DLRTP_DICE: the strike rows at all five sections on the extracted netlist (no flips in 480
+       cases a section, see Hardening, section Results), and the fault ``dice_shared_enable``, which plants
+       one enable pair for all four nodes and is caught in hold at tt. The TS3 enable node is build steps 5
+       and 10.
    * - R17
      - With Q of the DFRTP_DICE master buffered from one node, a hit on that node just before CLK falls is
        copied into all four slave nodes, and the slave closes on a legal wrong state while the master
@@ -205,9 +206,9 @@ part is not built yet, the row names the build step that will cover it, and sign
        runs at all five sections, and one held-write row runs at fs for twice the worst recovery the bench
        measures.
      - Built: the library run covers sf_025C_0v50 and fs_025C_0v50, and the strike bench holds each node's
-       internal write control at fs for twice the longest control recovery (67 ns) with no flip. Probed
-       further, the current cell holds a forced control for 1.2 us at fs, because the pins keep half of
-       each write path shut.
+       internal write control at fs for 157 ns, twice the longest control recovery on the extracted netlist,
+       with no flip. Probed further, the extracted cell holds a forced control for 1.2 us at fs, because the
+       pins keep half of each write path shut.
    * - R24
      - Mismatch runs were missing from the CI budget: 30 samples at five sections for four storage cells
        add about 13 CPU minutes, which takes the 2-core estimate past an hour on paper.

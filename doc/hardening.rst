@@ -2,8 +2,8 @@ Hardening
 =========
 
 This document covers what has been measured of the storage cells' resistance to charge from an ion.
-So far that is the strike bench of DLRTP_DICE on its schematic, with single nodes and with pairs of
-storage nodes, and the island check, which waits for the cell's layout. The critical-charge search, the
+So far that is the strike bench of DLRTP_DICE on its extracted netlist, with single nodes and with pairs
+of storage nodes, and the island check of its layout. The critical-charge search, the
 channel strikes of DLRTP_TS3 and the ion-track screen are not built yet and stand in signoff/pending.
 
 Strike bench
@@ -11,7 +11,7 @@ Strike bench
 
 ``unflipped_rows.hardening.strike`` hits every internal node of a latch, one at a time, with 50 fC and
 checks that the latch keeps its state. signoff runs it as the bench ``dice_strike`` at every corner, on
-the netlist it hands over (the schematic until the layout exists). It can also be run by hand::
+the extracted netlist it hands over. It can also be run by hand, on any netlist of the cell::
 
     .venv/bin/python -m unflipped_rows.hardening.strike DLRTP_DICE --corner ss_025C_0v50 \
         --netlist cells/DLRTP_DICE/DLRTP_DICE.spice
@@ -21,7 +21,8 @@ The charge arrives as a double exponential with a 5 ps rise and a 50 ps fall, wr
 model of the plan: the current leaves the node when it is struck on an n-diffusion and enters it on a
 p-diffusion. Every internal net is struck once for each kind of diffusion it has, as read from the
 netlist, so X1 is struck both ways and the node between two series pfets only upwards. The node list
-in cell.toml must equal the netlist's internal nets, or the bench stops.
+in cell.toml must equal the netlist's internal nets, or the bench stops. Names are compared without
+case, because Magic writes the extracted nets in lower case (x1 for X1) and ngspice reads them alike.
 
 Each node is struck in eight scenarios:
 
@@ -63,9 +64,13 @@ an error when any case takes longer than a quarter of its window to recover.
    * - ff
      - 0.5
    * - sf
-     - 8
+     - 16
    * - fs
      - 4
+
+The sf window was 8 us on the schematic. On the extracted netlist a write of 1 takes 1062 ns at sf, so
+two write times no longer fit before a strike at a quarter of 8 us, and the slowest case recovers in
+1984 ns. The window is therefore 16 us.
 
 At fs the bench also holds one storage node's internal write control (its group's GB, low) at its write
 level, with D opposite, for twice the longest recovery of any struck control node in hold. The control
@@ -79,8 +84,10 @@ spec rows hold the flips to 0 at all five sections and the held-write flips to 0
 Results
 -------
 
-The figures are from ``signoff run signoff/library.toml --only spec`` on 2026-12-20, on the schematic
-of DLRTP_DICE (74 devices, 42 internal nodes, 480 cases a section).
+The figures are from ``signoff run signoff/library.toml --only spec`` on the extracted netlist of
+DLRTP_DICE (84 devices, with each finger its own device, 42 internal nodes and 480 cases a section).
+The schematic columns are from the bench run by hand with ``--netlist`` on the schematic, with the sf
+window still at 8 us.
 
 .. list-table::
    :header-rows: 1
@@ -90,66 +97,82 @@ of DLRTP_DICE (74 devices, 42 internal nodes, 480 cases a section).
      - skipped
      - flips
      - least margin (mV)
+     - least margin, schematic (mV)
      - longest recovery (ns)
+     - longest recovery, schematic (ns)
      - control recovery (ns)
      - write 1 / 0 (ns)
      - closing delay (ns)
    * - tt
-     - 192
-     - 288
-     - 0
-     - 49.94
-     - 103
-     - 11
-     - 39.1 / 39.4
-     - 3.4
-   * - ss
      - 208
      - 272
      - 0
+     - 49.92
+     - 49.94
+     - 197
+     - 103
+     - 31
+     - 138 / 142
+     - 7.5
+   * - ss
+     - 224
+     - 256
+     - 0
+     - 49.95
      - 49.96
+     - 833
      - 428
-     - 21
-     - 102 / 142
-     - 8.1
+     - 82
+     - 502 / 372
+     - 26.2
    * - ff
-     - 192
-     - 288
+     - 196
+     - 284
      - 0
      - 49.75
-     - 57
-     - 6
-     - 23.0 / 19.3
-     - 2.2
+     - 49.75
+     - 98
+     - 58
+     - 14
+     - 58.9 / 67.9
+     - 3.8
    * - sf
-     - 217
-     - 263
+     - 248
+     - 232
      - 0
+     - 49.95
      - 49.93
+     - 1984
      - 1035
-     - 35
-     - 233 / 360
-     - 18.2
+     - 191
+     - 1062 / 917
+     - 67.4
    * - fs
-     - 192
-     - 288
+     - 200
+     - 280
      - 0
      - 43.30
+     - 43.30
+     - 536
      - 317
-     - 33
-     - 137 / 92.2
-     - 1.7
+     - 78
+     - 271 / 318
+     - 3.0
 
-No strike flips the cell at any section. The slowest recovery is at sf (1035 ns, an eighth of its
-window). At fs the held write lasts 67 ns, twice the 33 ns control recovery, and no node flips.
+No strike flips the cell at any section, and every strike node is struck in at least one scenario. The
+n hits on RST1 to RST4 are always skipped, because those nodes sit at ground while RESET_B is high.
+The least margins match the schematic's within 0.03 mV, while every recovery, write and closing delay
+is 1.7 to 5.5 times longer, because the extraction adds junction and wiring capacitance to every node.
+The slowest recovery is at sf (1984 ns, an eighth of its window). At ss the slowest case recovers in
+833 ns, which is within a quarter of the 4 us window, so that window stays. At fs the held write lasts
+157 ns, twice the 78 ns control recovery, and no node flips.
 
-The held write was also probed for longer, with ``--held`` at fs: the cell holds every forced node for
-150, 300, 600 and 1200 ns (runs of 2026-12-20). A forced GB opens only the pfet half of its write gate
-and cuts only the nfet half of the feedback, so the forced write stays ratioed and the node is not
-pulled over. In the 98-device version, whose enables opened whole write gates, a node held 300 ns and
-flipped at 600 ns. Run by hand on 2026-12-20 with three sections at once, one section's bench took 183 s
-(tt) to 197 s (sf) of wall time on one core each, on the 98-device version, and its cases have since
-dropped from 608 to 480 a section.
+The held write was also probed for longer, with ``--held`` at fs. On the extracted netlist the cell
+holds every forced node for 600 and 1200 ns, as the schematic did for 150 to 1200 ns. A forced GB opens
+only the pfet half of its write gate and cuts only the nfet half of the feedback, so the forced write
+stays ratioed and the node is not pulled over. In the 98-device version, whose enables opened whole
+write gates, a node held 300 ns and flipped at 600 ns. One section's bench takes 70 to 85 s of one core
+on the schematic, and 120 s at sf on the extracted netlist, with its longer window.
 
 Pair strikes
 ------------
@@ -197,7 +220,10 @@ at the closed-form time and value. In ngspice the production pulse, at the produ
 1 pF node to within 1% of Q/C, while an ``exp`` source at a 1 ns step delivers less than half of it.
 The settle rule is tested on held, flipped and unsettled levels and either side of the 10% band, and
 the bench fails on a node list that differs from the netlist, a garbled or missing log line or
-waveform, a reference that does not store its value and a case that recovers too slowly.
+waveform, a reference that does not store its value and a case that recovers too slowly. A copy of the
+schematic with its nets in lower case, as Magic writes them, gives the same strike nodes, and a net
+missing from the node list is still caught there. The sf window is checked to hold the write time and
+the recovery measured on the extracted netlist.
 
 The pair mode's tests check that it builds six pairs per state with each node on its off diffusion,
 that both pulses of a pair start at the strike time with opposite signs for an n and a p hit, and that

@@ -133,6 +133,27 @@ def test_every_internal_node_is_struck_with_each_diffusion_kind(dice):
     assert {node for node, _ in nodes} == set(dice.strike.nodes)
 
 
+def lower_case_nets(path):
+    """A copy of the schematic with its device lines in lower case, as Magic writes an extraction."""
+    lines = [line.lower() if line.startswith("X") else line for line in SCHEMATIC.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_extracted_nets_in_lower_case_are_the_listed_nodes(dice, tmp_path):
+    path = lower_case_nets(tmp_path / "DLRTP_DICE.spice")
+    assert "x1" in cell_model.schematic_nets(path, "DLRTP_DICE")
+    assert strike.strike_nodes(dice, path) == strike.strike_nodes(dice, SCHEMATIC)
+
+
+def test_lower_case_net_missing_from_the_node_list(dice, tmp_path):
+    path = lower_case_nets(tmp_path / "DLRTP_DICE.spice")
+    path.write_text(path.read_text().replace("xqp q x2 vpwr", "xqp q x2 qs").replace(
+        ".ends DLRTP_DICE", "xqs qs x2 vpwr vpwr sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.8\n.ends DLRTP_DICE"))
+    with pytest.raises(strike.StrikeError, match=r"internal nets \['qs'\]"):
+        strike.strike_nodes(dice, path)
+
+
 def test_node_missing_from_the_schematic(dice, tmp_path):
     path = tmp_path / "DLRTP_DICE.spice"
     path.write_text(SCHEMATIC.read_text().replace("SPA1", "SQA1"))
@@ -248,6 +269,14 @@ def test_recovery_against_a_quarter_of_the_window(dice, tmp_path, until, fails):
             strike.analyse(dice, CORNER, tmp_path, cases, log)
     else:
         assert strike.analyse(dice, CORNER, tmp_path, cases, log)[0][0].outcome == "held"
+
+
+def test_sf_window_holds_the_extracted_write_and_recovery(dice):
+    # extracted DLRTP_DICE at sf: a 1 written in 1062 ns, the slowest case back in 1984 ns
+    corner = {"name": "sf_025C_0v50", "process": "sf", "vdd": SUPPLY}
+    start, _, strike_time = strike.Deck(dice, corner, "header.spice", SCHEMATIC).times()
+    assert strike_time - strike.EDGE / 2 - 2 * 1062e-9 > start
+    assert strike.WINDOW_SHARE * strike.WINDOW["sf"] > 1984e-9
 
 
 def test_case_with_neither_waveforms_nor_a_skip_line(dice, tmp_path):

@@ -33,9 +33,11 @@ OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16"
 STEPS = 50
 
 # Time after each strike before the cell is judged, per section. Each is at least four times the longest
-# recovery the bench measured there (see the hardening document), and the bench fails if a case recovers
-# later than a quarter of it.
-WINDOW = {"tt": 1e-6, "ss": 4e-6, "ff": 0.5e-6, "sf": 8e-6, "fs": 4e-6}
+# recovery the bench measured there (see Hardening, section Strike bench), and the bench fails if a case
+# recovers later than a quarter of it. sf takes 16 us because the extracted cell recovers in up to 1984 ns
+# there and writes a 1 in 1062 ns, so 8 us left no room for two write times before the strike at its first
+# quarter.
+WINDOW = {"tt": 1e-6, "ss": 4e-6, "ff": 0.5e-6, "sf": 16e-6, "fs": 4e-6}
 WINDOW_SHARE = 0.25
 HELD_SECTION = "fs"
 
@@ -151,21 +153,26 @@ def latch_pins(model):
 def strike_nodes(model, netlist):
     """[(node, kind)] of every internal node of the netlist and each diffusion kind it has, in the cell's order.
 
-    The netlist's internal nodes and the cell's node list must be the same set."""
-    nets = cell_model.schematic_nets(netlist, model.name)
-    internal = {net: kinds for net, kinds in nets.items() if net not in model.ports}
-    listed = model.strike.nodes
-    unknown = sorted(set(listed) - set(internal))
+    The netlist's internal nodes and the cell's node list must be the same set. Names are compared without
+    case, as ngspice reads them, because Magic writes the extracted nets in lower case."""
+    ports = {port.upper() for port in model.ports}
+    internal, spelled = {}, {}
+    for net, kinds in cell_model.schematic_nets(netlist, model.name).items():
+        if net.upper() not in ports:
+            internal.setdefault(net.upper(), set()).update(kinds)
+            spelled.setdefault(net.upper(), net)
+    listed = {node.upper(): node for node in model.strike.nodes}
+    unknown = sorted(listed[key] for key in set(listed) - set(internal))
     if unknown:
         raise StrikeError(f"{model.name}: strike nodes {unknown} are not nets of {netlist}")
-    unlisted = sorted(set(internal) - set(listed))
+    unlisted = sorted(spelled[key] for key in set(internal) - set(listed))
     if unlisted:
         raise StrikeError(f"{model.name}: internal nets {unlisted} of {netlist} are not in the strike node list")
     found = []
-    for node in listed:
-        if not internal[node]:
+    for key, node in listed.items():
+        if not internal[key]:
             raise StrikeError(f"{model.name}: node {node} has no diffusion to strike")
-        found += [(node, kind) for kind in sorted(internal[node])]
+        found += [(node, kind) for kind in sorted(internal[key])]
     return found
 
 

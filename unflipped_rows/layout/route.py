@@ -224,7 +224,9 @@ class Router:
             if goal & tree:
                 continue
             counter = itertools.count()
-            queue = [(0.0, next(counter), start, None) for start in tree]
+            # Seed the queue in sorted order. A set of node keys iterates in string-hash order, which changes
+            # from run to run and left DLRTP_DICE unroutable in about one run of four.
+            queue = [(0.0, next(counter), start, None) for start in sorted(tree)]
             heapq.heapify(queue)
             best, came = {start: 0.0 for start in tree}, {}
             reached = None
@@ -265,7 +267,7 @@ class Router:
         if layer in ("mcon", "via"):
             return []
         least, found = self.spacing[layer], []
-        for a, b in itertools.combinations(set(boxes), 2):
+        for a, b in itertools.combinations(sorted(set(boxes)), 2):
             low, high = max(a[1], b[1]), min(a[3], b[3])
             if high - low > 1e-9:
                 left, right = (a, b) if a[2] <= b[0] else (b, a)
