@@ -1,10 +1,14 @@
 import math
+import os
+import subprocess
+import sys
 
 import pytest
 
 from unflipped_rows import rules as rule_table
 from unflipped_rows.layout import route, template
 from unflipped_rows.layout.cell import Cell, Contact, Gate, snap
+from helpers import ROOT
 
 TRACKS = [0.45, 0.79, 1.13, 1.47, 1.81, 2.15, 2.49, 2.83, 3.17, 3.51]
 SPACED = ("li1", "mcon", "met1", "via", "met2")
@@ -217,3 +221,42 @@ def test_merge_keeps_apart_what_does_not_touch():
 
 def test_merge_drops_a_piece_inside_another():
     assert route._merge([(1.0, 1.0, 2.0, 2.0), (1.2, 1.2, 1.4, 1.4)]) == [(1.0, 1.0, 2.0, 2.0)]
+
+
+# three nets on one row, each terminal an li1 column over the inner tracks
+CASE = """
+from unflipped_rows import rules as rule_table
+from unflipped_rows.layout.cell import Cell, snap
+from unflipped_rows.layout.route import Router
+
+rules = rule_table.load(rule_table.TABLE)
+cell = Cell("ROUTE_CASE", 12, rules)
+cell.template()
+first = snap(rules.rail_width / 2 + rules["met1.spacing"] + rules["met1.width"] / 2)
+count = int((cell.height - 2 * first) / rules.pin_y_pitch + 1e-9) + 1
+tracks = [snap(first + k * rules.pin_y_pitch) for k in range(count)]
+router = Router(cell, tracks)
+low, high = tracks[1] - 0.3, tracks[-2] + 0.3
+for net, columns in (("A", (0, 4, 8)), ("B", (1, 6)), ("C", (2, 5, 9))):
+    for column in columns:
+        x = rules.pin_x_offset + column * rules.pin_x_pitch
+        cell.rect("li1", x - 0.085, low, x + 0.085, high, net=net)
+        router.add(net, x, low, high)
+router.route()
+for shape in cell.shapes:
+    print(shape.layer, shape.box, shape.net)
+"""
+
+
+def drawn(seed):
+    environment = dict(os.environ, PYTHONHASHSEED=str(seed), PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-c", CASE], cwd=ROOT, env=environment, capture_output=True,
+                            text=True, check=True)
+    return result.stdout
+
+
+def test_routes_alike_under_every_hash_seed():
+    shapes = drawn(0)
+    assert shapes.count("\n") > 20
+    for seed in (1, 2, 3, 4):
+        assert drawn(seed) == shapes

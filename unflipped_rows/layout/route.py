@@ -264,7 +264,9 @@ class Router:
                 return floor * abs(self.xs[node[1]] - aim)
 
             counter = itertools.count()
-            queue = [(estimate(start), next(counter), 0.0, start) for start in tree]
+            # Seed the queue in sorted order. A set of node keys iterates in string-hash order, which changes
+            # from run to run and made the route differ between runs.
+            queue = [(estimate(start), next(counter), 0.0, start) for start in sorted(tree)]
             heapq.heapify(queue)
             best, came = {start: 0.0 for start in tree}, {}
             reached = None
@@ -305,7 +307,7 @@ class Router:
         if layer in ("mcon", "via"):
             return []
         least, found = self.spacing[layer], []
-        for a, b in itertools.combinations(set(boxes), 2):
+        for a, b in itertools.combinations(sorted(set(boxes)), 2):
             low, high = max(a[1], b[1]), min(a[3], b[3])
             if high - low > 1e-9:
                 left, right = (a, b) if a[2] <= b[0] else (b, a)
