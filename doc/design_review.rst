@@ -49,8 +49,12 @@ part is not built yet, the row names the build step that will cover it, and sign
      - serious
      - The search simulates all six pairs in both states and its list feeds the island check and the screen.
        The p-side order is G2 G3 G4 G1, which puts all eight pairs two pitches apart.
-     - Build steps 4 and 9: the search on the extracted DLRTP_DICE reports these pairs, and a test holds
-       the island check and the screen to its list.
+     - Built for DLRTP_DICE: the pair bench (``strike --pairs``) flips exactly the eight pairs listed in
+       cell.toml at tt and at ss, and a test holds the list to it. The island check reads the same list and
+       measures each pair on the drawn cell in the islands phase of ``make check``: the least is 7.86 um
+       (X3n-X2p) against the 2 um floor, and the fault ``dice_islands_merged``, G3's nfets drawn on G2's
+       island, is caught by it. The critical-charge search on the extraction and the screen are build
+       steps 9 and 11.
    * - R5
      - DICE write and reset were ratioed fights that the nfets lose (X1 left at 0.498 V at tt, reset losing
        32:1 at tt and 64:1 at ss).
@@ -76,7 +80,9 @@ part is not built yet, the row names the build step that will cover it, and sign
      - The generator writes a placement record (name, model, island, gate rectangle) beside each GDS, and
        the build holds it to the gates found in the GDS and to the schematic's devices.
      - Built now: the record is checked on every cell at every build, and tests fail a missing record, a
-       garbled record, a dropped device, a garbled name and a gate moved off the drawing.
+       garbled record, a dropped device, a garbled name and a gate moved off the drawing. The island check
+       holds DLRTP_DICE's record to its GDS in the islands phase of ``make check`` (84 gates, each claimed
+       by one device on its recorded island).
    * - R8
      - After 50 fC on a DICE node at ss, the cell recovered only 240 ns later, so a short window reads a
        recovering cell as upset.

@@ -68,9 +68,9 @@ an error when any case takes longer than a quarter of its window to recover.
    * - fs
      - 4
 
-The sf window was 8 us on the schematic. On the extracted netlist a write of 1 takes 1062 ns at sf, so
+The sf window was 8 us on the schematic. On the extracted netlist a write of 1 takes 1072 ns at sf, so
 two write times no longer fit before a strike at a quarter of 8 us, and the slowest case recovers in
-1984 ns. The window is therefore 16 us.
+2015 ns. The window is therefore 16 us.
 
 At fs the bench also holds one storage node's internal write control (its group's GB, low) at its write
 level, with D opposite, for twice the longest recovery of any struck control node in hold. The control
@@ -84,7 +84,7 @@ spec rows hold the flips to 0 at all five sections and the held-write flips to 0
 Results
 -------
 
-The figures are from ``signoff run signoff/library.toml --only spec`` on the extracted netlist of
+The figures are from ``signoff run signoff/library.toml --only spec`` on 2026-12-20, on the extracted netlist of
 DLRTP_DICE (84 devices, with each finger its own device, 42 internal nodes and 480 cases a section).
 The schematic columns are from the bench run by hand with ``--netlist`` on the schematic, with the sf
 window still at 8 us.
@@ -109,10 +109,10 @@ window still at 8 us.
      - 0
      - 49.92
      - 49.94
-     - 197
+     - 200
      - 103
      - 31
-     - 138 / 142
+     - 140 / 143
      - 7.5
    * - ss
      - 224
@@ -120,21 +120,21 @@ window still at 8 us.
      - 0
      - 49.95
      - 49.96
-     - 833
+     - 842
      - 428
      - 82
-     - 502 / 372
-     - 26.2
+     - 503 / 374
+     - 26.3
    * - ff
-     - 196
-     - 284
+     - 199
+     - 281
      - 0
      - 49.75
      - 49.75
-     - 98
+     - 99
      - 58
      - 14
-     - 58.9 / 67.9
+     - 59.2 / 68.3
      - 3.8
    * - sf
      - 248
@@ -142,30 +142,30 @@ window still at 8 us.
      - 0
      - 49.95
      - 49.93
-     - 1984
+     - 2015
      - 1035
      - 191
-     - 1062 / 917
-     - 67.4
+     - 1072 / 925
+     - 67.1
    * - fs
      - 200
      - 280
      - 0
      - 43.30
      - 43.30
-     - 536
+     - 534
      - 317
-     - 78
-     - 271 / 318
+     - 79
+     - 272 / 320
      - 3.0
 
 No strike flips the cell at any section, and every strike node is struck in at least one scenario. The
 n hits on RST1 to RST4 are always skipped, because those nodes sit at ground while RESET_B is high.
 The least margins match the schematic's within 0.03 mV, while every recovery, write and closing delay
 is 1.7 to 5.5 times longer, because the extraction adds junction and wiring capacitance to every node.
-The slowest recovery is at sf (1984 ns, an eighth of its window). At ss the slowest case recovers in
-833 ns, which is within a quarter of the 4 us window, so that window stays. At fs the held write lasts
-157 ns, twice the 78 ns control recovery, and no node flips.
+The slowest recovery is at sf (2015 ns, an eighth of its window). At ss the slowest case recovers in
+842 ns, which is within a quarter of the 4 us window, so that window stays. At fs the held write lasts
+157 ns, twice the 79 ns control recovery, and no node flips.
 
 The held write was also probed for longer, with ``--held`` at fs. On the extracted netlist the cell
 holds every forced node for 600 and 1200 ns, as the schematic did for 150 to 1200 ns. A forced GB opens

@@ -272,11 +272,11 @@ def test_recovery_against_a_quarter_of_the_window(dice, tmp_path, until, fails):
 
 
 def test_sf_window_holds_the_extracted_write_and_recovery(dice):
-    # extracted DLRTP_DICE at sf: a 1 written in 1062 ns, the slowest case back in 1984 ns
+    # extracted DLRTP_DICE at sf: a 1 written in 1072 ns, the slowest case back in 2015 ns
     corner = {"name": "sf_025C_0v50", "process": "sf", "vdd": SUPPLY}
     start, _, strike_time = strike.Deck(dice, corner, "header.spice", SCHEMATIC).times()
-    assert strike_time - strike.EDGE / 2 - 2 * 1062e-9 > start
-    assert strike.WINDOW_SHARE * strike.WINDOW["sf"] > 1984e-9
+    assert strike_time - strike.EDGE / 2 - 2 * 1072e-9 > start
+    assert strike.WINDOW_SHARE * strike.WINDOW["sf"] > 2015e-9
 
 
 def test_case_with_neither_waveforms_nor_a_skip_line(dice, tmp_path):

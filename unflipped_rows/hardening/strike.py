@@ -34,8 +34,8 @@ STEPS = 50
 
 # Time after each strike before the cell is judged, per section. Each is at least four times the longest
 # recovery the bench measured there (see Hardening, section Strike bench), and the bench fails if a case
-# recovers later than a quarter of it. sf takes 16 us because the extracted cell recovers in up to 1984 ns
-# there and writes a 1 in 1062 ns, so 8 us left no room for two write times before the strike at its first
+# recovers later than a quarter of it. sf takes 16 us because the extracted cell recovers in up to 2015 ns
+# there and writes a 1 in 1072 ns, so 8 us left no room for two write times before the strike at its first
 # quarter.
 WINDOW = {"tt": 1e-6, "ss": 4e-6, "ff": 0.5e-6, "sf": 16e-6, "fs": 4e-6}
 WINDOW_SHARE = 0.25
