@@ -357,10 +357,10 @@ Function
 The function bench (``benches/dice_function.sp``) runs eleven phases in one transient: resets with
 GATE low and with GATE high and D = 1, writes of 1 and 0, holds of 11 us with D opposite, and a release
 of RESET_B with GATE low and D = 1. Each write or reset gets 3 us, more than three times the slowest
-settling seen (a write of 1 at sf, 823 ns). At the end of every phase Q and X1 to X4 must lie within 10%
+settling seen (a write of 1 at sf, 830 ns). At the end of every phase Q and X1 to X4 must lie within 10%
 of their rails. The rows hold the failures to 0 and the least margin inside the band to 25 mV, at all
 five sections, and again in 30 mismatch samples at tt and at fs, the section with the least margin. The
-table is from ``signoff run signoff/library.toml --only spec`` on the extracted netlist, whose
+table is from ``signoff run signoff/library.toml --only spec`` on 2026-12-20, on the extracted netlist, whose
 parasitics make every write and reset about two to four times slower than on the schematic and move
 the margins by 0.03 mV at most.
 
@@ -376,33 +376,33 @@ the margins by 0.03 mV at most.
    * - tt
      - 0
      - 49.97
-     - 105
+     - 106
      - 117
-     - 66.6
+     - 66.5
    * - ss
      - 0
      - 49.94
-     - 383
-     - 387
-     - 196
+     - 386
+     - 389
+     - 195
    * - ff
      - 0
      - 49.75
-     - 46.0
+     - 46.4
      - 53.9
-     - 34.7
+     - 34.6
    * - sf
      - 0
      - 49.87
-     - 823
-     - 781
+     - 830
+     - 790
      - 306
    * - fs
      - 0
      - 43.30
-     - 232
-     - 225
-     - 135
+     - 234
+     - 226
+     - 134
 
 Under mismatch every one of the 30 samples passes at tt and at fs. The least margin over the samples is
 49.95 mV at tt and 38.73 mV at fs (sample 21).
