@@ -145,13 +145,15 @@ The rise energy at 25 fF is compared with the load's C V\ :sup:`2` plus an own c
 come out between 0 and 5 fF.
 
 Every functional model, and so every timing view, declares VPWR, VGND, VPB and VNB as inout ports at
-the head of its port list when the macro ``USE_POWER_PINS`` is defined, as the kit's models do. Without
+the head of its port list when the macro ``USE_POWER_PINS`` is defined, as the kit's models do. A cell
+that ties its own wells (DLRTP_DICE) has no VPB or VNB in its schematic or LEF, so its model declares
+VPWR and VGND alone. Without
 the macro the port list is the plain one that signoff reads. With it, the routed block's powered netlist
 compiles against the views, and a cell's outputs are x unless VPWR is 1 and VGND is 0 (the ``powered``
 wire in INV_1, which later cells use the same way for their outputs and state). TAP has all four ports
 in Verilog even though its schematic and LEF have only the rails, as the kit's tap cell does, so VPB and
-VNB are left open in the powered netlist. The view writer refuses a model that lacks any of the four
-under the macro or declares them without it.
+VNB are left open in the powered netlist. The view writer refuses a model that lacks any of its supply
+ports under the macro, declares them without it, or declares VPB or VNB on a cell that ties its own wells.
 
 The kit's sky130_fd_sc_hd__inv_1 was extracted and characterised the same way, at an input slew of
 22.4 ns and a load of 4 fF, for the document "INV_1 beside the kit's inverter" (``make compare``). At tt

@@ -60,6 +60,11 @@ class CellModel:
     def supplies(self):
         return [port for port in self.ports if port in SUPPLIES]
 
+    @property
+    def ties_own_wells(self):
+        """A logic cell with no VPB or VNB port ties its wells inside (DLRTP_DICE)."""
+        return not self.physical and not {"VPB", "VNB"} & set(self.ports)
+
 
 def load(name, root=ROOT):
     folder = pathlib.Path(root) / "cells" / name
