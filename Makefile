@@ -85,7 +85,7 @@ liberty: extract
 platform: liberty
 	$(PLATFORM)
 
-# Yosys and OpenROAD: the routed inverter block in build/block
+# Yosys and OpenROAD: the routed block in build/block
 block: platform
 	$(BLOCK)
 

@@ -70,6 +70,11 @@ corner's slew index takes 6 to 9 s. It runs at sf and fs too, where it gives the
 signoff's logic step must exceed. The schematic sweep of the device trial (``make trial-sweep``, 53
 minutes on eight cores) is not part of CI.
 
+The block phase above is from before the block took its pair of DLRTP_DICE. With the pair it takes
+about 40 s on two cores, of which about 30 s is the detailed router working out DLRTP_DICE's pin access,
+because each of its pins holds the cell's whole routed net. The router does this once for each
+orientation, so both instances are placed in orientation N.
+
 The strike bench of DLRTP_DICE costs two to three minutes of one core a section, and signoff runs the
 five sections side by side, so on two cores it sets the length of the run. It is the first place to look
 when the two-core total grows.

@@ -6,13 +6,17 @@ import subprocess
 import pytest
 
 from unflipped_rows import build, rules as rule_table
-from unflipped_rows.flow import platform, taps, timing
+from unflipped_rows.characterise import cell as cell_model
+from unflipped_rows.flow import netlist_bench, platform, taps, timing
 from helpers import CASES, ROOT, rules_with
 
 PLATFORM_CASES = CASES / "platform"
 BLOCK = ROOT / "build" / "block"
 BUILT_PLATFORM = ROOT / "build" / "platform"
 RTL = ROOT / "flow" / "block" / "inverter_chains.v"
+
+# DLRTP_DICE ties its wells inside, 108 sites wide
+TIED = {"DLRTP_DICE": 49.68}
 
 # A fraction of the hand value: the two agree within 0.01% today, and a stage twice as slow is off by 100%.
 TOLERANCE = 0.01
@@ -243,10 +247,85 @@ def test_taps_missing_def(rules, tmp_path):
         taps.check_file(tmp_path / "missing.def", rules)
 
 
+def tied_case(sites=139):
+    """Two rows of 139 sites, each with a DLRTP_DICE beside its first TAP and 29 open sites before its last.
+    More sites leave the open stretch beyond the last TAP's reach."""
+    end = 4600 + (sites - 1) * 460
+    return f"""VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN taps_tied ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( {end + 5060} 16320 ) ;
+ROW ROW_0 unflipped_rows_12t 4600 4080 N DO {sites} BY 1 STEP 460 0 ;
+ROW ROW_1 unflipped_rows_12t 4600 8160 FS DO {sites} BY 1 STEP 460 0 ;
+COMPONENTS 7 ;
+    - TAP_0_4600 TAP + FIXED ( 4600 4080 ) N ;
+    - u_dice_0 DLRTP_DICE + FIXED ( 5060 4080 ) N ;
+    - u_0 INV_1 + PLACED ( 54740 4080 ) N ;
+    - TAP_0_{end} TAP + FIXED ( {end} 4080 ) N ;
+    - TAP_1_4600 TAP + FIXED ( 4600 8160 ) FS ;
+    - u_dice_1 DLRTP_DICE + FIXED ( 5060 8160 ) FS ;
+    - TAP_1_{end} TAP + FIXED ( {end} 8160 ) FS ;
+END COMPONENTS
+END DESIGN
+"""
+
+
+def test_taps_beside_a_cell_that_ties_its_own_wells(rules):
+    assert taps.check_taps(taps.read_def(tied_case(), "tied"), rules, tied=TIED) == []
+
+
+def test_taps_beside_a_cell_that_is_not_taken_as_tied(rules):
+    faults = taps.check_taps(taps.read_def(tied_case(), "tied"), rules)
+    assert faults == [f"row ROW_{row}: TAP at 4.6 and 68.08 um are 63.48 um apart, over 27.6 um" for row in (0, 1)]
+
+
+def test_taps_one_open_site_too_many_beside_a_tied_cell(rules):
+    faults = taps.check_taps(taps.read_def(tied_case(140), "tied"), rules, tied=TIED)
+    assert faults == [f"row ROW_{row}: TAP at 4.6 and 68.54 um are 63.94 um apart, and a part that no cell tying its "
+                      "own wells covers lies 13.8 um from the nearer TAP, over 13.57 um" for row in (0, 1)]
+
+
+def test_widths_of_the_merged_lef():
+    found = platform.widths((BUILT_PLATFORM / "unflipped_rows.lef").read_text())
+    assert set(found) == set(build.cell_names())
+    assert found["DLRTP_DICE"] == TIED["DLRTP_DICE"] and found["TAP"] == 0.46
+
+
 def test_taps_of_the_routed_block(rules):
     placed = taps.read_def((BLOCK / "6_final.def").read_text(), "6_final.def")
     assert len(placed.rows) >= 2
-    assert taps.check_taps(placed, rules) == []
+    found = platform.widths((BUILT_PLATFORM / "unflipped_rows.lef").read_text())
+    tied = {name: found[name] for name in build.cell_names() if cell_model.load(name).ties_own_wells}
+    assert tied == TIED
+    assert taps.check_taps(placed, rules, tied=tied) == []
+
+    # the DLRTP_DICE rows hold their end taps alone
+    dice_rows = {row.name for row in placed.rows for _, master, _, y in placed.components
+                 if master == "DLRTP_DICE" and y == row.y}
+    untied = {re.match(r"row (\S+): ", fault)[1] for fault in taps.check_taps(placed, rules)}
+    assert len(dice_rows) == 2 and untied == dice_rows
+
+
+def test_routed_block_keeps_the_dice_pair():
+    netlist = netlist_bench.instances((BLOCK / "6_final.v").read_text(), "6_final.v")
+    found = {instance.name: instance for instance in netlist}
+    master, slave, inverter = found["u_master"], found["u_slave"], found["u_clk_b"]
+    assert master.cell == slave.cell == "DLRTP_DICE" and inverter.cell == "INV_1"
+    assert inverter.pins == {"A": "clk", "Y": master.pins["GATE"]} and slave.pins["GATE"] == "clk"
+    assert slave.pins["D"] == master.pins["Q"] and slave.pins["Q"] == "q"
+    assert master.pins["RESET_B"] == slave.pins["RESET_B"] == "reset_b"
+
+    # fixed, each in a row of its own
+    text = (BLOCK / "6_final.def").read_text()
+    placed = taps.read_def(text, "6_final.def")
+    for name in ("u_master", "u_slave"):
+        assert re.search(rf"^\s*- {name} DLRTP_DICE \+ FIXED ", text, re.M)
+    rows = {y for _, master_name, _, y in placed.components if master_name == "DLRTP_DICE"}
+    sharing = [name for name, master_name, _, y in placed.components
+               if y in rows and master_name not in ("DLRTP_DICE", "TAP")]
+    assert len(rows) == 2 and sharing == []
 
 
 # timing

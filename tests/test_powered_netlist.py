@@ -15,8 +15,10 @@ BLOCK = ROOT / "build" / "block"
 OWN_MODELS = {entry["name"]: ROOT / entry["verilog"]
               for entry in tomllib.loads((ROOT / "signoff" / "library.toml").read_text()).get("cell", [])
               if "verilog" in entry}
-BUILT_VIEWS = sorted((ROOT / "build" / "verilog").glob("*.v"))
+BUILT_VIEWS = sorted((ROOT / "build" / "verilog").glob("*.v")) + sorted(OWN_MODELS.values())
 COMMITTED_VIEWS = sorted((ROOT / "views" / "verilog").glob("*.v"))
+# the DLRTP_DICE pair holds x until it is reset
+BLOCK_RESET = {"reset_b": 0}
 
 
 def case_pair(powered, tmp_path, views=COMMITTED_VIEWS, unpowered="pair.v"):
@@ -92,16 +94,38 @@ def test_unclosed_ifdef_fails():
 # routed block
 
 def test_powered_block_matches_unpowered_every_cycle(tmp_path):
-    faults, trace = netlist_bench.compare_netlists(BLOCK / "6_final_powered.v", BLOCK / "6_final.v", BUILT_VIEWS, tmp_path)
+    faults, trace = netlist_bench.compare_netlists(BLOCK / "6_final_powered.v", BLOCK / "6_final.v", BUILT_VIEWS, tmp_path,
+                                                   start=BLOCK_RESET)
     assert faults == []
     assert len(trace) == netlist_bench.CYCLES
     _, ports = netlist_bench.read_ports((BLOCK / "6_final.v").read_text(), "6_final.v")
     outputs = [port.name for port in ports if port.direction == "output"]
-    assert len(outputs) == 8
+    assert len(outputs) == 9
     for index, name in enumerate(outputs):
         assert {values[index] for values in trace} == {"0", "1"}, f"{name} never toggles"
     command = (tmp_path / "powered" / "iverilog.cmd").read_text()
     assert "-DUSE_POWER_PINS" in command and "-gspecify" in command
+
+
+def test_block_without_its_reset_starts_with_q_unknown(tmp_path):
+    faults, _ = netlist_bench.compare_netlists(BLOCK / "6_final_powered.v", BLOCK / "6_final.v", BUILT_VIEWS, tmp_path,
+                                               start={"reset_b": 1})
+    assert faults and faults[0].startswith("cycle 0: q has not settled (x in ")
+    assert all(re.match(r"cycle \d+: q has not settled", fault) for fault in faults)
+
+
+def test_first_cycle_takes_the_start_values():
+    ports = [netlist_bench.Port(name, direction, 1)
+             for name, direction in (("a", "input"), ("reset_b", "input"), ("y", "output"))]
+    plain = netlist_bench.stimulus(ports, 8, 3)
+    reset = netlist_bench.stimulus(ports, 8, 3, {"reset_b": 0})
+    assert reset[0] == {"a": plain[0]["a"], "reset_b": 0} and reset[1:] == plain[1:]
+
+
+def test_start_value_of_no_input_fails():
+    ports = [netlist_bench.Port("a", "input", 1), netlist_bench.Port("y", "output", 1)]
+    with pytest.raises(netlist_bench.BenchError, match="the first cycle sets reset_b, y, which the block has as no input"):
+        netlist_bench.stimulus(ports, 8, 3, {"reset_b": 0, "y": 1})
 
 
 def test_powered_block_ties_every_instance():

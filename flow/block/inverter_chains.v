@@ -1,9 +1,14 @@
-// Four inverter chains, each tapped at its end and in its middle; INV_1 is the only logic cell.
+// Four inverter chains, each tapped at its end and in its middle, beside a master and slave pair of
+// DLRTP_DICE latches that samples d as clk rises. The master is transparent while clk is low, through an
+// INV_1 on its GATE, and the slave while clk is high. reset_b low clears both.
 module inverter_chains (
     input  wire a0,
     input  wire a1,
     input  wire a2,
     input  wire a3,
+    input  wire clk,
+    input  wire d,
+    input  wire reset_b,
     output wire y0,
     output wire y1,
     output wire y2,
@@ -11,7 +16,8 @@ module inverter_chains (
     output wire y4,
     output wire y5,
     output wire y6,
-    output wire y7
+    output wire y7,
+    output wire q
 );
 
   // chain 0
@@ -59,4 +65,10 @@ module inverter_chains (
   INV_1 u_y5 (.A(c3_3), .Y(y5));
   INV_1 u_y6 (.A(c3_6), .Y(y6));
   INV_1 u_y7 (.A(c0_3), .Y(y7));
+
+  // master and slave latches
+  wire clk_b, master_q;
+  INV_1 u_clk_b (.A(clk), .Y(clk_b));
+  DLRTP_DICE u_master (.D(d), .GATE(clk_b), .RESET_B(reset_b), .Q(master_q));
+  DLRTP_DICE u_slave (.D(master_q), .GATE(clk), .RESET_B(reset_b), .Q(q));
 endmodule

@@ -119,11 +119,19 @@ def settle_period(netlist_text, views, source):
     return float(int(total * MARGIN) + 1)
 
 
-def stimulus(ports, cycles=CYCLES, seed=SEED):
-    """[{input: value}] for every cycle, from a seeded generator."""
+def stimulus(ports, cycles=CYCLES, seed=SEED, start=None):
+    """[{input: value}] for every cycle, from a seeded generator; the first cycle takes the values in start,
+    such as a reset that gives the block's latches a known state."""
     generator = random.Random(seed)
     inputs = [port for port in ports if port.direction == "input"]
-    return [{port.name: generator.getrandbits(port.width) for port in inputs} for _ in range(cycles)]
+    vectors = [{port.name: generator.getrandbits(port.width) for port in inputs} for _ in range(cycles)]
+    start = start or {}
+    unknown = sorted(set(start) - {port.name for port in inputs})
+    if unknown:
+        raise BenchError(f"the first cycle sets {', '.join(unknown)}, which the block has as no input")
+    if vectors:
+        vectors[0].update(start)
+    return vectors
 
 
 def bench(module, ports, vectors, period):
@@ -195,7 +203,7 @@ def compare(first, second, outputs, names=("first", "second")):
     return faults
 
 
-def compare_netlists(powered, unpowered, views, folder, cycles=CYCLES, seed=SEED):
+def compare_netlists(powered, unpowered, views, folder, cycles=CYCLES, seed=SEED, start=None):
     """(faults, powered trace) of the powered netlist, with the supplies tied, against the unpowered one."""
     powered_text, unpowered_text = read_text(powered), read_text(unpowered)
     module, ports = read_ports(powered_text, powered)
@@ -204,7 +212,7 @@ def compare_netlists(powered, unpowered, views, folder, cycles=CYCLES, seed=SEED
     if (module, signals) != (other, [port for port in other_ports if port.direction != "inout"]):
         raise BenchError(f"{powered} and {unpowered} do not have the same module and signal ports")
     period = settle_period(powered_text, views, powered)
-    vectors = stimulus(ports, cycles, seed)
+    vectors = stimulus(ports, cycles, seed, start)
     folder = pathlib.Path(folder)
     trace = simulate(powered, views, bench(module, ports, vectors, period), folder / "powered", True)
     against = simulate(unpowered, views, bench(module, other_ports, vectors, period), folder / "unpowered", False)
@@ -223,8 +231,17 @@ def main(argv=None):
     parser.add_argument("--out", default="build/netlist_bench")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--start", action="append", default=[], metavar="INPUT=VALUE",
+                        help="a value that the first cycle holds, such as a reset; may be repeated")
     options = parser.parse_args(argv)
-    faults, _ = compare_netlists(options.powered, options.unpowered, options.views, options.out, options.cycles, options.seed)
+    start = {}
+    for item in options.start:
+        name, _, value = item.partition("=")
+        if not value.isdigit():
+            parser.error(f"--start {item}: not INPUT=VALUE")
+        start[name] = int(value)
+    faults, _ = compare_netlists(options.powered, options.unpowered, options.views, options.out, options.cycles,
+                                 options.seed, start)
     for fault in faults:
         print(fault)
     print(f"{len(faults)} mismatches over {options.cycles} cycles")

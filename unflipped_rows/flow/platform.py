@@ -99,6 +99,12 @@ def macros(lef_text):
     return dict(re.findall(r"^MACRO (\S+)\s*\n\s*CLASS ([A-Z ]+?)\s*;", lef_text, re.M))
 
 
+def widths(lef_text):
+    """Each MACRO of a LEF with its width in um."""
+    return {name: float(width) for name, width in
+            re.findall(r"^MACRO (\S+)\s*\n(?:(?!^END ).)*?^\s*SIZE (\S+) BY ", lef_text, re.M | re.S)}
+
+
 def body(lef_text, path):
     """A LEF without its header and END LIBRARY, for merging."""
     if not re.search(r"^END LIBRARY\s*$", lef_text, re.M):

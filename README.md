@@ -22,11 +22,15 @@ from `signoff/library.toml`. The committed views are in `views/` (LEF, Liberty, 
 whose specify delays come from the typical Liberty). The Verilog views gain the supply ports VPWR, VGND,
 VPB and VNB when `USE_POWER_PINS` is defined.
 
-The row is proved by a routed block of 32 INV_1 in four chains, placed and routed by OpenROAD on
+The row is proved by a routed block of 32 INV_1 in four chains beside a master and slave pair of
+DLRTP_DICE latches clocked through one more INV_1. It is placed and routed by OpenROAD on
 `unflipped_rows_12t` with TAP every 27.6 um and FILL_1 in the gaps, and timed by OpenSTA at tt, ss and ff.
-signoff's routed check runs DRC and LVS on it. OpenROAD writes the routed netlist twice, plain
+Each DLRTP_DICE ties its own wells and fills a row of its own between the row's end taps. It has no
+Liberty yet, so Yosys and OpenSTA take it as a black box and only the inverter paths are timed.
+signoff's routed check runs DRC and LVS on the block. OpenROAD writes the routed netlist twice, plain
 (`build/block/6_final.v`) and with its supply connections (`build/block/6_final_powered.v`), and a test
-simulates the two in Icarus Verilog on the same seeded stimulus and compares every output each cycle.
+simulates the two in Icarus Verilog on the same seeded stimulus, with reset_b low in the first cycle, and
+compares every output each cycle.
 
 The strike bench (`unflipped_rows.hardening.strike`) hits every internal node of DLRTP_DICE with 50 fC,
 in hold and as the latch closes. The hardening document gives its method and results.
