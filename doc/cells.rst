@@ -344,12 +344,14 @@ Verilog model declares VPWR and VGND alone under ``USE_POWER_PINS``.
 Every gate has a poly contact on the side of its strip that faces the other row. About 14 nets cross the
 boundary between two columns (the pins, G1's nets across the whole cell, and the X nets), against 10
 met1 tracks, so the cell routes on met2 as well. ``unflipped_rows.layout.route`` lays a grid of li1
-columns (one per contact and gate, with more in wide gaps) and met1 and met2 tracks at the pin pitch, with
-met2 also over the rails, and routes every net by negotiated congestion: each round routes every net
+columns (one per contact and gate, with more in wide gaps) and met1 and met2 tracks at the pin pitch, and
+routes every net by negotiated congestion: each round routes every net
 again, with a price on every grid resource that rises with the other nets that use a resource too close
 to it, until no two nets conflict. Every resource carries the boxes it draws, so the spacing it
 negotiates is the kit's. Pads on one wire that would leave a notch closer than the spacing are bridged.
-The router converges in under 20 rounds and the whole cell builds in about 25 s. The pins D, GATE,
+The router converges in under 20 rounds and the whole cell builds in about 10 s. met2 keeps 0.38 um
+clear of the rails, because the block's power grid drops its via stacks onto the rails where a strap
+crosses them, and a first route with met2 over the rails shorted there in the routed block. The pins D, GATE,
 RESET_B and Q are li1 columns in the first four sites, with no diffusion beneath them. The LEF gives each
 pin all of its net's li1, met1 and met2, and every other li1, met1 and met2 shape as an obstruction.
 

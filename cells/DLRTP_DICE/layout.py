@@ -114,12 +114,10 @@ def build(rules):
         raise ValueError(f"{cell.name}: {SITES} sites leave {p_gaps[1]:g} um between islands P3 and P4")
 
     # Tracks at the pin pitch, half a pitch off the rails as in the row. met1 wires run on the first and last,
-    # pads start one further in. met2 runs over the rails as well, half its spacing inside the cell.
+    # pads start one further in. met2 keeps off the rails, where the block's power grid drops its vias.
     pitch_y, half = rules.pin_y_pitch, rules["met1.width"] / 2
     first = snap(rules.rail_width / 2 + rules["met1.spacing"] + half)
     tracks = [snap(first + k * pitch_y) for k in range(int((cell.height - 2 * first) / pitch_y + 1e-9) + 1)]
-    edge = snap(rules["met2.spacing"] / 2 + rules["met2.width"] / 2)
-    tracks = [edge] + tracks + [snap(cell.height - edge)]
     router = Router(cell, tracks)
 
     # contacts: supplies strap to their rail, the rest are terminals
