@@ -259,24 +259,29 @@ def test_reference_that_does_not_store_its_value(dice, tmp_path):
         strike.analyse(dice, CORNER, tmp_path, cases, GOOD_LOG.replace("skip hold1_X1_p\n", ""))
 
 
-@pytest.mark.parametrize("until, fails", [(1.24e-6, False), (1.27e-6, True)])
+QUARTER = strike.WINDOW_SHARE * strike.WINDOW["tt"]
+
+
+@pytest.mark.parametrize("until, fails", [(1e-6 + QUARTER - 20e-9, False), (1e-6 + QUARTER + 20e-9, True)])
 def test_recovery_against_a_quarter_of_the_window(dice, tmp_path, until, fails):
     cases = session_files(tmp_path, dice)
     write_run(tmp_path / "hold1_X1_n.txt", dice, 1, "X1", until)
     log = GOOD_LOG.replace("skip hold1_X1_p\n", "")
     if fails:
-        with pytest.raises(strike.StrikeError, match="over a quarter of the 1000 ns window"):
+        with pytest.raises(strike.StrikeError, match=f"over a quarter of the {strike.WINDOW['tt'] * 1e9:g} ns window"):
             strike.analyse(dice, CORNER, tmp_path, cases, log)
     else:
         assert strike.analyse(dice, CORNER, tmp_path, cases, log)[0][0].outcome == "held"
 
 
-def test_sf_window_holds_the_extracted_write_and_recovery(dice):
-    # extracted DLRTP_DICE at sf: a 1 written in 1072 ns, the slowest case back in 2015 ns
+def test_windows_hold_the_extracted_recoveries(dice):
+    # extracted DLRTP_DICE: a 1 written in 1072 ns at sf, the slowest case back in these times
+    recovery = {"tt": 322e-9, "ss": 2021e-9, "ff": 108e-9, "sf": 4675e-9, "fs": 524e-9}
+    for section, slowest in recovery.items():
+        assert strike.WINDOW_SHARE * strike.WINDOW[section] > slowest, section
     corner = {"name": "sf_025C_0v50", "process": "sf", "vdd": SUPPLY}
     start, _, strike_time = strike.Deck(dice, corner, "header.spice", SCHEMATIC).times()
     assert strike_time - strike.EDGE / 2 - 2 * 1072e-9 > start
-    assert strike.WINDOW_SHARE * strike.WINDOW["sf"] > 2015e-9
 
 
 def test_case_with_neither_waveforms_nor_a_skip_line(dice, tmp_path):
@@ -398,12 +403,12 @@ def test_pair_results(dice, tmp_path):
     assert len(results) == 6
 
 
-@pytest.mark.parametrize("until, fails", [(1.24e-6, False), (1.27e-6, True)])
+@pytest.mark.parametrize("until, fails", [(1.01e-6 + QUARTER - 20e-9, False), (1.01e-6 + QUARTER + 20e-9, True)])
 def test_pair_recovery_against_a_quarter_of_the_window(dice, tmp_path, until, fails):
     cases = pair_files(tmp_path, dice)
     write_run(tmp_path / "pair1_X1_X2.txt", dice, 1, "X2", until)
     if fails:
-        with pytest.raises(strike.StrikeError, match="pair1_X1_X2: recovers 260 ns after the strike, over a quarter"):
+        with pytest.raises(strike.StrikeError, match="pair1_X1_X2: recovers .* ns after the strike, over a quarter"):
             strike.pair_results(dice, CORNER, tmp_path, cases, "")
     else:
         assert strike.pair_results(dice, CORNER, tmp_path, cases, "")[0].outcome == "held"
