@@ -99,8 +99,8 @@ cold corner is not necessarily faster.
 Before the tables, a probe runs at every corner of the configuration, sf and fs included, and prints
 its fastest and worst transitions and its worst delay. At ss nothing switches faster than 4.5 ns, so an
 index shared with tt would waste its lower points there. The skewed sections sf and fs have no Liberty,
-so signoff's logic check holds each vector for ``step_ns`` (500 ns), above the slowest delay the probe
-finds there. The figures below are from ``make check`` on 2026-12-20, on the three-site INV_1.
+so signoff's logic check holds each vector for ``step_ns`` (1.5 us), above the slowest delay the probe
+finds there and above DLRTP_DICE's slowest write (830 ns at sf). The figures below are from ``make check`` on 2026-12-20, on the three-site INV_1.
 
 .. list-table::
    :header-rows: 1

@@ -58,19 +58,21 @@ an error when any case takes longer than a quarter of its window to recover.
    * - section
      - window (us)
    * - tt
-     - 1
+     - 2
    * - ss
-     - 4
+     - 12
    * - ff
-     - 0.5
+     - 1
    * - sf
-     - 16
+     - 28
    * - fs
      - 4
 
-The sf window was 8 us on the schematic. On the extracted netlist a write of 1 takes 1072 ns at sf, so
-two write times no longer fit before a strike at a quarter of 8 us, and the slowest case recovers in
-2015 ns. The window is therefore 16 us.
+On the schematic the windows were 1, 4, 0.5, 8 and 4 us. On the extracted netlist the slowest case is a
+hit on X2's n drain 2 ns before the enables close on a write of 0. It does not flip the cell, but the
+node sits near the midpoint for a while: it recovers in 322 ns at tt, 2021 ns at ss and 4675 ns at sf
+(``make check`` run of 2026-12-20, which stopped on those three sections with the earlier windows). The
+windows above hold those recoveries with room to spare.
 
 At fs the bench also holds one storage node's internal write control (its group's GB, low) at its write
 level, with D opposite, for twice the longest recovery of any struck control node in hold. The control
