@@ -38,7 +38,7 @@ def log_text(plan, drop=None, value="1e-08"):
 
 def test_plan_covers_every_table_and_constraint(plan):
     kinds = [run["kind"] for run in plan.runs]
-    assert kinds.count("data") == kinds.count("enable") == 2 * 25 and kinds.count("clear") == 25
+    assert kinds.count("data") == kinds.count("enable") == kinds.count("clear") == 2 * 25
     assert kinds.count("leakage") == 10
     searched = [(search["kind"], search["edge"]) for search in plan.searches]
     for kind, edge in (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0), ("recovery", 1), ("removal", 1)):
@@ -114,8 +114,10 @@ def test_search_whose_ends_are_swapped_fails():
         latch.constraint_value({}, {"passes": 0, "fails": 1, "value": 1e-9}, "setup")
 
 
-def test_search_that_crosses_gives_its_passing_end():
-    assert latch.constraint_value({}, {"passes": 1, "fails": 0, "value": 2e-9, "failing": 1e-9}, "setup") == 2e-9
+@pytest.mark.parametrize("value, moved", [(2e-9, 2.2e-9), (-2e-9, -1.8e-9)])
+def test_search_that_crosses_gives_its_passing_end_moved_to_the_safe_side(value, moved):
+    result = {"passes": 1, "fails": 0, "value": value, "failing": value - 1e-10}
+    assert latch.constraint_value({}, result, "setup") == pytest.approx(moved)
 
 
 # tables
@@ -145,7 +147,7 @@ def latch_result(model):
     arcs = []
     for related, kind, sense, edges in (("D", "combinational", "positive_unate", ("rise", "fall")),
                                         ("GATE", "rising_edge", "non_unate", ("rise", "fall")),
-                                        ("RESET_B", "clear", "positive_unate", ("fall",))):
+                                        ("RESET_B", "clear", "positive_unate", ("rise", "fall"))):
         tables = {}
         for edge in edges:
             tables |= {f"cell_{edge}": table, f"{edge}_transition": table, f"{edge}_power": table}
@@ -202,7 +204,7 @@ def test_latch_timing_view_has_paths_and_checks(model):
     text = liberty.library_text(CORNER["name"], [model], {model.name: latch_result(model)}, {model.name: 202.69})
     functional = (ROOT / "cells" / "DLRTP_DICE" / "DLRTP_DICE.v").read_text()
     view = verilog.timing_view(functional, "DLRTP_DICE", parse(text), "DLRTP_DICE.v", ("VPWR", "VGND"))
-    for line in ("(D => Q) = (1.000, 1.000);", "(posedge GATE => (Q +: D))", "(negedge RESET_B => (Q +: 1'b0))",
+    for line in ("(D => Q) = (1.000, 1.000);", "(posedge GATE => (Q +: D))", "(RESET_B => Q) = (1.000, 1.000);",
                  "$setuphold(negedge GATE, D, 3.000, 3.000);", "$recrem(posedge RESET_B, negedge GATE, 3.000, 3.000);",
                  "$width(posedge GATE, 5.000);", "$width(negedge RESET_B, 6.000);"):
         assert line in view, line

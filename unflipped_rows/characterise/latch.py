@@ -20,7 +20,12 @@ STEPS = 8
 PASS_SHARE = 0.1
 PROBE_PHASE = 10e-6
 SETTLE_UNITS = 1.5
-CHECK_UNITS = (1.5, 3.0)
+CHECK_UNITS = (2.0, 5.0)
+# A run near a constraint's boundary can leave the latch balanced for a long time before it resolves, so each
+# value is moved this far, as a share of itself, to the safe side of the last passing run.
+GUARD_SHARE = 0.1
+# Floating stack nodes settle by leakage alone, over hundreds of microseconds at 0.5 V.
+LEAKAGE_SETTLE = 2e-3
 BRACKET_UNITS = 1.5
 SAMPLES = 300
 LABELS = ("event", "other", "unit")
@@ -163,19 +168,25 @@ class Plan:
             self.flat(self.clear, 1)
             self.pwl(self.data, 1 - new, [(turn, fast, new)])
             self.pwl(self.enable, 1, [(close, fast, 0), (event, duration, 1)])
-        else:
+        elif not output_rising:
             close = lead
             event = self.let(f"{close} + {SETTLE_UNITS:g} * $unit + {duration:.9g}")
             release = self.let(f"{event} + {CHECK_UNITS[-1]:g} * $unit + {2 * duration:.9g}")
             self.flat(self.data, 1)
             self.pwl(self.enable, 1, [(close, fast, 0)])
             self.pwl(self.clear, 1, [(event, duration, 0), (release, duration, 1)])
-        after = release if kind == "clear" else event
+        else:
+            # released while transparent with D = 1, so Q rises through the latch
+            event = release = lead
+            self.flat(self.data, 1)
+            self.flat(self.enable, 1)
+            self.pwl(self.clear, 0, [(event, duration, 1)])
+        after = release if kind == "clear" and not output_rising else event
         stop = self.let(f"{after} + {CHECK_UNITS[-1]:g} * $unit + {2 * duration:.9g}")
         self.tran(stop)
         number = len(self.runs)
         other = {"data": event, "enable": close if kind == "enable" else event,
-                 "clear": release if kind == "clear" else event}[kind]
+                 "clear": release if kind == "clear" and not output_rising else event}[kind]
         self.lines.append(f"echo \"run {number} event $&{event} other $&{other} unit $unit\"")
         probes = " ".join(f"v({session.node(pin)})" for pin in self.model.inputs + [self.output])
         currents = " ".join(f"i(v{session.node(pin)})" for pin in self.model.inputs + self.model.supplies)
@@ -268,15 +279,16 @@ class Plan:
     # leakage
 
     def leakage(self, state):
-        """A run that stores state['Q'], then sets the inputs, and takes the supplies' mean current late on."""
+        """A run that stores state['Q'], then sets the inputs, and takes the power of every source once the
+        floating nodes have settled, at the leakage gmin."""
         number = len(self.runs)
         fast = ramp(self.index["slew"][0])
         self.loads(self.load)
         q = state["Q"]
         close = self.let(f"{fast:.9g} + {SETTLE_UNITS:g} * $unit")
         turn = self.let(f"{close} + {SETTLE_UNITS:g} * $unit")
-        stop = self.let(f"{turn} + {2 * SETTLE_UNITS:g} * $unit")
-        start = self.let(f"{stop} - {SETTLE_UNITS / 2:g} * $unit")
+        stop = self.let(f"{turn} + {LEAKAGE_SETTLE:.9g}")
+        end = self.let(f"{stop} - {0.001 * LEAKAGE_SETTLE:.9g}")
         enable, data, clear = state[self.enable], state[self.data], state[self.clear]
         self.pwl(self.data, q, [(turn, fast, data)] if data != q else [])
         self.pwl(self.enable, 1, [(close, fast, 0)] + ([(turn, fast, 1)] if enable else []))
@@ -284,15 +296,16 @@ class Plan:
             self.flat(self.clear, 1)
         else:
             self.pwl(self.clear, 1, [(turn, fast, 0)])
+        self.lines.append(f"option gmin={session.LEAKAGE_GMIN:g}")
         self.tran(stop)
         terms = []
         for pin in self.model.supplies + self.model.inputs:
             name = f"leak{number}_{session.node(pin)}"
-            self.lines.append(f"meas tran {name} avg i(v{session.node(pin)}) from=$&{start} to=$&{stop}")
+            self.lines.append(f"meas tran {name} find i(v{session.node(pin)}) at=$&{end}")
             level = session.SUPPLY_LEVELS[pin] if pin in session.SUPPLY_LEVELS else state[pin]
             terms.append(f"- ({level * self.supply:.9g}) * {name}")
         self.lines += [f"let leak{number} = 0 {' '.join(terms)}",
-                       f"meas tran leak{number}_q find v({session.node(self.output)}) at=$&{start}",
+                       f"meas tran leak{number}_q find v({session.node(self.output)}) at=$&{end}",
                        f"echo \"leakage {number} $&leak{number} $&leak{number}_q\"", "destroy all"]
         self.runs.append({"kind": "leakage", "state": state})
 
@@ -343,8 +356,8 @@ def build_plan(model, corner, index):
     for kind in ("data", "enable"):
         for rising, slew, load in itertools.product((True, False), slews, index["load"]):
             plan.table_run(kind, rising, slew, load)
-    for slew, load in itertools.product(slews, index["load"]):
-        plan.table_run("clear", False, slew, load)
+    for rising, slew, load in itertools.product((True, False), slews, index["load"]):
+        plan.table_run("clear", rising, slew, load)
     for kind, edges in (("setup", (1, 0)), ("hold", (1, 0)), ("recovery", (1,)), ("removal", (1,))):
         for edge, clock, data in itertools.product(edges, constraint_slews, constraint_slews):
             plan.search(kind, kind, edge, data, clock)
@@ -399,7 +412,7 @@ def constraint_value(search, result, where):
         raise LatchError(f"{where}: the bisection never crosses, both ends fail")
     if result["fails"] != 0:
         raise LatchError(f"{where}: the bisection never crosses, both ends pass")
-    return result["value"]
+    return result["value"] + GUARD_SHARE * abs(result["value"])
 
 
 def constraint_tables(searches, values, slews):
@@ -434,7 +447,7 @@ def window_charge(time, current, start, stop):
 def table_figures(plan, run, wave, times, where):
     supply = plan.supply
     related = {"data": plan.data, "enable": plan.enable, "clear": plan.clear}[run["kind"]]
-    rising_in = {"data": run["rising"], "enable": True, "clear": False}[run["kind"]]
+    rising_in = {"data": run["rising"], "enable": True, "clear": run["rising"]}[run["kind"]]
     duration = ramp(run["slew"])
     start = times["event"] - duration
     stop = times["event"] + CHECK_UNITS[-1] * times["unit"] + duration
@@ -488,7 +501,8 @@ def results(model, corner, index, plan, log, folder):
         where = (f"{model.name} at {corner['name']}, {run['kind']} run {number}, slew {run['slew']:.3g}, "
                  f"load {run['load']:.3g}")
         figures[number] = table_figures(plan, run, wave, times, where)
-        if run["kind"] in ("enable", "clear") and run["slew"] == slews[0] and run["load"] == loads[0]:
+        if ((run["kind"] == "enable" or (run["kind"] == "clear" and not run["rising"]))
+                and run["slew"] == slews[0] and run["load"] == loads[0]):
             charges[(run["kind"], run["rising"])] = other_charge(plan, run, wave, times)
 
     def table(kind, rising, key):
@@ -503,7 +517,7 @@ def results(model, corner, index, plan, log, folder):
     for kind, related, sense, timing_type, edges in (
             ("data", plan.data, "positive_unate", "combinational", (True, False)),
             ("enable", plan.enable, "non_unate", "rising_edge", (True, False)),
-            ("clear", plan.clear, "positive_unate", "clear", (False,))):
+            ("clear", plan.clear, "positive_unate", "clear", (True, False))):
         tables = {}
         for rising in edges:
             edge = "rise" if rising else "fall"
@@ -543,7 +557,7 @@ def results(model, corner, index, plan, log, folder):
     gate_rise = [abs(figures[n]["charge"]) for n, run in smallest if run["kind"] == "enable"]
     capacitance[plan.enable] = {"rise": max(gate_rise) / supply,
                                 "fall": max(abs(c) for (kind, _), c in charges.items() if kind == "enable") / supply}
-    clear_fall = [abs(figures[n]["charge"]) for n, run in smallest if run["kind"] == "clear"]
+    clear_fall = [abs(figures[n]["charge"]) for n, run in smallest if run["kind"] == "clear" and not run["rising"]]
     capacitance[plan.clear] = {"fall": max(clear_fall) / supply,
                                "rise": max(abs(c) for (kind, _), c in charges.items() if kind == "clear") / supply}
 

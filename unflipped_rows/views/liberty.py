@@ -13,7 +13,6 @@ from unflipped_rows.views.lef import ViewError, environment
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 LIBRARY = "unflipped_rows__{corner}"
-CLEAR_EDGES = ("fall",)
 CONSTRAINT_TABLES = {"setup_falling": {"rise_constraint", "fall_constraint"},
                      "hold_falling": {"rise_constraint", "fall_constraint"},
                      "recovery_falling": {"rise_constraint"}, "removal_falling": {"rise_constraint"},
@@ -84,8 +83,7 @@ def cell_view(model, result, area):
         for pin, (text, _) in model.outputs.items():
             arcs = [dict(arc, type=arc.get("type", "combinational")) for arc in result["arcs"] if arc["pin"] == pin]
             for arc in arcs:
-                edges = CLEAR_EDGES if arc["type"] == "clear" else ("rise", "fall")
-                wanted = {f"{kind}" for edge in edges
+                wanted = {f"{kind}" for edge in ("rise", "fall")
                           for kind in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power")}
                 missing = wanted - set(arc["tables"])
                 if missing:

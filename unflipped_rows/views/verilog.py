@@ -33,8 +33,7 @@ def _cell(library, name):
 
 
 def path_delays(library, name, point=POINT):
-    """[(related, pin, sense, type, rise, fall)] in the library's time unit, at the given table entry. A clear
-    arc has a fall table alone, and its rise is given the same value."""
+    """[(related, pin, sense, type, rise, fall)] in the library's time unit, at the given table entry."""
     found = []
     for pin in _cell(library, name).all("pin"):
         for timing in pin.all("timing"):
@@ -45,8 +44,7 @@ def path_delays(library, name, point=POINT):
             sense = timing.attributes.get("timing_sense")
             if not related or sense not in PATH_SYMBOL:
                 raise ViewError(f"{name}/{pin.name}: a timing group lacks related_pin or timing_sense")
-            fall = timing.table("cell_fall")
-            rise = fall if kind == "clear" else timing.table("cell_rise")
+            rise, fall = (timing.table(table) for table in ("cell_rise", "cell_fall"))
             i, j = point
             if i >= len(rise) or j >= len(rise[0]) or i >= len(fall) or j >= len(fall[0]):
                 raise ViewError(f"{name}/{pin.name}: the tables have no entry {point}")
@@ -169,8 +167,6 @@ def timing_view(functional, name, library, source, supplies=SUPPLIES):
             if data is None:
                 raise ViewError(f"{name}: {related} opens {pin} but no pin has a setup against it")
             lines.append(f"        (posedge {related} => ({pin} +: {data})) = ({rise:.3f}, {fall:.3f});")
-        elif kind == "clear":
-            lines.append(f"        (negedge {related} => ({pin} +: 1'b0)) = ({rise:.3f}, {fall:.3f});")
         else:
             lines.append(f"        ({related} {PATH_SYMBOL[sense]} {pin}) = ({rise:.3f}, {fall:.3f});")
     pairs = {}
