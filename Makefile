@@ -22,7 +22,7 @@ PLATFORM = $(PYTHON) -m unflipped_rows.flow.platform
 BLOCK = rm -rf build/block && mkdir -p build/block \
 	&& TMPDIR=/tmp yosys -q -l build/block/1_synth.log -c flow/block/synth.tcl \
 	&& { openroad -no_init -exit flow/block/pnr.tcl > build/block/pnr.log 2>&1 || { tail -20 build/block/pnr.log; exit 1; }; }
-STA = rm -f build/block/sta_*.rpt && sta -no_init -exit flow/block/sta.tcl > build/block/sta.log 2>&1 && grep -A3 "^Startpoint .*Slack" build/block/sta.log
+STA = rm -f build/block/sta_*.rpt build/block/hold_*.rpt build/block/latch_*.rpt && sta -no_init -exit flow/block/sta.tcl > build/block/sta.log 2>&1 && grep -A3 "^Startpoint .*Slack" build/block/sta.log
 
 phase = start=$$(date +%s); $(2); status=$$?; echo "phase $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 

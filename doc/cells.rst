@@ -77,10 +77,11 @@ capacitor. Delays are taken at 50% of the supply and transitions from 20% to 80%
    * - slew index
      - each corner's own: five points evenly spaced on a log scale, from the preferred number at or under
        the fastest output transition of that corner (0.5 fF, behind a 0.1 ns input) to the next preferred
-       number above 1.25 times its worst output transition (25 fF, behind a 10 ns input); the largest
+       number above 1.25 times its worst output transition (50 fF, behind a 10 ns input); the largest
        point is every pin's max_transition
    * - load index
-     - 0.5, 1.5, 4, 10 and 25 fF; 25 fF is each output's max_capacitance
+     - 0.5, 1.5, 5, 15 and 50 fF; 50 fF is each output's max_capacitance. A DLRTP_DICE D pin alone is
+       23 fF, so an output must drive one with its wire and more
    * - pin capacitance
      - charge drawn from the input source over one edge, divided by the supply, at the smallest slew and
        load, for rising and falling inputs
@@ -100,40 +101,42 @@ Before the tables, a probe runs at every corner of the configuration, sf and fs 
 its fastest and worst transitions and its worst delay. At ss nothing switches faster than 4.5 ns, so an
 index shared with tt would waste its lower points there. The skewed sections sf and fs have no Liberty,
 so signoff's logic check holds each vector for ``step_ns`` (1.5 us), above the slowest delay the probe
-finds there and above DLRTP_DICE's slowest write (830 ns at sf). The figures below are from ``make check`` on 2026-12-20, on the three-site INV_1.
+finds there and above DLRTP_DICE's slowest write (830 ns at sf). The figures below are from the
+characteriser's probe (``python -m unflipped_rows.characterise.run``) on 2026-12-20, on the three-site
+INV_1, with the 50 fF top load.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - fastest transition at 0.5 fF (ns)
-     - worst transition at 25 fF (ns)
-     - worst delay at 25 fF (ns)
+     - worst transition at 50 fF (ns)
+     - worst delay at 50 fF (ns)
      - slew index and max_transition (ns)
    * - tt
      - 1.65
-     - 36.8
-     - 36.8
-     - 1.5, 3.6, 8.66, 20.8, 50
+     - 72.3
+     - 64.8
+     - 1.5, 4.29, 12.2, 35, 100
    * - ss
      - 4.53
-     - 133
-     - 110
-     - 4, 10.6, 28.3, 75.2, 200
+     - 262
+     - 206
+     - 4, 12.6, 40, 126, 400
    * - ff
      - 0.623
-     - 17.4
-     - 21.0
-     - 0.6, 1.52, 3.87, 9.84, 25
+     - 34.1
+     - 34.4
+     - 0.6, 1.81, 5.48, 16.5, 50
    * - sf
      - 0.747
-     - 367
-     - 285
+     - 719
+     - 546
      - no Liberty
    * - fs
      - 0.488
-     - 120
-     - 105
+     - 235
+     - 196
      - no Liberty
 
 The operating points run at a gmin of 1e-18 S, because at 1e-15 S every reverse-biased junction draws
@@ -169,9 +172,8 @@ DLRTP_DICE
 ----------
 
 DLRTP_DICE is a D latch with an active-low reset: Q follows D while GATE is high, holds while GATE is
-low, and goes to 0 while RESET_B is low, whatever GATE does. It passes drc, abutment, lvs, pex, lef and
-original in the library run, and its function and strike rows run on its extraction. It has no Liberty
-yet, so signoff/pending lists its logic, liberty and arcs items until latch characterisation.
+low, and goes to 0 while RESET_B is low, whatever GATE does. It passes every drawn and model check of
+the library run, and its function and strike rows run on its extraction.
 
 .. list-table::
    :header-rows: 1

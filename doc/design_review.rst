@@ -33,7 +33,7 @@ part is not built yet, the row names the build step that will cover it, and sign
      - serious
      - Breakpoints come from each corner's own measured slews, from the fastest at the smallest load to
        the worst at the largest load, and the largest is every pin's max_transition.
-     - Built: the characteriser probes each corner's slews at 0.5 fF and 25 fF and fails when any table's
+     - Built: the characteriser probes each corner's slews at 0.5 fF and 50 fF and fails when any table's
        transition lies beyond the largest slew index (tested both ways), and a test holds the routed
        block's worst slew at each corner under the largest index.
    * - R3

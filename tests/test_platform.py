@@ -381,6 +381,27 @@ def test_routed_block_worst_path_against_liberty(corner):
     assert by_hand == pytest.approx(path.arrival, rel=TOLERANCE)
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_routed_block_latch_path_against_liberty(corner):
+    path = timing.read_path_file(BLOCK / f"latch_{corner}.rpt")
+    tables = timing.read_tables(BUILT_PLATFORM / f"unflipped_rows__{corner}_025C_0v50.lib")
+    by_hand, faults = timing.compare(path, tables, TOLERANCE)
+    assert (path.startpoint, path.endpoint, path.corner) == ("u_master", "u_slave", corner)
+    assert [(stage.cell, stage.input_pin, stage.output_pin) for stage in path.stages] == [("DLRTP_DICE", "GATE", "Q")]
+    assert faults == []
+    assert by_hand == pytest.approx(sum(stage.delay for stage in path.stages), rel=TOLERANCE)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_routed_block_hold_is_a_latch_check(corner):
+    text = (BLOCK / f"hold_{corner}.rpt").read_text()
+    endpoint = re.search(r"^Endpoint: (\S+) \((.*)\)", text, re.M)
+    assert endpoint and endpoint[1] in ("u_master", "u_slave")
+    assert "latch" in endpoint[2] or "removal check" in endpoint[2]
+    assert re.search(r"library hold time|library removal time", text)
+    assert re.search(r"slack \(MET\)", text)
+
+
 # synthesis
 
 def yosys(platform_folder, out):

@@ -8,16 +8,19 @@ read_liberty -corner tt $platform_lib(tt_025C_0v50)
 read_liberty -corner ss $platform_lib(ss_025C_0v50)
 read_liberty -corner ff $platform_lib(ff_025C_0v50)
 read_verilog $out/6_final.v
-# DLRTP_DICE has no Liberty yet, so OpenSTA links its instances as black boxes, with pins of unknown direction.
 link_design inverter_chains
 read_sdc flow/block/block.sdc
 read_spef $out/6_final.spef
 
-# Paths end at the black boxes' pins and none leaves them, so q is unconstrained, as are VGND and VPWR, which
-# have no timing.
+# setup and hold of every corner, the DLRTP_DICE pair's latch checks among them
 check_setup -verbose
 foreach corner {tt ss ff} {
-    report_checks -corner $corner -path_delay max -fields {slew cap input_pins} -digits 6 > $out/sta_$corner.rpt
+    report_checks -corner $corner -path_delay max -to [get_ports y*] -fields {slew cap input_pins} -digits 6 \
+        > $out/sta_$corner.rpt
+    report_checks -corner $corner -path_delay min -fields {slew cap input_pins} -digits 6 > $out/hold_$corner.rpt
+    report_checks -corner $corner -path_delay max -to [get_pins u_slave/D] -fields {slew cap input_pins} -digits 6 \
+        > $out/latch_$corner.rpt
     report_checks -corner $corner -path_delay max -format summary
+    report_checks -corner $corner -path_delay min -format summary
     report_check_types -max_slew -corner $corner -verbose > $out/slew_$corner.rpt
 }

@@ -19,7 +19,7 @@ BUILD = ROOT / "build" / "char"
 EXTRACTED = ROOT / "build" / "extracted"
 
 # Loads in farads. The top entry is each output's max_capacitance.
-LOADS = (0.5e-15, 1.5e-15, 4e-15, 10e-15, 25e-15)
+LOADS = (0.5e-15, 1.5e-15, 5e-15, 15e-15, 50e-15)
 PREFERRED = (1, 1.2, 1.5, 2, 2.5, 3, 4, 5, 6, 8)
 SLEW_POINTS = 5
 SLEW_HEADROOM = 1.25

@@ -12,7 +12,7 @@ table (`tech/rules.toml`), and the LEF views are written from the same shapes.
 | INV_1 | Y = !A | drawn and characterised; every drawn and model check passes in signoff |
 | TAP | ties the n-well to VPWR and the substrate to VGND | drawn; a rail bench stands in for logic |
 | FILL_1 | rails, well and implants only | drawn; a rail bench stands in for logic |
-| DLRTP_DICE | D latch, GATE high transparent, RESET_B low clears; DICE storage | drawn, with a Verilog model; write, hold, reset and single-node strikes pass on the extracted netlist at five sections, pair strikes on the schematic; Liberty not done yet |
+| DLRTP_DICE | D latch, GATE high transparent, RESET_B low clears; DICE storage | drawn and characterised; write, hold, reset and single-node strikes pass on the extracted netlist at five sections, pair strikes on the schematic |
 
 Liberty is written for the specification's two corners, `unflipped_rows__tt_025C_0v50` and
 `unflipped_rows__ss_025C_0v50`, and for `unflipped_rows__ff_025C_0v50`, which hold checks need, from the
@@ -68,9 +68,9 @@ Magic, Netgen, KLayout, ngspice 45, Yosys, OpenROAD, OpenSTA and Icarus Verilog 
 project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off.
 
 `signoff run signoff/library.toml` judges the cells it lists (INV_1, TAP, FILL_1 and DLRTP_DICE), their
-views, the routed block, the specification's rows and the planted faults. DLRTP_DICE has no Liberty
-yet, so its model checks fail and each of them is a `library:` row of `signoff/pending`, and the run
-ends `SIGNOFF OPEN`, which is not signed off. The rows with the project's own keys (`unflipped-rows:...`) list every cell, study, row
+views, the routed block, the specification's rows and the planted faults. The run ends `SIGNOFF OPEN`,
+which is not signed off, while `signoff/pending` holds rows. The rows with the project's own keys
+(`unflipped-rows:...`) list every cell, study, row
 and fault of the specification that is not built yet. No release is cut while `signoff/pending` holds a
 row.
 
