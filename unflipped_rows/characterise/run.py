@@ -11,7 +11,7 @@ import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-from unflipped_rows.characterise import cell as cell_model, function, measure, session
+from unflipped_rows.characterise import cell as cell_model, function, latch, measure, session
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CONFIGURATION = ROOT / "signoff" / "library.toml"
@@ -179,6 +179,8 @@ def check_index(result):
     top = result["index"]["slew"][-1]
     for arc in result["arcs"]:
         for kind in ("rise_transition", "fall_transition"):
+            if kind not in arc["tables"]:
+                continue
             worst = max(max(row) for row in arc["tables"][kind])
             if worst > top:
                 raise CharacteriseError(f"{result['cell']} at {result['corner']['name']}: {arc['related']} to {arc['pin']} "
@@ -188,6 +190,11 @@ def check_index(result):
 def characterise(model, corner, index, folder, netlist=None, check=True):
     supply = corner["vdd"]
     netlist = netlist or EXTRACTED / f"{model.name}.spice"
+    if model.sequential:
+        result = latch.characterise(model, corner, index, folder, netlist)
+        if check:
+            check_index(result)
+        return result
     slews, loads, response = index["slew"], index["load"], index["response"]
     plan, keys = [], []
     for arc_number, arc in enumerate(model.arcs):
@@ -314,6 +321,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (CharacteriseError, session.SessionError, measure.MeasureError, cell_model.CellError) as error:
+    except (CharacteriseError, latch.LatchError, session.SessionError, measure.MeasureError, cell_model.CellError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         sys.exit(2)

@@ -13,6 +13,11 @@ from unflipped_rows.views.lef import ViewError, environment
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 LIBRARY = "unflipped_rows__{corner}"
+CLEAR_EDGES = ("fall",)
+CONSTRAINT_TABLES = {"setup_falling": {"rise_constraint", "fall_constraint"},
+                     "hold_falling": {"rise_constraint", "fall_constraint"},
+                     "recovery_falling": {"rise_constraint"}, "removal_falling": {"rise_constraint"},
+                     "min_pulse_width": {"rise_constraint", "fall_constraint"}}
 
 
 def _scaled(value, scale):
@@ -37,6 +42,7 @@ def liberty_environment():
     env.filters["join_pf"] = lambda values: ", ".join(_scaled(value, 1e12) for value in values)
     env.filters["rows_ns"] = lambda table: _rows(table, 1e9)
     env.filters["rows_pj"] = lambda table: _rows(table, 1e12)
+    env.filters["line_ns"] = lambda values: _rows([values], 1e9)
     return env
 
 
@@ -75,13 +81,28 @@ def cell_view(model, result, area):
             view["inputs"].append({"name": pin, "rise": charges["rise"], "fall": charges["fall"],
                                    "capacitance": max(charges["rise"], charges["fall"])})
         for pin, (text, _) in model.outputs.items():
-            arcs = [arc for arc in result["arcs"] if arc["pin"] == pin]
+            arcs = [dict(arc, type=arc.get("type", "combinational")) for arc in result["arcs"] if arc["pin"] == pin]
             for arc in arcs:
-                missing = {"cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power",
-                           "fall_power"} - set(arc["tables"])
+                edges = CLEAR_EDGES if arc["type"] == "clear" else ("rise", "fall")
+                wanted = {f"{kind}" for edge in edges
+                          for kind in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power")}
+                missing = wanted - set(arc["tables"])
                 if missing:
                     raise ViewError(f"{model.name}: arc {arc['related']} to {pin} lacks {sorted(missing)}")
             view["outputs"].append({"name": pin, "function": text, "arcs": arcs})
+        if model.sequential:
+            view["latch"] = model.latch
+            constraints = result["constraints"]
+            for entry in constraints:
+                wanted = CONSTRAINT_TABLES.get(entry["type"])
+                if wanted is None:
+                    raise ViewError(f"{model.name}: constraint type {entry['type']!r} is not one the writer knows")
+                kinds = set(entry["tables"])
+                if not kinds or not kinds <= wanted:
+                    raise ViewError(f"{model.name}: {entry['type']} of {entry['pin']} has tables {sorted(kinds)}")
+            for pin in view["inputs"]:
+                pin["constraints"] = [entry for entry in constraints if entry["pin"] == pin["name"]]
+                pin["clock"] = pin["name"] == model.latch["enable"]
     except (KeyError, TypeError, ZeroDivisionError) as error:
         raise ViewError(f"{model.name}: the characteriser's result lacks {error}") from None
     return view
@@ -97,10 +118,14 @@ def library_text(corner_name, models, results, areas):
             raise ViewError(f"{model.name}: result is for corner {result.get('corner')}, not {corner_name}")
         corner = result["corner"]
         if not model.physical:
+            shared = {key: result["index"][key] for key in ("slew", "load")}
             if index is None:
-                index = result["index"]
-            elif result["index"] != index:
+                index = dict(shared)
+            elif shared != {key: index[key] for key in ("slew", "load")}:
                 raise ViewError(f"{model.name}: its index differs from the library's")
+            if "constraint" in result["index"]:
+                if index.setdefault("constraint", result["index"]["constraint"]) != result["index"]["constraint"]:
+                    raise ViewError(f"{model.name}: its constraint index differs from the library's")
         cells.append(cell_view(model, result, areas[model.name]))
     if index is None:
         raise ViewError(f"no characterised logic cell at {corner_name}")
