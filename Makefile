@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 LIBRARY := signoff/library.toml
-CELLS := INV_1 TAP FILL_1
+CELLS := INV_1 TAP FILL_1 DLRTP_DICE
 CORNERS := tt_025C_0v50 ss_025C_0v50 ff_025C_0v50
 TYPICAL_LIB := build/lib/unflipped_rows__tt_025C_0v50.lib
 

@@ -292,7 +292,7 @@ class Plan:
             level = session.SUPPLY_LEVELS[pin] if pin in session.SUPPLY_LEVELS else state[pin]
             terms.append(f"- ({level * self.supply:.9g}) * {name}")
         self.lines += [f"let leak{number} = 0 {' '.join(terms)}",
-                       f"meas tran leak{number}_q find v({session.node(self.output)}) at=$&{stop}",
+                       f"meas tran leak{number}_q find v({session.node(self.output)}) at=$&{start}",
                        f"echo \"leakage {number} $&leak{number} $&leak{number}_q\"", "destroy all"]
         self.runs.append({"kind": "leakage", "state": state})
 
@@ -559,6 +559,6 @@ def results(model, corner, index, plan, log, folder):
         leakage.append({"when": function.when_text(state), "watts": measured["watts"]})
 
     return {"cell": model.name, "corner": corner, "sequential": True,
-            "index": {"slew": slews, "load": loads, "constraint": constraint_slews},
+            "index": {"slew": slews, "load": loads, "constraint": plan.constraint_slews},
             "unit": log["probe"]["unit"], "arcs": arcs, "constraints": constraints,
             "capacitance": capacitance, "leakage": leakage}

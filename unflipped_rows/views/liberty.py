@@ -69,7 +69,7 @@ def read_result(path):
 def cell_view(model, result, area):
     view = {"name": model.name, "area": area, "physical": model.physical,
             "pg_pins": [{"name": port, "type": PG_TYPES[port]} for port in sorted(model.supplies)],
-            "inputs": [], "outputs": []}
+            "inputs": [], "outputs": [], "latch": None}
     if model.physical:
         return view
     try:
@@ -79,7 +79,8 @@ def cell_view(model, result, area):
         for pin in model.inputs:
             charges = result["capacitance"][pin]
             view["inputs"].append({"name": pin, "rise": charges["rise"], "fall": charges["fall"],
-                                   "capacitance": max(charges["rise"], charges["fall"])})
+                                   "capacitance": max(charges["rise"], charges["fall"]), "constraints": [],
+                                   "clock": False})
         for pin, (text, _) in model.outputs.items():
             arcs = [dict(arc, type=arc.get("type", "combinational")) for arc in result["arcs"] if arc["pin"] == pin]
             for arc in arcs:
