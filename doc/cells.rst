@@ -149,6 +149,15 @@ inverter leaks 5 to 9 fW at ss, so the 0.25 fW that a gmin of 1e-15 S adds to ea
 The rise energy at 25 fF is compared with the load's C V\ :sup:`2` plus an own capacitance that must
 come out between 0 and 5 fF.
 
+DLRTP_DICE has two such checks at tt, each run by the characteriser for one point only. The setup of a
+rising D at the smallest slews and 1.5 fF must lie within the bisection's last step plus 1 ns of a
+separate deck (``tests/cases/latch/setup_sweep.spice``), which moves D in 1 ns steps before GATE falls
+and takes the least offset that passes the same rule (56.7 ns against 56 ns). The internal energy of D
+to Q rising at the smallest slew and load must lie between 0.6 and 1.6 times the charge that VPWR puts
+into linear capacitors as the nets of the write path and storage move, times the supply (11.6 fJ
+against 11.1 fJ). Those capacitors are the extracted wiring, W L Cox of every gate with the kit's oxide
+(toxe 4.148 nm for nfet_01v8_lvt and 4.23 nm for pfet_01v8_lvt) and the junctions at zero bias.
+
 Every functional model, and so every timing view, declares VPWR, VGND, VPB and VNB as inout ports at
 the head of its port list when the macro ``USE_POWER_PINS`` is defined, as the kit's models do. A cell
 that ties its own wells (DLRTP_DICE) has no VPB or VNB in its schematic or LEF, so its model declares

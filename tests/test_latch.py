@@ -1,12 +1,13 @@
 import copy
+import re
 
 import pytest
 
-from unflipped_rows.characterise import cell as cell_model, latch
+from unflipped_rows.characterise import cell as cell_model, latch, session
 from unflipped_rows.views import liberty, verilog
 from unflipped_rows.views.lef import ViewError
 from unflipped_rows.views.liberty_reader import parse
-from helpers import ROOT
+from helpers import CASES, ROOT
 
 CORNER = {"name": "tt_025C_0v50", "process": "tt", "vdd": 0.5, "temp": 25.0}
 INDEX = {"slew": [1e-9, 2e-9, 4e-9, 8e-9, 16e-9], "load": [0.5e-15, 1.5e-15, 4e-15, 10e-15, 25e-15]}
@@ -60,6 +61,33 @@ def test_deck_bisects_a_fixed_number_of_times(model, plan):
     text = plan.deck("netlist.spice")
     assert text.count(f"repeat {latch.STEPS}") == len(plan.searches)
     assert "set unit = " in text and "num_threads" not in text
+
+
+def test_point_plan_holds_the_probe_alone(model):
+    plan = latch.point_plan(model, CORNER, INDEX, INDEX["load"][1])
+    assert not plan.runs and not plan.searches
+    plan.search("setup", "setup", 1, INDEX["slew"][0], INDEX["slew"][0])
+    text = plan.deck("netlist.spice")
+    assert text.count("echo \"probe ") == 1 and text.count(f"repeat {latch.STEPS}") == 1
+    assert "alter cload_q = 1.5e-15" in text
+
+
+@pytest.mark.parametrize("kind, edge, start, end, target", [("setup", 1, "0", "0.5", "0.5"), ("setup", 0, "0.5", "0", "0"),
+                                                             ("hold", 1, "0", "0.5", "0"), ("hold", 0, "0.5", "0", "0.5")])
+def test_search_moves_d_the_way_of_its_edge(model, kind, edge, start, end, target):
+    plan = latch.point_plan(model, CORNER, INDEX, INDEX["load"][1])
+    plan.search(kind, kind, edge, INDEX["slew"][0], INDEX["slew"][0])
+    text = plan.deck("netlist.spice")
+    moves = re.findall(r"alter @vd\[pwl\] = \[ 0 (\S+) \$&t\d+ \S+ \$&t\d+ (\S+) \]", text)
+    assert moves and set(moves) == {(start, end)}
+    assert f"abs(search0_q0 - {target})" in text
+
+
+def test_run_wave_with_missing_columns_fails(model, tmp_path):
+    plan = latch.point_plan(model, CORNER, INDEX, INDEX["load"][1])
+    (tmp_path / "run0.txt").write_text((CASES / "characterise" / "waves_two_columns.txt").read_text())
+    with pytest.raises(session.SessionError, match="columns"):
+        latch.run_wave(plan, 0, tmp_path)
 
 
 def test_clear_that_is_not_one_active_low_pin(model):

@@ -214,7 +214,7 @@ class Plan:
 
     def trial(self, label, offset, kind, edge, data_ramp, clock_ramp, fast):
         """One run of a search at the offset variable; sets ok to 1 when it passes."""
-        before, after = edge, 1 - edge
+        before, after = 1 - edge, edge
         self.loads(self.load)
         lead = self.let(f"{data_ramp + clock_ramp + fast:.9g} + {BRACKET_UNITS:g} * $unit + {data_ramp:.9g}")
         if kind in ("setup", "hold"):
@@ -333,6 +333,13 @@ def states(model, plan):
         for q in held:
             found.append({**state, plan.output: q})
     return found
+
+
+def point_plan(model, corner, index, load):
+    """The probe alone, to which a caller adds one table run or search of its own; searches run at load."""
+    plan = Plan(model, corner, index, index["slew"][:1], load)
+    plan.probe()
+    return plan
 
 
 def build_plan(model, corner, index):
@@ -463,28 +470,39 @@ def other_charge(plan, run, wave, times):
     return window_charge(wave.time, wave.amperes[session.node(pin)], start, stop)
 
 
-def characterise(model, corner, index, folder, netlist):
-    plan = build_plan(model, corner, index)
+def simulate(plan, folder, netlist):
+    """One session of the plan; its parsed log."""
     folder = pathlib.Path(folder)
+    where = f"{plan.model.name} at {plan.corner['name']}"
     try:
         log = session.batch(folder, plan.deck(netlist))
     except session.SessionError as error:
-        raise LatchError(f"{model.name} at {corner['name']}: {error}") from None
+        raise LatchError(f"{where}: {error}") from None
     if re.search(r"(?im)^\s*(error|.*timestep too small|.*singular matrix)", log):
-        raise LatchError(f"{model.name} at {corner['name']}: ngspice reported an error, see {folder / 'ngspice.log'}")
-    return results(model, corner, index, plan, parse_log(log, plan), folder)
+        raise LatchError(f"{where}: ngspice reported an error, see {folder / 'ngspice.log'}")
+    return parse_log(log, plan)
+
+
+def run_wave(plan, number, folder):
+    pins = plan.model.inputs + [plan.output]
+    probes = [f"v({session.node(pin)})" for pin in pins]
+    probes += [f"i(v{session.node(pin)})" for pin in plan.model.inputs + plan.model.supplies]
+    return session.parse_waves(pathlib.Path(folder) / f"run{number}.txt", probes, 0)
+
+
+def characterise(model, corner, index, folder, netlist):
+    plan = build_plan(model, corner, index)
+    return results(model, corner, index, plan, simulate(plan, folder, netlist), folder)
 
 
 def results(model, corner, index, plan, log, folder):
     supply, slews, loads = plan.supply, index["slew"], index["load"]
-    probes = [f"v({session.node(pin)})" for pin in model.inputs + [plan.output]]
-    probes += [f"i(v{session.node(pin)})" for pin in model.inputs + model.supplies]
     figures, charges = {}, {}
     for number, run in enumerate(plan.runs):
         if run["kind"] == "leakage":
             continue
         times = log["runs"][number]
-        wave = session.parse_waves(folder / f"run{number}.txt", probes, 0)
+        wave = run_wave(plan, number, folder)
         where = (f"{model.name} at {corner['name']}, {run['kind']} run {number}, slew {run['slew']:.3g}, "
                  f"load {run['load']:.3g}")
         figures[number] = table_figures(plan, run, wave, times, where)
