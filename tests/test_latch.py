@@ -1,12 +1,13 @@
 import copy
+import re
 
 import pytest
 
-from unflipped_rows.characterise import cell as cell_model, latch
+from unflipped_rows.characterise import cell as cell_model, latch, session
 from unflipped_rows.views import liberty, verilog
 from unflipped_rows.views.lef import ViewError
 from unflipped_rows.views.liberty_reader import parse
-from helpers import ROOT
+from helpers import CASES, ROOT
 
 CORNER = {"name": "tt_025C_0v50", "process": "tt", "vdd": 0.5, "temp": 25.0}
 INDEX = {"slew": [1e-9, 2e-9, 4e-9, 8e-9, 16e-9], "load": [0.5e-15, 1.5e-15, 4e-15, 10e-15, 25e-15]}
@@ -60,6 +61,15 @@ def test_deck_bisects_a_fixed_number_of_times(model, plan):
     text = plan.deck("netlist.spice")
     assert text.count(f"repeat {latch.STEPS}") == len(plan.searches)
     assert "set unit = " in text and "num_threads" not in text
+
+
+def test_point_plan_holds_the_probe_alone(model):
+    plan = latch.point_plan(model, CORNER, INDEX, INDEX["load"][1])
+    assert not plan.runs and not plan.searches
+    plan.search("setup", "setup", 1, INDEX["slew"][0], INDEX["slew"][0])
+    text = plan.deck("netlist.spice")
+    assert text.count("echo \"probe ") == 1 and text.count(f"repeat {latch.STEPS}") == 1
+    assert "alter cload_q = 1.5e-15" in text
 
 
 def test_clear_that_is_not_one_active_low_pin(model):

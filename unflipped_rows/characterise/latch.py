@@ -28,6 +28,8 @@ GUARD_SHARE = 0.1
 LEAKAGE_SETTLE = 2e-3
 BRACKET_UNITS = 1.5
 SAMPLES = 300
+# a search's runs read Q at two times only, so they may take longer steps
+TRIAL_SAMPLES = 100
 LABELS = ("event", "other", "unit")
 
 
@@ -108,8 +110,8 @@ class Plan:
                        f"alter {source} = [ {head} $&{rise} {v0:.6g} $&{top} {v1:.6g} $&{fall} {v1:.6g} $&{end} {v0:.6g} ]",
                        "end"]
 
-    def tran(self, stop):
-        self.lines.append(f"let step_max = {stop} / {SAMPLES}")
+    def tran(self, stop, samples=SAMPLES):
+        self.lines.append(f"let step_max = {stop} / {samples}")
         self.lines.append(f"tran $&step_max $&{stop} 0 $&step_max")
 
     def flat(self, pin, level):
@@ -225,7 +227,7 @@ class Plan:
 
     def trial(self, label, offset, kind, edge, data_ramp, clock_ramp, fast):
         """One run of a search at the offset variable; sets ok to 1 when it passes."""
-        before, after = edge, 1 - edge
+        before, after = 1 - edge, edge
         self.loads(self.load)
         lead = self.let(f"{data_ramp + clock_ramp + fast:.9g} + {BRACKET_UNITS:g} * $unit + {data_ramp:.9g}")
         if kind in ("setup", "hold"):
@@ -264,7 +266,7 @@ class Plan:
             want = 0
             event = self.let(f"{middle} + {offset}")
         checks = [self.let(f"{event} + {units:g} * $unit + {clock_ramp:.9g}") for units in CHECK_UNITS]
-        self.tran(self.let(f"{checks[-1]} + 0.1 * $unit"))
+        self.tran(self.let(f"{checks[-1]} + 0.1 * $unit"), TRIAL_SAMPLES)
         q = session.node(self.output)
         target = want * self.supply
         self.lines += [f"meas tran {label}_q0 find v({q}) at=$&{checks[0]}",
@@ -346,6 +348,13 @@ def states(model, plan):
         for q in held:
             found.append({**state, plan.output: q})
     return found
+
+
+def point_plan(model, corner, index, load):
+    """The probe alone, to which a caller adds one table run or search of its own; searches run at load."""
+    plan = Plan(model, corner, index, index["slew"][:1], load)
+    plan.probe()
+    return plan
 
 
 def build_plan(model, corner, index):
@@ -476,28 +485,39 @@ def other_charge(plan, run, wave, times):
     return window_charge(wave.time, wave.amperes[session.node(pin)], start, stop)
 
 
-def characterise(model, corner, index, folder, netlist):
-    plan = build_plan(model, corner, index)
+def simulate(plan, folder, netlist):
+    """One session of the plan; its parsed log."""
     folder = pathlib.Path(folder)
+    where = f"{plan.model.name} at {plan.corner['name']}"
     try:
         log = session.batch(folder, plan.deck(netlist))
     except session.SessionError as error:
-        raise LatchError(f"{model.name} at {corner['name']}: {error}") from None
+        raise LatchError(f"{where}: {error}") from None
     if re.search(r"(?im)^\s*(error|.*timestep too small|.*singular matrix)", log):
-        raise LatchError(f"{model.name} at {corner['name']}: ngspice reported an error, see {folder / 'ngspice.log'}")
-    return results(model, corner, index, plan, parse_log(log, plan), folder)
+        raise LatchError(f"{where}: ngspice reported an error, see {folder / 'ngspice.log'}")
+    return parse_log(log, plan)
+
+
+def run_wave(plan, number, folder):
+    pins = plan.model.inputs + [plan.output]
+    probes = [f"v({session.node(pin)})" for pin in pins]
+    probes += [f"i(v{session.node(pin)})" for pin in plan.model.inputs + plan.model.supplies]
+    return session.parse_waves(pathlib.Path(folder) / f"run{number}.txt", probes, 0)
+
+
+def characterise(model, corner, index, folder, netlist):
+    plan = build_plan(model, corner, index)
+    return results(model, corner, index, plan, simulate(plan, folder, netlist), folder)
 
 
 def results(model, corner, index, plan, log, folder):
     supply, slews, loads = plan.supply, index["slew"], index["load"]
-    probes = [f"v({session.node(pin)})" for pin in model.inputs + [plan.output]]
-    probes += [f"i(v{session.node(pin)})" for pin in model.inputs + model.supplies]
     figures, charges = {}, {}
     for number, run in enumerate(plan.runs):
         if run["kind"] == "leakage":
             continue
         times = log["runs"][number]
-        wave = session.parse_waves(folder / f"run{number}.txt", probes, 0)
+        wave = run_wave(plan, number, folder)
         where = (f"{model.name} at {corner['name']}, {run['kind']} run {number}, slew {run['slew']:.3g}, "
                  f"load {run['load']:.3g}")
         figures[number] = table_figures(plan, run, wave, times, where)
