@@ -366,7 +366,7 @@ def test_specify_delay_is_the_stated_table_entry():
 
 def test_committed_timing_view_matches_committed_liberty():
     library = liberty_reader.parse((ROOT / "views" / "lib" / "unflipped_rows__tt_025C_0v50.lib").read_text())
-    (related, pin, _, rise, fall), = verilog.path_delays(library, "INV_1")
+    (related, pin, _, _, rise, fall), = verilog.path_delays(library, "INV_1")
     text = (ROOT / "views" / "verilog" / "INV_1.v").read_text()
     assert f"({related} => {pin}) = ({rise:.3f}, {fall:.3f});" in text
 
