@@ -153,9 +153,10 @@ The rise energy at 25 fF is compared with the load's C V\ :sup:`2` plus an own c
 come out between 0 and 5 fF.
 
 DLRTP_DICE has two such checks at tt, each run by the characteriser for one point only. The setup of a
-rising D at the smallest slews and 1.5 fF must lie within the bisection's last step plus 1 ns of a
-separate deck (``tests/cases/latch/setup_sweep.spice``), which moves D in 1 ns steps before GATE falls
-and takes the least offset that passes the same rule (56.7 ns against 56 ns). The internal energy of D
+rising D at the smallest slews and 1.5 fF must lie within the bisection's last step, plus 1 ns, plus
+its guard band, of a separate deck (``tests/cases/latch/setup_sweep.spice``), which moves D in 1 ns steps
+before GATE falls and takes the least offset that passes the same rule (59.7 ns against 56 ns in the
+test run of 2026-12-20). The internal energy of D
 to Q rising at the smallest slew and load must lie between 0.6 and 1.6 times the charge that VPWR puts
 into linear capacitors as the nets of the write path and storage move, times the supply (11.6 fJ
 against 11.1 fJ). Those capacitors are the extracted wiring, W L Cox of every gate with the kit's oxide
@@ -421,6 +422,104 @@ the margins by 0.03 mV at most.
 
 Under mismatch every one of the 30 samples passes at tt and at fs. The least margin over the samples is
 49.95 mV at tt and 38.73 mV at fs (sample 21).
+
+Characterisation of DLRTP_DICE
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+DLRTP_DICE goes through the latch part of the characteriser (``unflipped_rows.characterise.latch``), in
+one ngspice session per corner on the netlist that ``signoff extract`` writes. The session first
+measures the cell's own time unit at the largest load and slew (the slower of D to Q and GATE to Q, plus
+Q's transition: 294 ns at tt, 1030 ns at ss, 131 ns at ff), and every later run is laid out in that
+unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - D to Q, GATE to Q, RESET_B to Q
+     - 5 x 5 tables over the library's slew and load indexes, with internal energy as for INV_1. D to Q
+       runs with the latch transparent, GATE to Q opens a closed latch on the other value of D,
+       RESET_B falling clears a stored 1 with GATE low, and RESET_B rising releases a cleared latch with
+       GATE high and D = 1
+   * - setup and hold of D (rise and fall) against GATE falling; recovery and removal of RESET_B rising
+       against GATE falling
+     - 3 x 3 tables over the clock and data slews (first, middle and last of the slew index). Each is a
+       bisection in the session's control language: the passing and the failing end are simulated
+       first and must pass and fail, then eight halvings follow. A run passes when Q lies within 10% of
+       the rail it should hold two and five units after the event, and the value is the last passing
+       run moved a tenth of itself to the safe side, because a run just past the boundary can leave the
+       latch balanced for several units before it resolves
+   * - pulse width of GATE high and of RESET_B low
+     - the same bisection, one value for each slew: a GATE pulse must store a D opposite to Q, and a
+       RESET_B pulse must clear a stored 1
+   * - pin capacitance
+     - charge over one edge divided by the supply, at the smallest slew and load: D from D to Q, GATE
+       and RESET_B from an edge that does not move Q
+   * - leakage
+     - every state the latch can hold (ten: D, GATE and RESET_B with Q), each set by a transient and
+       read 2 ms later, once the floating stack nodes have settled, at a gmin of 1e-18 S
+
+The figures below are from the characteriser's runs on 2026-12-20 (``python -m
+unflipped_rows.characterise.run``, the same code that ``make check`` runs). Delays and energies are at
+the middle of the tables (third slew and third load, 5 fF), constraints at the smallest slews.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - D to Q rise / fall (ns)
+     - 98.9 / 111
+     - 258 / 402
+     - 43.2 / 47.0
+   * - GATE to Q rise / fall (ns)
+     - 92.4 / 111
+     - 241 / 383
+     - 40.1 / 48.3
+   * - RESET_B to Q rise / fall (ns)
+     - 89.5 / 35.0
+     - 232 / 109
+     - 38.8 / 15.7
+   * - setup of D rise / fall (ns)
+     - 58.3 / 73.5
+     - 163 / 283
+     - 24.3 / 29.3
+   * - hold of D rise / fall (ns)
+     - -41.5 / -44.6
+     - -101 / -166
+     - -18.5 / -19.8
+   * - recovery / removal of RESET_B (ns)
+     - 46.9 / -32.2
+     - 137 / -79.2
+     - 19.2 / -14.3
+   * - pulse width, GATE high / RESET_B low (ns)
+     - 49.5 / 26.6
+     - 140 / 100
+     - 21.2 / 11.9
+   * - energy of a write through GATE, Q rise + fall (fJ)
+     - 11.4
+     - 11.3
+     - 11.7
+   * - pin capacitance D / GATE / RESET_B (fF)
+     - 23.5 / 47.7 / 44.0
+     - 22.7 / 45.9 / 42.6
+     - 24.9 / 51.3 / 46.8
+   * - mean leakage over the ten states (pW)
+     - 73.2
+     - 4.09
+     - 1240
+   * - session time (s)
+     - 474
+     - 438
+     - 415
+
+The pins are heavy: each of the four groups has its own D, GATE and RESET_B drivers, made of the
+library's large devices, so D alone loads a driver with 23 fF. The library's largest load is therefore
+50 fF, so that one output can drive a DLRTP_DICE D pin and its wire within its tables. The setup and
+energy cross-checks are described with INV_1's above.
 
 Planned cells
 -------------

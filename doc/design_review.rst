@@ -133,8 +133,9 @@ part is not built yet, the row names the build step that will cover it, and sign
      - Characterisation costs about 43 CPU minutes for the latches alone, over the planned budget.
      - minor
      - The budget is 50 CPU minutes, and every ngspice session serves a whole cell and corner.
-     - Built for INV_1: one session per cell and corner, about 11 s each; the CI phase times are in the CI
-       document.
+     - Built for INV_1 and DLRTP_DICE: one session per cell and corner, about 30 s each for INV_1 and 7 to
+       8 minutes each for DLRTP_DICE (150 table runs, 60 bisections of ten runs and ten leakage states),
+       about 23 CPU minutes for the latch at three corners; the CI phase times are in the CI document.
    * - R15
      - The right triangle buys only a factor of two at minimum spacing (377 triple hits against 765 in a
        line, in 10^6 lateral chords).

@@ -6,7 +6,11 @@ create_clock -name clk -period 2000 [get_ports clk]
 set_propagated_clock [get_clocks clk]
 set_input_delay 0 -clock ports [get_ports {a0 a1 a2 a3}]
 set_output_delay 0 -clock ports [get_ports {y0 y1 y2 y3 y4 y5 y6 y7}]
-set_input_delay 0 -clock clk [get_ports {d reset_b}]
+# d and reset_b come from a register on clk. The earliest they move is that register's clock-to-Q, taken
+# as 200 ns (a DLRTP_DICE GATE to Q is 100 to 370 ns at tt and ss), which covers the master's GATE coming
+# late through u_clk_b.
+set_input_delay -max 0 -clock clk [get_ports {d reset_b}]
+set_input_delay -min 200 -clock clk [get_ports {d reset_b}]
 set_output_delay 0 -clock clk [get_ports q]
 
 # ports driven and loaded as by one INV_1

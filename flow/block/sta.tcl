@@ -17,7 +17,8 @@ check_setup -verbose
 foreach corner {tt ss ff} {
     report_checks -corner $corner -path_delay max -to [get_ports y*] -fields {slew cap input_pins} -digits 6 \
         > $out/sta_$corner.rpt
-    report_checks -corner $corner -path_delay min -fields {slew cap input_pins} -digits 6 > $out/hold_$corner.rpt
+    report_checks -corner $corner -path_delay min -to [get_pins {u_master/D u_master/RESET_B u_slave/D u_slave/RESET_B}] \
+        -fields {slew cap input_pins} -digits 6 > $out/hold_$corner.rpt
     report_checks -corner $corner -path_delay max -to [get_pins u_slave/D] -fields {slew cap input_pins} -digits 6 \
         > $out/latch_$corner.rpt
     report_checks -corner $corner -path_delay max -format summary

@@ -205,15 +205,16 @@ def read_worst_slew(path):
 
 
 def largest_slew_index(path):
-    """The last input-transition breakpoint of every delay template of a Liberty file; they must agree."""
+    """The last transition breakpoint of every template of a Liberty file, delay and constraint alike; they
+    must agree."""
     try:
         library = liberty_reader.parse(pathlib.Path(path).read_text())
     except OSError as error:
         raise TimingError(f"{path}: {error.strerror}") from None
     tops = set()
     for template in library.all("lu_table_template"):
-        if template.attributes.get("variable_1") != "input_net_transition":
-            raise TimingError(f"{path}: template {template.name} does not start with the input transition")
+        if template.attributes.get("variable_1") not in ("input_net_transition", "related_pin_transition"):
+            raise TimingError(f"{path}: template {template.name} does not start with a transition")
         tops.add(_numbers(template.attributes.get("index_1", []), f"{path} {template.name}")[-1])
     if len(tops) != 1:
         raise TimingError(f"{path}: {len(tops)} different largest slew indexes")

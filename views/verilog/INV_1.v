@@ -20,6 +20,6 @@ module INV_1 (
     assign Y = powered ? ~A : 1'bx;
 
     specify
-        (A => Y) = (10.217, 12.198);
+        (A => Y) = (13.209, 15.715);
     endspecify
 endmodule
