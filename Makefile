@@ -22,11 +22,13 @@ PLATFORM = $(PYTHON) -m unflipped_rows.flow.platform
 BLOCK = rm -rf build/block && mkdir -p build/block \
 	&& TMPDIR=/tmp yosys -q -l build/block/1_synth.log -c flow/block/synth.tcl \
 	&& { openroad -no_init -exit flow/block/pnr.tcl > build/block/pnr.log 2>&1 || { tail -20 build/block/pnr.log; exit 1; }; }
+COMPARE_LATCH = $(SIGNOFF) extract $(LIBRARY) sky130_fd_sc_hd__dlrtp_1 \
+	&& $(PYTHON) -m unflipped_rows.characterise.compare_latch --out doc/dlrtp_dice_beside_kit.rst
 STA = rm -f build/block/sta_*.rpt build/block/hold_*.rpt build/block/latch_*.rpt && sta -no_init -exit flow/block/sta.tcl > build/block/sta.log 2>&1 && grep -A3 "^Startpoint .*Slack" build/block/sta.log
 
 phase = start=$$(date +%s); $(2); status=$$?; echo "phase $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all check venv cells islands template views extract trial trial-sweep liberty platform block sta compare signoff test pending clean
+.PHONY: all check venv cells islands template views extract trial trial-sweep liberty platform block sta compare compare-latch signoff test pending clean
 
 all: venv
 	$(BUILD_CELLS)
@@ -101,6 +103,11 @@ views: liberty
 compare: liberty
 	$(SIGNOFF) extract $(LIBRARY) sky130_fd_sc_hd__inv_1
 	$(PYTHON) -m unflipped_rows.characterise.compare --out doc/inv_1_beside_kit.rst
+	$(COMPARE_LATCH)
+
+# the latches alone, at one point, without the library's tables
+compare-latch: extract
+	$(COMPARE_LATCH)
 
 signoff: liberty
 	$(SIGNOFF_RUN)

@@ -271,7 +271,7 @@ from there.
 Layout
 ~~~~~~
 
-DLRTP_DICE is 108 sites wide (49.68 um), 202.7 um\ :sup:`2`, 12.4 times sky130_fd_sc_hd__dlrtp_1
+DLRTP_DICE is 108 sites wide (49.68 um), 202.7 um\ :sup:`2`, 12.5 times sky130_fd_sc_hd__dlrtp_1
 (16.3 um\ :sup:`2`). Each group's nfets form one strip along the bottom of the row and its pfets one strip
 along the top, in Euler order, with shared diffusion and no contact at every series node. Along x the n
 strips run G1 G2 G3 G4 and the p strips G2 G3 G4 G1, so each group's two strips sit in different columns
@@ -520,6 +520,23 @@ The pins are heavy: each of the four groups has its own D, GATE and RESET_B driv
 library's large devices, so D alone loads a driver with 23 fF. The library's largest load is therefore
 50 fF, so that one output can drive a DLRTP_DICE D pin and its wire within its tables. The setup and
 energy cross-checks are described with INV_1's above.
+
+Beside the kit's latch
+~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's sky130_fd_sc_hd__dlrtp_1 has the same pins and function, so it was extracted and run through the
+same latch characteriser as DLRTP_DICE, at one slew and one load. The kit's 1.8 V devices run far below
+threshold at 0.5 V. In the run of ``make compare-latch`` on 2026-12-20, DLRTP_DICE was 37 to 54 times
+faster from D or GATE to Q at tt and 82 to 237 times faster at ss, and its setup and hold times were 4 to
+48 times smaller in magnitude at tt and 7 to 254 times at ss. It needs 12.5 times the area and 2.6 times
+the energy per write, and it leaks about 3600 times more at tt and 870 times more at ss, because its 74
+devices are all lvt against the kit's 20 standard and hvt devices.
+
+A latch's leakage is read in a transient, because a closed latch has two operating points. Each state is
+written, held for 200 ms and read at the end of the hold, at the operating points' gmin of 1e-18 S. The
+library's own characterisation holds DLRTP_DICE 2 ms, by which its figure has settled. The hold is that long because a node that the inputs cut off settles on leakage currents alone.
+
+.. include:: dlrtp_dice_beside_kit.rst
 
 Planned cells
 -------------

@@ -72,6 +72,23 @@ def test_point_plan_holds_the_probe_alone(model):
     assert "alter cload_q = 1.5e-15" in text
 
 
+def test_table_point_plan_runs_every_edge_once(model):
+    plan = latch.table_point_plan(model, CORNER, 8e-9, 4e-15, probe_phase=50e-6, leakage_settle=0.2)
+    kinds = [run["kind"] for run in plan.runs]
+    assert kinds.count("data") == kinds.count("enable") == kinds.count("clear") == 2
+    assert kinds.count("leakage") == 10
+    assert {(run["slew"], run["load"]) for run in plan.runs if run["kind"] != "leakage"} == {(8e-9, 4e-15)}
+    assert len(plan.searches) == 8 and plan.constraint_slews == [8e-9]
+    text = plan.deck("netlist.spice")
+    assert "let t0 = 5e-05" in text and "+ 0.2\n" in text
+
+
+def test_leakage_runs_at_the_operating_points_gmin(plan):
+    text = plan.deck("netlist.spice")
+    option = text.index(f"option gmin={session.LEAKAGE_GMIN:g}")
+    assert text.rindex("repeat") < option < text.index("meas tran leak")
+
+
 def test_clear_that_is_not_one_active_low_pin(model):
     broken = copy.deepcopy(model)
     broken.latch = dict(model.latch, clear="RESET_B")

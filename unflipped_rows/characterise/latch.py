@@ -44,7 +44,8 @@ def ramp(slew):
 class Plan:
     """The control script of one session, with what each run and search is for."""
 
-    def __init__(self, model, corner, index, constraint_slews, load):
+    def __init__(self, model, corner, index, constraint_slews, load, probe_phase=PROBE_PHASE,
+                 leakage_settle=LEAKAGE_SETTLE):
         latch = model.latch
         self.model = model
         self.corner = corner
@@ -52,6 +53,8 @@ class Plan:
         self.index = index
         self.constraint_slews = constraint_slews
         self.load = load
+        self.probe_phase = probe_phase
+        self.leakage_settle = leakage_settle
         self.enable = latch["enable"]
         self.data = latch["data_in"]
         clear = function.parse(latch["clear"])
@@ -131,10 +134,10 @@ class Plan:
         q, d, g = (session.node(pin) for pin in (self.output, self.data, self.enable))
         self.loads(self.load_top)
         self.flat(self.clear, 1)
-        phases = [self.let(f"{k * PROBE_PHASE:.9g}") for k in range(1, 5)]
+        phases = [self.let(f"{k * self.probe_phase:.9g}") for k in range(1, 5)]
         self.pwl(self.data, 0, [(phases[0], duration, 1), (phases[2], duration, 0)])
         self.pwl(self.enable, 1, [(phases[1], duration, 0), (phases[3], duration, 1)])
-        stop = self.let(f"{5 * PROBE_PHASE:.9g}")
+        stop = self.let(f"{5 * self.probe_phase:.9g}")
         self.tran(stop)
         self.lines += [
             f"meas tran probe_dq trig v({d}) val={half:.6g} rise=1 targ v({q}) val={half:.6g} rise=1",
@@ -289,8 +292,8 @@ class Plan:
         q = state["Q"]
         close = self.let(f"{fast:.9g} + {SETTLE_UNITS:g} * $unit")
         turn = self.let(f"{close} + {SETTLE_UNITS:g} * $unit")
-        stop = self.let(f"{turn} + {LEAKAGE_SETTLE:.9g}")
-        end = self.let(f"{stop} - {0.001 * LEAKAGE_SETTLE:.9g}")
+        stop = self.let(f"{turn} + {self.leakage_settle:.9g}")
+        end = self.let(f"{stop} - {0.001 * self.leakage_settle:.9g}")
         enable, data, clear = state[self.enable], state[self.data], state[self.clear]
         self.pwl(self.data, q, [(turn, fast, data)] if data != q else [])
         self.pwl(self.enable, 1, [(close, fast, 0)] + ([(turn, fast, 1)] if enable else []))
@@ -360,12 +363,21 @@ def point_plan(model, corner, index, load):
 def build_plan(model, corner, index):
     slews = index["slew"]
     constraint_slews = [slews[0], slews[len(slews) // 2], slews[-1]]
-    plan = Plan(model, corner, index, constraint_slews, index["load"][1])
+    return filled(Plan(model, corner, index, constraint_slews, index["load"][1]))
+
+
+def table_point_plan(model, corner, slew, load, probe_phase=PROBE_PHASE, leakage_settle=LEAKAGE_SETTLE):
+    """Every table, constraint and leakage state at one input slew and one load."""
+    return filled(Plan(model, corner, {"slew": [slew], "load": [load]}, [slew], load, probe_phase, leakage_settle))
+
+
+def filled(plan):
+    slews, loads, constraint_slews = plan.index["slew"], plan.index["load"], plan.constraint_slews
     plan.probe()
     for kind in ("data", "enable"):
-        for rising, slew, load in itertools.product((True, False), slews, index["load"]):
+        for rising, slew, load in itertools.product((True, False), slews, loads):
             plan.table_run(kind, rising, slew, load)
-    for rising, slew, load in itertools.product((True, False), slews, index["load"]):
+    for rising, slew, load in itertools.product((True, False), slews, loads):
         plan.table_run("clear", rising, slew, load)
     for kind, edges in (("setup", (1, 0)), ("hold", (1, 0)), ("recovery", (1,)), ("removal", (1,))):
         for edge, clock, data in itertools.product(edges, constraint_slews, constraint_slews):
@@ -373,7 +385,7 @@ def build_plan(model, corner, index):
     for kind, edge in (("enable_width", 1), ("clear_width", 0)):
         for slew in constraint_slews:
             plan.search(kind, kind, edge, slew, slew)
-    for state in states(model, plan):
+    for state in states(plan.model, plan):
         plan.leakage(state)
     return plan
 
@@ -508,6 +520,12 @@ def run_wave(plan, number, folder):
 def characterise(model, corner, index, folder, netlist):
     plan = build_plan(model, corner, index)
     return results(model, corner, index, plan, simulate(plan, folder, netlist), folder)
+
+
+def characterise_point(model, corner, slew, load, folder, netlist, probe_phase=PROBE_PHASE,
+                       leakage_settle=LEAKAGE_SETTLE):
+    plan = table_point_plan(model, corner, slew, load, probe_phase, leakage_settle)
+    return results(model, corner, plan.index, plan, simulate(plan, folder, netlist), folder)
 
 
 def results(model, corner, index, plan, log, folder):

@@ -57,7 +57,9 @@ and `signoff run signoff/library.toml`, prints each phase's time and then prints
 
 Other targets: `make template` rewrites the template sheet `doc/template.rst` from the rule table;
 `make views` copies freshly built LEF, Liberty and Verilog views into `views/` for committing;
-`make compare` characterises the kit's inverter beside INV_1 and rewrites `doc/inv_1_beside_kit.rst`;
+`make compare` characterises the kit's inverter beside INV_1 and the kit's latch beside DLRTP_DICE, and
+rewrites `doc/inv_1_beside_kit.rst` and `doc/dlrtp_dice_beside_kit.rst`; `make compare-latch` does the
+latches alone, at one point, without the library's tables;
 `make trial-sweep` runs the whole device trial on schematic inverters (about 55 minutes on eight cores).
 `make islands` builds the cells and runs the island check on every cell that has a layout and `[groups]`.
 
