@@ -100,7 +100,7 @@ def document(areas, found, seconds, day):
         paragraph(
             "Both latches were extracted by ``signoff extract`` and characterised by the project's latch",
             "characteriser at 0.5 V and 25 C, in one ngspice session per cell and corner, at one point: an input",
-            f"slew of {SLEW * 1e9:g} ns (the middle of the tt slew index) and a load of {LOAD * 1e15:g} fF. The kit's",
+            f"slew of {SLEW * 1e9:g} ns and a load of {LOAD * 1e15:g} fF. The kit's",
             "cell keeps its own devices (nfet_01v8, pfet_01v8_hvt and special_pfet_01v8_hvt, sized for 1.8 V).",
             f"Its probe runs with phases of {KIT_PROBE_PHASE * 1e6:g} us instead of {latch.PROBE_PHASE * 1e6:g} us,",
             "because its D to Q delay at ss is longer than the shorter phase."),
