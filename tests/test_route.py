@@ -32,25 +32,7 @@ def inverter_pair(rules, sites=12):
                     [Contact("Y"), Gate("XP1", "A", pfet["length"]), Contact("VPWR"),
                      Gate("XP2", "Y", pfet["length"]), Contact("Z")])
     router = route.Router(cell, TRACKS)
-    for island in (n, p):
-        for (net, _, _), li in zip(island.columns, island.contact_li):
-            if net == "VGND":
-                cell.wire(net, li[0], 0, li[2], li[3])
-            elif net == "VPWR":
-                cell.wire(net, li[0], li[1], li[2], cell.height)
-            else:
-                router.add(net, (li[0] + li[2]) / 2, li[1], li[3])
-        half = rules["licon.size"] / 2
-        for (name, finger), (gate, low, high) in island.gates.items():
-            x = snap((low + high) / 2)
-            if island.kind == "n":
-                y = snap(island.box[3] + rules["licon.poly.spacing.diff"] + half)
-            else:
-                y = snap(island.box[1] - rules["licon.poly.spacing.pdiff"] - half)
-            pad = cell.poly_contact(gate.net, x, y)
-            poly = cell.shapes[-3].box
-            cell.gate_poly(name, low=poly[1], high=poly[3], finger=finger)
-            router.add(gate.net, x, pad[1], pad[3])
+    router.add_islands([n, p])
     for net, x in (("A", 0.23), ("Z", cell.width - 0.23)):
         marker = cell.pin(net, x, 2.04, "INPUT" if net == "A" else "OUTPUT")
         router.add(net, x, marker[1], marker[3])

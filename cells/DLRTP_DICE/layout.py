@@ -120,29 +120,7 @@ def build(rules):
     tracks = [snap(first + k * pitch_y) for k in range(int((cell.height - 2 * first) / pitch_y + 1e-9) + 1)]
     router = Router(cell, tracks)
 
-    # contacts: supplies strap to their rail, the rest are terminals
-    for island in islands:
-        for (net, low, high), li in zip(island.columns, island.contact_li):
-            if net == "VGND":
-                cell.wire(net, li[0], 0, li[2], li[3])
-            elif net == "VPWR":
-                cell.wire(net, li[0], li[1], li[2], cell.height)
-            else:
-                router.add(net, (li[0] + li[2]) / 2, li[1], li[3])
-
-    # gates: a poly contact beside the island, on the side facing the other row
-    half = rules["licon.size"] / 2
-    for island in islands:
-        for (name, finger), (gate, low, high) in island.gates.items():
-            x = snap((low + high) / 2)
-            if island.kind == "n":
-                y = snap(island.box[3] + rules["licon.poly.spacing.diff"] + half)
-            else:
-                y = snap(island.box[1] - rules["licon.poly.spacing.pdiff"] - half)
-            pad = cell.poly_contact(gate.net, x, y)
-            poly = cell.shapes[-3].box
-            cell.gate_poly(name, low=poly[1], high=poly[3], finger=finger)
-            router.add(gate.net, x, pad[1], pad[3])
+    router.add_islands(islands)
 
     # pins
     pin_y = rules.pin_y_pitch * round(cell.height / 2 / rules.pin_y_pitch)

@@ -316,13 +316,7 @@ class Plan:
 
     def deck(self, netlist):
         model = self.model
-        lines = [f"* characterise {model.name} at {self.corner['name']}",
-                 f".lib \"{session.model_library()}\" {self.corner['process']}",
-                 f".temp {self.corner['temp']:g}",
-                 f".include \"{netlist}\"",
-                 f"xdut {' '.join(session.node(port) for port in model.ports)} {model.name}"]
-        for port in model.supplies:
-            lines.append(f"v{session.node(port)} {session.node(port)} 0 {session.SUPPLY_LEVELS[port] * self.supply:.9g}")
+        lines = session.header(model, self.corner, netlist)
         for pin in model.inputs:
             lines.append(f"v{session.node(pin)} {session.node(pin)} 0 pwl(0 0 1 0)")
         lines.append(f"cload_{session.node(self.output)} {session.node(self.output)} 0 1f")

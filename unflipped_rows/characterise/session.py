@@ -56,19 +56,25 @@ def _pwl(points):
     return " ".join(f"{time:.9g} {volts:.9g}" for time, volts in points)
 
 
+def header(model, corner, netlist, title="characterise"):
+    """The deck's first lines: models, temperature, the cell under test and its supplies."""
+    lines = [f"* {title} {model.name} at {corner['name']}",
+             f".lib \"{model_library()}\" {corner['process']}",
+             f".temp {corner['temp']:g}",
+             f".include \"{netlist}\"",
+             f"xdut {' '.join(node(port) for port in model.ports)} {model.name}"]
+    for port in model.supplies:
+        lines.append(f"v{node(port)} {node(port)} 0 {SUPPLY_LEVELS[port] * corner['vdd']:.9g}")
+    return lines
+
+
 def deck(model, corner, netlist, transients, states):
     """The deck, and the probe names of each wrdata column after time."""
     supply = corner["vdd"]
     inputs, outputs = model.inputs, list(model.outputs)
     probes = [f"v({node(pin)})" for pin in inputs + outputs]
     probes += [f"i(v{node(pin)})" for pin in inputs + model.supplies]
-    lines = [f"* characterise {model.name} at {corner['name']}",
-             f".lib \"{model_library()}\" {corner['process']}",
-             f".temp {corner['temp']:g}",
-             f".include \"{netlist}\"",
-             f"xdut {' '.join(node(port) for port in model.ports)} {model.name}"]
-    for port in model.supplies:
-        lines.append(f"v{node(port)} {node(port)} 0 {SUPPLY_LEVELS[port] * supply:.9g}")
+    lines = header(model, corner, netlist)
     first = transients[0].sources if transients else {}
     for pin in inputs:
         lines.append(f"v{node(pin)} {node(pin)} 0 pwl({_pwl(first.get(pin, [(0, 0), (1, 0)]))})")

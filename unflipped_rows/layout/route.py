@@ -93,6 +93,32 @@ class Router:
         """A terminal: an li1 column of net at x from low to high, already drawn."""
         self.terminals.append((net, snap(x), snap(low), snap(high)))
 
+    def add_islands(self, islands):
+        """The islands' contacts and gates as terminals, every contact first. Supply contacts strap to their
+        rail instead, and each gate gets a poly contact beside its island, on the side that faces the other
+        row."""
+        cell, rules = self.cell, self.cell.rules
+        for island in islands:
+            for (net, _, _), li in zip(island.columns, island.contact_li):
+                if net == "VGND":
+                    cell.wire(net, li[0], 0, li[2], li[3])
+                elif net == "VPWR":
+                    cell.wire(net, li[0], li[1], li[2], cell.height)
+                else:
+                    self.add(net, (li[0] + li[2]) / 2, li[1], li[3])
+        half = rules["licon.size"] / 2
+        for island in islands:
+            for (name, finger), (gate, low, high) in island.gates.items():
+                x = snap((low + high) / 2)
+                if island.kind == "n":
+                    y = snap(island.box[3] + rules["licon.poly.spacing.diff"] + half)
+                else:
+                    y = snap(island.box[1] - rules["licon.poly.spacing.pdiff"] - half)
+                pad = cell.poly_contact(gate.net, x, y)
+                poly = cell.shapes[-3].box
+                cell.gate_poly(name, low=poly[1], high=poly[3], finger=finger)
+                self.add(gate.net, x, pad[1], pad[3])
+
     # grid
 
     def _columns(self):
