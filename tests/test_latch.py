@@ -66,7 +66,7 @@ def test_deck_bisects_a_fixed_number_of_times(model, plan):
 def test_point_plan_holds_the_probe_alone(model):
     plan = latch.point_plan(model, CORNER, INDEX, INDEX["load"][1])
     assert not plan.runs and not plan.searches
-    plan.search("setup", "setup", 1, INDEX["slew"][0], INDEX["slew"][0])
+    plan.search("setup", 1, INDEX["slew"][0], INDEX["slew"][0])
     text = plan.deck("netlist.spice")
     assert text.count("echo \"probe ") == 1 and text.count(f"repeat {latch.STEPS}") == 1
     assert "alter cload_q = 1.5e-15" in text

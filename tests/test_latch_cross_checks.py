@@ -62,7 +62,7 @@ def characterised(dice, tmp_path_factory):
     folder = tmp_path_factory.mktemp("point")
     plan = latch.point_plan(dice, CORNER, INDEX, SETUP_LOAD)
     plan.table_run("data", True, SLEW, ENERGY_LOAD)
-    plan.search("setup", "setup", 1, SLEW, SLEW)
+    plan.search("setup", 1, SLEW, SLEW)
     log = latch.simulate(plan, folder, NETLIST)
     wave = latch.run_wave(plan, 0, folder)
     figures = latch.table_figures(plan, plan.runs[0], wave, log["runs"][0], "D rise at the smallest slew and load")

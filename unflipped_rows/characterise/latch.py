@@ -1,11 +1,8 @@
 """Latch characterisation: delay tables, constraints by bisection, pin capacitance, leakage and energy.
 
-One ngspice session serves a latch at one corner. Its first run measures the cell's own time unit (the
-slower of the D to Q and GATE to Q delays, plus Q's transition, at the largest load and input slew), and
-every later run is laid out in that unit, so one plan serves every corner. Each constraint is found by a
-bisection in the control language: both ends are simulated first and must pass and fail, then a fixed
-number of halvings follow, and the passing end is the value. A run passes when Q is within 10% of the
-rail it should hold at two checks, two and four units after the event."""
+One ngspice session serves a latch at one corner, and every run is laid out in the cell's own time unit,
+which the session's first run measures. A constraint's run passes when Q is within 10% of the rail it
+should hold two and five units after the event."""
 
 import itertools
 import math
@@ -201,7 +198,7 @@ class Plan:
 
     # constraints
 
-    def search(self, name, kind, edge, data_slew, clock_slew):
+    def search(self, kind, edge, data_slew, clock_slew):
         """Bisect one constraint. kind: setup, hold, recovery, removal, enable_width or clear_width. edge is
         the constrained pin's: 1 for a rise."""
         number = len(self.searches)
@@ -289,7 +286,7 @@ class Plan:
         number = len(self.runs)
         fast = ramp(self.index["slew"][0])
         self.loads(self.load)
-        q = state["Q"]
+        q = state[self.output]
         close = self.let(f"{fast:.9g} + {SETTLE_UNITS:g} * $unit")
         turn = self.let(f"{close} + {SETTLE_UNITS:g} * $unit")
         stop = self.let(f"{turn} + {self.leakage_settle:.9g}")
@@ -375,10 +372,10 @@ def filled(plan):
         plan.table_run("clear", rising, slew, load)
     for kind, edges in (("setup", (1, 0)), ("hold", (1, 0)), ("recovery", (1,)), ("removal", (1,))):
         for edge, clock, data in itertools.product(edges, constraint_slews, constraint_slews):
-            plan.search(kind, kind, edge, data, clock)
+            plan.search(kind, edge, data, clock)
     for kind, edge in (("enable_width", 1), ("clear_width", 0)):
         for slew in constraint_slews:
-            plan.search(kind, kind, edge, slew, slew)
+            plan.search(kind, edge, slew, slew)
     for state in states(plan.model, plan):
         plan.leakage(state)
     return plan
