@@ -1,17 +1,12 @@
 """Routing a cell's nets on a grid of li1 columns and met1 and met2 tracks, by negotiated congestion.
 
-Each terminal is an li1 shape the cell already has: a diffusion contact's strip, a poly contact's pad or a pin
-column. The grid's columns are the terminals' centres, with more columns in wide gaps; its rows are tracks
-at the pin pitch, clear of the rails. li1 runs up and down a column, met1 and met2 along and across tracks,
-an mcon joins li1 to met1 and a via met1 to met2. Every grid node and every step between two nodes is a
-resource with the box it draws: li1 0.17 wide, a met pad that holds an mcon and a via at every met node, and
-met wires of their least width between nodes. Two resources conflict where their boxes break the rule
-table's spacing: always for two nets, and for one net where the boxes do not touch.
-
-Nets are routed one at a time as trees (each terminal joined to the tree by the cheapest path), all of them
-again each round, with a price on every resource that rises with the nets that use its conflicting
-resources now and with how often they did before (PathFinder). Routing ends when no resource is shared, or
-fails after a stated number of rounds."""
+The grid's columns are the terminals' centres, with more in wide gaps, and its rows are tracks at the pin
+pitch. li1 runs along a column and steps to the next one, met1 and met2 run along and across tracks, and
+an mcon joins li1 to met1 and a via met1 to met2, each with its pads. Every node, step and cut is a
+resource that carries the boxes it draws. Two resources conflict where their boxes break the rule table's
+spacing: always for two nets, and within one net for cuts and for pads out of line. Each round routes every
+net again as a tree (PathFinder), at prices that rise with the sharing now and before, until nothing is
+shared or the stated number of rounds runs out."""
 
 import heapq
 import itertools
