@@ -101,7 +101,7 @@ Before the tables, a probe runs at every corner of the configuration, sf and fs 
 its fastest and worst transitions and its worst delay. At ss nothing switches faster than 4.5 ns, so an
 index shared with tt would waste its lower points there. The skewed sections sf and fs have no Liberty,
 so signoff's logic check holds each vector for ``step_ns`` (1.5 us), above the slowest delay the probe
-finds there and above DLRTP_DICE's slowest write (830 ns at sf). The figures below are from the
+finds there and above DLRTP_DICE's slowest write (839 ns at sf). The figures below are from the
 characteriser's probe (``python -m unflipped_rows.characterise.run``) on 2026-12-20, on the three-site
 INV_1, with the 50 fF top load.
 
@@ -373,10 +373,10 @@ Function
 The function bench (``benches/dice_function.sp``) runs eleven phases in one transient: resets with
 GATE low and with GATE high and D = 1, writes of 1 and 0, holds of 11 us with D opposite, and a release
 of RESET_B with GATE low and D = 1. Each write or reset gets 3 us, more than three times the slowest
-settling seen (a write of 1 at sf, 830 ns). At the end of every phase Q and X1 to X4 must lie within 10%
+settling seen (a write of 1 at sf, 839 ns). At the end of every phase Q and X1 to X4 must lie within 10%
 of their rails. The rows hold the failures to 0 and the least margin inside the band to 25 mV, at all
 five sections, and again in 30 mismatch samples at tt and at fs, the section with the least margin. The
-table is from ``signoff run signoff/library.toml --only spec`` on 2026-12-20, on the extracted netlist, whose
+table is from the spec group of the ``make check`` run of 2026-12-20, on the extracted netlist, whose
 parasitics make every write and reset about two to four times slower than on the schematic and move
 the margins by 0.03 mV at most.
 
@@ -392,33 +392,33 @@ the margins by 0.03 mV at most.
    * - tt
      - 0
      - 49.97
-     - 106
-     - 117
-     - 66.5
+     - 107
+     - 116
+     - 72.2
    * - ss
      - 0
      - 49.94
-     - 386
-     - 389
-     - 195
+     - 387
+     - 384
+     - 212
    * - ff
      - 0
      - 49.75
-     - 46.4
+     - 47.4
      - 53.9
-     - 34.6
+     - 35.9
    * - sf
      - 0
      - 49.87
-     - 830
-     - 790
-     - 306
+     - 839
+     - 782
+     - 335
    * - fs
      - 0
      - 43.30
-     - 234
-     - 226
-     - 134
+     - 233
+     - 204
+     - 139
 
 Under mismatch every one of the 30 samples passes at tt and at fs. The least margin over the samples is
 49.95 mV at tt and 38.73 mV at fs (sample 21).

@@ -70,9 +70,9 @@ an error when any case takes longer than a quarter of its window to recover.
 
 On the schematic the windows were 1, 4, 0.5, 8 and 4 us. On the extracted netlist the slowest case is a
 hit on X2's n drain 2 ns before the enables close on a write of 0. It does not flip the cell, but the
-node sits near the midpoint for a while: it recovers in 322 ns at tt, 2021 ns at ss and 4675 ns at sf
-(``make check`` run of 2026-12-20, which stopped on those three sections with the earlier windows). The
-windows above hold those recoveries with room to spare.
+node sits near the midpoint for a while: it recovers in 336 ns at tt, 2015 ns at ss and 4687 ns at sf
+(the ``make check`` run of 2026-12-20 that gave the table below). The windows above hold those
+recoveries with room to spare.
 
 At fs the bench also holds one storage node's internal write control (its group's GB, low) at its write
 level, with D opposite, for twice the longest recovery of any struck control node in hold. The control
@@ -86,7 +86,7 @@ spec rows hold the flips to 0 at all five sections and the held-write flips to 0
 Results
 -------
 
-The figures are from ``signoff run signoff/library.toml --only spec`` on 2026-12-20, on the extracted netlist of
+The figures are from the spec group of the ``make check`` run of 2026-12-20, on the extracted netlist of
 DLRTP_DICE (84 devices, with each finger its own device, 42 internal nodes and 480 cases a section).
 The schematic columns are from the bench run by hand with ``--netlist`` on the schematic, with the sf
 window still at 8 us.
@@ -109,65 +109,64 @@ window still at 8 us.
      - 208
      - 272
      - 0
-     - 49.92
-     - 49.94
-     - 200
-     - 103
-     - 31
-     - 140 / 143
-     - 7.5
-   * - ss
-     - 224
-     - 256
-     - 0
-     - 49.95
      - 49.96
-     - 842
+     - 49.94
+     - 336
+     - 103
+     - 30
+     - 127 / 126
+     - 8.2
+   * - ss
+     - 226
+     - 254
+     - 0
+     - 49.98
+     - 49.96
+     - 2015
      - 428
-     - 82
-     - 503 / 374
-     - 26.3
+     - 83
+     - 459 / 348
+     - 29.4
    * - ff
-     - 199
-     - 281
+     - 202
+     - 278
      - 0
      - 49.75
      - 49.75
-     - 99
+     - 107
      - 58
-     - 14
-     - 59.2 / 68.3
-     - 3.8
+     - 15
+     - 54.5 / 59.9
+     - 4.0
    * - sf
-     - 248
-     - 232
+     - 251
+     - 229
      - 0
      - 49.95
      - 49.93
-     - 2015
+     - 4687
      - 1035
-     - 191
-     - 1072 / 925
-     - 67.1
+     - 215
+     - 972 / 891
+     - 76.0
    * - fs
      - 200
      - 280
      - 0
      - 43.30
      - 43.30
-     - 534
+     - 524
      - 317
-     - 79
-     - 272 / 320
-     - 3.0
+     - 76
+     - 263 / 282
+     - 3.2
 
 No strike flips the cell at any section, and every strike node is struck in at least one scenario. The
 n hits on RST1 to RST4 are always skipped, because those nodes sit at ground while RESET_B is high.
 The least margins match the schematic's within 0.03 mV, while every recovery, write and closing delay
 is 1.7 to 5.5 times longer, because the extraction adds junction and wiring capacitance to every node.
-The slowest recovery is at sf (2015 ns, an eighth of its window). At ss the slowest case recovers in
-842 ns, which is within a quarter of the 4 us window, so that window stays. At fs the held write lasts
-157 ns, twice the 79 ns control recovery, and no node flips.
+The slowest recovery is at sf (4687 ns, a sixth of its window). At fs the held write lasts 152 ns,
+twice the 76 ns control recovery, and no node flips.
 
 The held write was also probed for longer, with ``--held`` at fs. On the extracted netlist the cell
 holds every forced node for 600 and 1200 ns, as the schematic did for 150 to 1200 ns. A forced GB opens

@@ -275,13 +275,13 @@ def test_recovery_against_a_quarter_of_the_window(dice, tmp_path, until, fails):
 
 
 def test_windows_hold_the_extracted_recoveries(dice):
-    # extracted DLRTP_DICE: a 1 written in 1072 ns at sf, the slowest case back in these times
-    recovery = {"tt": 322e-9, "ss": 2021e-9, "ff": 108e-9, "sf": 4675e-9, "fs": 524e-9}
+    # extracted DLRTP_DICE: a 1 written in 972 ns at sf, the slowest case back in these times
+    recovery = {"tt": 336e-9, "ss": 2015e-9, "ff": 107e-9, "sf": 4687e-9, "fs": 524e-9}
     for section, slowest in recovery.items():
         assert strike.WINDOW_SHARE * strike.WINDOW[section] > slowest, section
     corner = {"name": "sf_025C_0v50", "process": "sf", "vdd": SUPPLY}
     start, _, strike_time = strike.Deck(dice, corner, "header.spice", SCHEMATIC).times()
-    assert strike_time - strike.EDGE / 2 - 2 * 1072e-9 > start
+    assert strike_time - strike.EDGE / 2 - 2 * 972e-9 > start
 
 
 def test_case_with_neither_waveforms_nor_a_skip_line(dice, tmp_path):

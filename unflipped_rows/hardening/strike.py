@@ -35,8 +35,8 @@ STEPS = 50
 # Time after each strike before the cell is judged, per section. Each is at least four times the longest
 # recovery the bench measured there (see Hardening, section Strike bench), with room to spare, and the bench
 # fails if a case recovers later than a quarter of it. The slowest case is a hit on X2's n drain 2 ns before
-# the enables close on a write of 0, which the extracted cell takes 322 ns to recover from at tt, 2021 ns at
-# ss and 4675 ns at sf (108 ns at ff and 524 ns at fs for the slowest case there).
+# the enables close on a write of 0, which the extracted cell takes 336 ns to recover from at tt, 2015 ns at
+# ss and 4687 ns at sf (107 ns at ff and 524 ns at fs for the slowest case there).
 WINDOW = {"tt": 2e-6, "ss": 12e-6, "ff": 1e-6, "sf": 28e-6, "fs": 4e-6}
 WINDOW_SHARE = 0.25
 HELD_SECTION = "fs"
