@@ -2,8 +2,8 @@ Hardening
 =========
 
 This document covers what has been measured of the storage cells' resistance to charge from an ion.
-So far that is the strike bench of DLRTP_DICE on its extracted netlist, with single nodes and with pairs
-of storage nodes, and the island check of its layout. The critical-charge search, the
+So far that is the strike bench of DLRTP_DICE, with single nodes on its extracted netlist and with pairs
+of storage nodes on its schematic, and the island check of its layout. The critical-charge search, the
 channel strikes of DLRTP_TS3 and the ion-track screen are not built yet and stand in signoff/pending.
 
 Strike bench
@@ -168,12 +168,15 @@ is 1.7 to 5.5 times longer, because the extraction adds junction and wiring capa
 The slowest recovery is at sf (4687 ns, a sixth of its window). At fs the held write lasts 152 ns,
 twice the 76 ns control recovery, and no node flips.
 
-The held write was also probed for longer, with ``--held`` at fs. On the extracted netlist the cell
-holds every forced node for 600 and 1200 ns, as the schematic did for 150 to 1200 ns. A forced GB opens
+The held write was also probed for longer, with ``--held`` at fs. On the extracted netlist of an earlier
+route of the cell (before its met2 left the rails, and not run again since), the cell held every forced
+node for 600 and 1200 ns, as the schematic did for 150 to 1200 ns. A forced GB opens
 only the pfet half of its write gate and cuts only the nfet half of the feedback, so the forced write
 stays ratioed and the node is not pulled over. In the 98-device version, whose enables opened whole
 write gates, a node held 300 ns and flipped at 600 ns. One section's bench takes 70 to 85 s of one core
-on the schematic, and 120 s at sf on the extracted netlist, with its longer window.
+on the schematic. On the extracted netlist, with the longer windows, the whole spec group (five strike
+sections, the function rows and 60 mismatch samples) took 169 s on eight cores in the ``make check`` run
+of 2026-12-20.
 
 Pair strikes
 ------------
