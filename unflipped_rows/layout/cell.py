@@ -204,8 +204,8 @@ class Cell:
                 raise ValueError(f"{self.name}: the tie at x = {x:g} takes the implant of island {other_island.name}")
 
     def _cut_implant(self, layer, hole):
-        """Cut a hole from the template's implant band of layer: the band keeps its full width between the hole
-        and the implant edge, and the rest goes round the hole."""
+        """Cut a hole from the template's implant band of layer, leaving full-width bands above and below it and
+        a piece on each side."""
         hole = tuple(snap(v) for v in (min(hole[0], hole[2]), min(hole[1], hole[3]), max(hole[0], hole[2]),
                                         max(hole[1], hole[3])))
         for index, shape in enumerate(self.shapes):
@@ -213,16 +213,8 @@ class Cell:
             if shape.layer != layer or hole[0] < box[0] or hole[2] > box[2] or box[1] >= hole[3] or box[3] <= hole[1]:
                 continue
             del self.shapes[index]
-            low_side = hole[1] - box[1] < box[3] - hole[3]
-            pieces = []
-            if low_side:
-                pieces += [(box[0], hole[3], box[2], box[3]), (box[0], box[1], box[2], hole[1])]
-                rest = (box[1], hole[3])
-            else:
-                pieces += [(box[0], box[1], box[2], hole[1]), (box[0], hole[3], box[2], box[3])]
-                rest = (hole[1], box[3])
-            pieces += [(box[0], rest[0] if low_side else hole[1], hole[0], hole[3] if low_side else rest[1]),
-                       (hole[2], rest[0] if low_side else hole[1], box[2], hole[3] if low_side else rest[1])]
+            pieces = [(box[0], box[1], box[2], hole[1]), (box[0], hole[3], box[2], box[3]),
+                      (box[0], hole[1], hole[0], hole[3]), (hole[2], hole[1], box[2], hole[3])]
             for piece in pieces:
                 if piece[2] - piece[0] > 1e-9 and piece[3] - piece[1] > 1e-9:
                     self.rect(layer, *piece, net=shape.net)
