@@ -19,56 +19,56 @@ Both ended ``SIGNOFF PASS``.
      - 2 cores (s)
    * - setup
      - Python virtual environment from requirements.txt (the total less the phases)
-     - 21
-     - 28
+     - 27
+     - 20
    * - build
      - GDS, placement records, LEF and the template sheet of every cell, DLRTP_DICE's routing included
-     - 9
      - 11
+     - 9
    * - islands
      - the island check of DLRTP_DICE
      - 0
-     - 0
+     - 1
    * - extraction
      - ``signoff extract``
      - 2
-     - 3
+     - 2
    * - device trial
      - the DC rule and FO4 delays of the extracted INV_1 at five sections
-     - 10
-     - 38
+     - 11
+     - 29
    * - characterisation
      - slew probes at all five sections, INV_1 and DLRTP_DICE at tt, ss and ff, Liberty and Verilog timing views
-     - 441
-     - 788
+     - 421
+     - 811
    * - platform
      - the OpenROAD platform in build/platform
      - 0
-     - 1
+     - 0
    * - block
      - Yosys and OpenROAD on the block: 32 inverters and the DLRTP_DICE master and slave pair
-     - 89
-     - 84
+     - 94
+     - 86
    * - timing
      - OpenSTA at tt, ss and ff, the latch pair's setup and hold included
      - 0
      - 0
    * - tests
      - pytest, 527 tests, some running ngspice (the latch cross-checks among them), and the block and powered-netlist tests running Yosys and Icarus Verilog
-     - 149
-     - 183
+     - 168
+     - 164
    * - signoff run
-     - ``signoff run signoff/library.toml``, of which the spec group (DLRTP_DICE's strike bench at five sections, its function rows and 60 mismatch samples) took 158 s and 479 s and the three faults 32 s and 52 s
-     - 191
-     - 533
+     - ``signoff run signoff/library.toml``, of which the spec group (DLRTP_DICE's strike bench at five sections, its function rows and 60 mismatch samples) took 164 s and 494 s and the three faults 41 s and 39 s
+     - 206
+     - 535
    * - total
      -
-     - 912
-     - 1669
+     - 940
+     - 1657
 
 Characterising DLRTP_DICE sets the length of the characterisation phase. Each corner is one ngspice
 session of about 7 minutes of one core (150 table runs, 60 bisections of ten runs and ten leakage states),
-and the three corners run side by side, so on two cores the phase takes about 13 minutes. Characterising
+and the three corners run side by side, so on two cores the phase takes about 14 minutes. Characterising
 INV_1 takes under a minute a corner, most of it loading the models and running the probe that sets the
 corner's slew index. The probe runs at sf and fs too, where it gives the slowest delay that signoff's
 logic step must exceed. The schematic sweep of the device trial (``make trial-sweep``, 53 minutes on
