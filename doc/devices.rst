@@ -1,10 +1,11 @@
 Devices
 =======
 
-Every cell uses sky130_fd_pr__nfet_01v8_lvt at W 0.42 um, L 0.50 um and sky130_fd_pr__pfet_01v8_lvt at
+Logic cells use sky130_fd_pr__nfet_01v8_lvt at W 0.42 um, L 0.50 um and sky130_fd_pr__pfet_01v8_lvt at
 W 0.63 um, L 0.80 um, as sized for INV_1. These were chosen by a trial of inverters at 0.5 V and 25 C,
-first on schematic netlists and then on the extracted INV_1. Later cells use the same devices unless
-their own extraction shows otherwise.
+first on schematic netlists and then on the extracted INV_1. Later logic cells use the same devices unless
+their own extraction shows otherwise. Storage cells choose their devices by a rule of their own, which is
+described under "Storage cells" below.
 
 At 0.5 V the devices run near or below threshold, and the skewed sections move the n/p current ratio
 by two orders of magnitude. An inverter that is well balanced at tt can fail to switch at fs or sf, so
@@ -167,3 +168,123 @@ islands need 1.785 um above VGND and two rows of 0.63 um pfet islands need 2.045
 leaves 0.25 um. The n-well and the nsdm/psdm edge sit at y = 1.91 um, in the middle of it. INV_1 lays
 both channels along y, so the 0.80 um pfet gate costs height and the cell is three sites wide (see the
 cells document).
+
+Storage cells
+-------------
+
+A latch asks its devices for something the inverter trial does not test. In hold, a DLRTP_DICE storage
+node at 0 is held by one path of three series nfets (the storage device and its two cuts) against three or
+four off pfets, and at fs the off pfets are the stronger side. The inverter's rule weighs one on device
+against one off device, so it cannot see this fight. We therefore choose the devices of storage cells by
+what the latch itself must do.
+
+A candidate gives every nfet of the cell one size and every pfet another. It passes when the DLRTP_DICE
+function bench (write, hold with D opposite, and reset, with Q and X1 to X4 checked at the end of each of
+its eleven phases) finds no failure at tt, ss, ff, sf and fs, and none in 30 mismatch samples at each of
+tt and fs, all at 0.5 V and 25 C. Among the candidates that pass, we take the least area and then the
+least leakage.
+
+The figures in the table below are read as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - margin
+     - how far inside its band (within 10% of the supply of its rail) a node sits at a check, least over
+       the five nodes and eleven checks. A node at its rail gives 50 mV, the most the figure can show.
+   * - mismatch margin
+     - the least margin over 30 samples of the kit's tt_mm or fs_mm models. Sample k is drawn with seed k
+       (1 to 30) by ``setseed`` and ``reset``, so every candidate meets the same draws.
+   * - leakage
+     - the VPWR current at tt (VPB shares the source), averaged over four holds (Q = 1 and Q = 0, each with
+       D = 1 and D = 0). Each hold is an operating point at a gmin of 1e-18 S, with the state set by nodeset.
+   * - area
+     - the sum over every device finger of W x (L + 0.28 um)
+
+The area adds to each gate the length of one contact (0.17 um) and its spacing to the gate on each side
+(0.055 um). Every gate carries its share of contacted diffusion in a layout, so gate area alone would
+understate how much a short device saves.
+
+The bench checks its own evidence. A run that ngspice reports as failed, or whose output lacks a figure,
+stops the bench with an error. It also stops when two mismatch samples print the same figures, since that
+means the mismatch was not redrawn, and when a hold does not sit at its levels.
+
+Four candidates were run on the DLRTP_DICE schematic (36 devices, the output pfet in two fingers) with
+``make storage-devices`` on 2026-12-20. It took 4.3 minutes with three ngspice sessions at once. Margins
+are in mV, leakage in pA and area in um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nfet_01v8_lvt W/L
+     - pfet_01v8_lvt W/L
+     - verdict
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - mismatch tt
+     - mismatch fs
+     - leakage
+     - area
+   * - 0.42/0.35
+     - 0.42/0.80
+     - passes
+     - 50.0
+     - 50.0
+     - 49.9
+     - 49.9
+     - 45.2
+     - 50.0
+     - 39.1
+     - 30.1
+     - 13.19
+   * - 0.42/0.35
+     - 0.63/0.80
+     - passes
+     - 50.0
+     - 50.0
+     - 49.8
+     - 50.0
+     - 42.0
+     - 50.0
+     - 31.8
+     - 69.2
+     - 17.27
+   * - 0.42/0.50
+     - 0.42/0.80
+     - passes
+     - 50.0
+     - 50.0
+     - 49.9
+     - 49.9
+     - 46.9
+     - 50.0
+     - 44.1
+     - 30.2
+     - 14.39
+   * - 0.42/0.50
+     - 0.63/0.80
+     - passes
+     - 50.0
+     - 50.0
+     - 49.8
+     - 49.9
+     - 45.0
+     - 50.0
+     - 40.8
+     - 69.2
+     - 18.47
+
+Every candidate passes, so area alone decides. Storage cells use nfet_01v8_lvt 0.42/0.35 and
+pfet_01v8_lvt 0.42/0.80, which is the pair that the DLRTP_DICE schematic is drawn with. The least
+margin of every candidate is at fs, and under mismatch it falls furthest with the 0.63 um pfets. The off
+pfets carry the leakage, so the 0.63 um pfets leak 2.3 times as much, while the nfet length changes it by
+0.3% at most. Leakage would have decided only between candidates of equal area, and there were none.
+
+These are schematic figures. The sign-off configuration runs the same bench on DLRTP_DICE itself, at five
+sections and in 30 samples at tt and fs, and asks for a least margin of 25 mV as well as no failure.
+Every candidate here clears that margin too.

@@ -102,6 +102,38 @@ def test_unknown_device_model():
         rules_with(swap)
 
 
+@pytest.mark.parametrize("width, fails", [(0.415, True), (0.42, False)])
+def test_storage_pfet_just_under_the_pfet_width(width, fails):
+    def narrow(data):
+        data["device"]["storage_pfet"]["width"] = width
+    if fails:
+        with pytest.raises(rule_table.RuleError, match="storage_pfet.*width.*under 0.42"):
+            rules_with(narrow)
+    else:
+        assert rules_with(narrow).devices["storage_pfet"]["width"] == width
+
+
+def test_storage_nfet_takes_no_pfet_model():
+    def swap(data):
+        data["device"]["storage_nfet"]["model"] = "sky130_fd_pr__pfet_01v8_lvt"
+    with pytest.raises(rule_table.RuleError, match="storage_nfet.*model"):
+        rules_with(swap)
+
+
+def test_missing_storage_device():
+    def drop(data):
+        del data["device"]["storage_nfet"]
+    with pytest.raises(rule_table.RuleError, match="'storage_nfet' is missing"):
+        rules_with(drop)
+
+
+def test_unknown_device_kind():
+    def add(data):
+        data["device"]["clock_nfet"] = dict(data["device"]["nfet"])
+    with pytest.raises(rule_table.RuleError, match="unknown devices.*clock_nfet"):
+        rules_with(add)
+
+
 def test_missing_file(tmp_path):
     with pytest.raises(rule_table.RuleError, match="rules.toml"):
         rule_table.load(tmp_path / "rules.toml")

@@ -42,6 +42,8 @@ DEVICE_MODELS = {
     "nfet": ("sky130_fd_pr__nfet_01v8_lvt",),
     "pfet": ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"),
 }
+# storage cells choose their devices by their own rule, within the limits of the plain kind
+DEVICE_KINDS = {"nfet": "nfet", "pfet": "pfet", "storage_nfet": "nfet", "storage_pfet": "pfet"}
 
 
 class RuleError(ValueError):
@@ -165,21 +167,25 @@ class Rules:
     def _read_devices(self, table):
         if not isinstance(table, dict):
             raise RuleError(f"{self.source}: missing [device] entries")
+        unknown = sorted(set(table) - set(DEVICE_KINDS))
+        if unknown:
+            raise RuleError(f"{self.source}: unknown devices {unknown}")
         devices = {}
-        for kind, models in DEVICE_MODELS.items():
+        for kind, base in DEVICE_KINDS.items():
             entry = table.get(kind)
             if not isinstance(entry, dict):
                 raise RuleError(f"{self.source}: device {kind!r} is missing")
+            models = DEVICE_MODELS[base]
             model = entry.get("model")
             if model not in models:
                 raise RuleError(f"{self.source}: device {kind!r} model {model!r} is not one of {models}")
             length = _number(f"device.{kind}.length", entry.get("length"))
             width = _number(f"device.{kind}.width", entry.get("width"))
-            least_length = self[f"{kind}_lvt.length" if model.endswith("pfet_01v8_lvt") else f"{kind}.length"]
+            least_length = self[f"{base}_lvt.length" if model.endswith("pfet_01v8_lvt") else f"{base}.length"]
             if length < least_length - 1e-9:
                 raise RuleError(f"{self.source}: device {kind!r} length {length} is under {least_length}")
-            if width < self[f"{kind}.width"] - 1e-9:
-                raise RuleError(f"{self.source}: device {kind!r} width {width} is under {self[f'{kind}.width']}")
+            if width < self[f"{base}.width"] - 1e-9:
+                raise RuleError(f"{self.source}: device {kind!r} width {width} is under {self[f'{base}.width']}")
             devices[kind] = {"model": model, "length": length, "width": width}
         return devices
 
