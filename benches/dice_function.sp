@@ -1,5 +1,5 @@
 * DLRTP_DICE write, hold and reset
-xdut d gate reset_b vgnd vpwr q DLRTP_DICE
+xdut d gate reset_b vgnd vgnd vpwr vpwr q DLRTP_DICE
 vpwr vpwr 0 dc {vdd}
 vgnd vgnd 0 0
 cq q 0 2f
@@ -17,7 +17,7 @@ cq q 0 2f
 * 10  GATE low, then release, D = 1    Q = 0
 * 11  write 1                          Q = 1
 * At 0.5 V a gate delay reaches hundreds of ns at ss and sf, and the slowest settling time printed
-* below is 839 ns (write_1_ns at sf on the extracted netlist). Every write and reset is therefore given
+* below is 1184 ns (write_0_ns at sf on the extracted netlist). Every write and reset is therefore given
 * 3 us, and D changes 0.5 us after GATE falls, well after the enables have closed. Each hold keeps D
 * opposite for 11 us.
 .param edge = 10n

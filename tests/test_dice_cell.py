@@ -34,7 +34,8 @@ def test_storage_levels_are_two_complementary_pairs(dice):
     assert levels == {"X1": 1, "X2": 0, "X3": 1, "X4": 0}
 
 
-@pytest.mark.parametrize("node, kinds", [("X1", {"n", "p"}), ("SPA1", {"p"}), ("SNB3", {"n"}), ("TN2", {"n"})])
+@pytest.mark.parametrize("node, kinds", [("X1", {"n", "p"}), ("SP2", {"p"}), ("SNB4", {"n"}), ("TN2", {"n"}),
+                                         ("EB4", {"n", "p"})])
 def test_diffusion_kinds_of_nodes(node, kinds):
     assert cell_model.schematic_nets(SCHEMATIC, "DLRTP_DICE")[node] == kinds
 
@@ -50,23 +51,48 @@ def copy_cell(tmp_path, edit):
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace('clear = "!RESET_B"\n', ""), r"\[latch\] must give exactly"),
     (lambda text: text.replace('data_in = "D"', 'data_in = "E"'), r"latch data_in = E names \['E'\]"),
-    (lambda text: text.replace('"XRS4",\n]', '"XRS4", "XRP1",\n]'), "XRP1 is in groups G1 and G4"),
+    (lambda text: text.replace('"XRS4",\n]', '"XRS4", "XSP1",\n]'), "XSP1 is in groups G1 and G4"),
     (lambda text: text.replace('X4 = "storage"', 'X4 = "data"'), r"storage nodes \['X4'\]"),
-    (lambda text: text.replace('RST2 = "enable"', 'RST2 = "clock"'), "RST2 has role 'clock'"),
+    (lambda text: text.replace('EN2 = "enable"', 'EN2 = "clock"'), "EN2 has role 'clock'"),
     (lambda text: text.replace("X2 = 0\n", "X2 = 2\n"), "level of 0 or 1"),
     (lambda text: text.replace("[strike.nodes]", "[strike.others]"), "must give storage, enables, nodes and pairs"),
     (lambda text: text.replace('q0 = [["X2", "X4"]', 'q0 = [["X2", "X9"]'), r"q0 holds \['X2', 'X9'\]"),
     (lambda text: text.replace('q1 = [["X1", "X3"], ["X1", "X4"]', 'q1 = [["X1", "X3"], ["X3", "X1"]'),
      r"q1 lists \['X3', 'X1'\] twice"),
     (lambda text: text.replace("q0 = ", "q2 = "), "must give q1 and q0"),
-    (lambda text: text.replace("[strike.enables.X4]\nGB4 = 0\n", ""), "enables of every storage node"),
-    (lambda text: text.replace("GB2 = 0\n\n", "GB2 = 2\n\n"), "strike.enables.X2 must give"),
-    (lambda text: text.replace("GB3 = 0\n\n", "GB3 = 0\nDD3 = 1\n\n"), r"enables \['DD3'\] of X3"),
+    (lambda text: text.replace("[strike.enables.X2]\nEB2 = 0\n\n[strike.enables.X4]\nEB4 = 0\n", "[strike.enables]\n"),
+     "enables of the written storage nodes and no other"),
+    (lambda text: text.replace("[strike.enables.X4]", "[strike.enables.SP2]"),
+     "enables of the written storage nodes and no other"),
+    (lambda text: text.replace("[strike.enables.X4]", "[strike.enables.X9]"),
+     "enables of the written storage nodes and no other"),
+    (lambda text: text.replace("EB2 = 0\n\n", "EB2 = 2\n\n"), "strike.enables.X2 must give"),
+    (lambda text: text.replace("EB4 = 0\n\n", "EB4 = 0\nDD4 = 1\n\n"), r"enables \['DD4'\] of X4"),
 ])
 def test_garbled_cell_description_fails(tmp_path, edit, message):
     root = copy_cell(tmp_path, edit)
     with pytest.raises(cell_model.CellError, match=message):
         cell_model.load("DLRTP_DICE", root=root)
+
+
+@pytest.mark.parametrize("written", [["X2"], ["X4"], ["X2", "X4"]])
+def test_enables_of_a_subset_of_storage_nodes(tmp_path, written):
+    def edit(text):
+        start = text.index("[strike.enables.X2]")
+        end = text.index("\n# Storage node pairs")
+        tables = "".join(f"[strike.enables.{node}]\nEB{node[1]} = 0\n\n" for node in written)
+        return text[:start] + tables + text[end:]
+    enables = cell_model.load("DLRTP_DICE", root=copy_cell(tmp_path, edit)).strike.enables
+    assert sorted(enables) == written
+
+
+def test_logic_cell_without_well_ports_fails(tmp_path):
+    folder = tmp_path / "cells" / "DLRTP_DICE"
+    shutil.copytree(FOLDER, folder)
+    schematic = folder / "DLRTP_DICE.spice"
+    schematic.write_text(schematic.read_text().replace("VGND VNB VPB VPWR Q", "VGND VPB VPWR Q"))
+    with pytest.raises(cell_model.CellError, match="has no VNB port, and no cell ties its own wells"):
+        cell_model.load("DLRTP_DICE", root=tmp_path)
 
 
 def test_unknown_device_line_fails(tmp_path):

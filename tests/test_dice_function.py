@@ -9,9 +9,9 @@ from helpers import ROOT
 BENCH = ROOT / "benches" / "dice_function.sp"
 SCHEMATIC = ROOT / "cells" / "DLRTP_DICE" / "DLRTP_DICE.spice"
 
-# G1's reset device never turns on, so a reset leaves X1 floating at its old level.
+# G2's reset pfet never turns on, so a reset leaves X2 floating at its old level.
 RESET_IGNORED = [
-    ("XRS1 X1 RST1 VGND", "XRS1 X1 VGND VGND"),
+    ("XRS2 X2 RESET_B VPWR", "XRS2 X2 VPWR VPWR"),
 ]
 
 

@@ -230,7 +230,7 @@ def test_clear_arc_without_its_fall_table_fails(model):
 def test_latch_timing_view_has_paths_and_checks(model):
     text = liberty.library_text(CORNER["name"], [model], {model.name: latch_result(model)}, {model.name: 202.69})
     functional = (ROOT / "cells" / "DLRTP_DICE" / "DLRTP_DICE.v").read_text()
-    view = verilog.timing_view(functional, "DLRTP_DICE", parse(text), "DLRTP_DICE.v", ("VPWR", "VGND"))
+    view = verilog.timing_view(functional, "DLRTP_DICE", parse(text), "DLRTP_DICE.v")
     for line in ("(D => Q) = (1.000, 1.000);", "(posedge GATE => (Q +: D))", "(RESET_B => Q) = (1.000, 1.000);",
                  "$setuphold(negedge GATE, D, 3.000, 3.000);", "$recrem(posedge RESET_B, negedge GATE, 3.000, 3.000);",
                  "$width(posedge GATE, 5.000);", "$width(negedge RESET_B, 6.000);"):

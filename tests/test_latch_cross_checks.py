@@ -35,8 +35,10 @@ MODELS = "continuous/models_fet.spice"
 SCALE = 1e-6
 
 # The estimate leaves out short-circuit current, which only adds to the simulation, and takes gate
-# capacitance at full W L Cox and junctions at zero bias, both high for devices barely on at 0.5 V.
-ENERGY_LIMITS = (0.6, 1.6)
+# capacitance at full W L Cox and junctions at zero bias, both high for devices barely on at 0.5 V. The
+# band is narrower than a factor of two each side of the 36-device cell's ratio (0.8), so a doubled or
+# halved energy falls outside it.
+ENERGY_LIMITS = (0.6, 1.45)
 
 
 class CrossCheckError(ValueError):
@@ -244,17 +246,17 @@ def device_capacitors(devices, kit):
 
 def d_rise_swing(model):
     """Each net's move in supplies (1 up, -1 down) as D rises while GATE and RESET_B are high and Q goes
-    from 0 to 1, and each net's level afterwards. The open write gate of each group drives its storage node
-    X from DD through TN and TP, G1 and G3 make DD from DN, the inverted D, and GB and RST are GATE and
-    RESET_B inverted. Storage stacks are left out, because they are cut off while GATE is high."""
+    from 0 to 1, and each net's level afterwards. The open write gate of each written group drives its storage
+    node X from DD, the inverted D, through TN and its pfet, and the plain nodes follow through the interlock.
+    The enables sit low while the cell writes. Storage stacks are left out, because they are cut off while
+    GATE is high."""
     roles = {node.lower(): role for node, role in model.strike.nodes.items()}
     swing = {"d": 1, "q": 1}
     for node, high in model.strike.storage.items():
         group, move = node[1:], 1 if high else -1
-        for net in (f"x{group}", f"dd{group}", f"tn{group}", f"tp{group}"):
-            swing[net] = move
-        if f"dn{group}" in roles:
-            swing[f"dn{group}"] = -move
+        swing[f"x{group}"] = move
+        if node in model.strike.enables:
+            swing[f"dd{group}"] = swing[f"tn{group}"] = move
     unplaced = sorted(node for node, role in roles.items() if role in ("storage", "data") and node not in swing)
     if unplaced:
         raise CrossCheckError(f"nodes {unplaced} have no move")
@@ -419,7 +421,7 @@ def test_setup_comparison_of_a_missing_value_fails(characterised, swept, toleran
 
 # energy comparison
 
-@pytest.mark.parametrize("ratio, agrees", [(0.5999, False), (0.6001, True), (1.5999, True), (1.6001, False)])
+@pytest.mark.parametrize("ratio, agrees", [(0.5999, False), (0.6001, True), (1.4499, True), (1.4501, False)])
 def test_energy_just_inside_and_just_past_the_limits(ratio, agrees):
     assert energy_agrees(ratio * 10e-15, 10e-15) is agrees
 
@@ -434,11 +436,11 @@ def test_energy_comparison_of_a_missing_value_fails(characterised, estimate_valu
 # C V2 by hand
 
 def test_rising_net_charges_its_capacitor_to_ground():
-    assert supply_energy([("a", "vgnd", 2e-15)], {"a": 1}, {"vpwr", "a"}, 0.5) == pytest.approx(0.5e-15)
+    assert supply_energy([("a", "vgnd", 2e-15)], {"a": 1}, {"vpwr", "a"}, 0.5) == pytest.approx(0.5e-15, abs=0)
 
 
 def test_falling_net_charges_its_capacitor_to_vpwr():
-    assert supply_energy([("vpwr", "a", 2e-15)], {"a": -1}, {"vpwr"}, 0.5) == pytest.approx(0.5e-15)
+    assert supply_energy([("vpwr", "a", 2e-15)], {"a": -1}, {"vpwr"}, 0.5) == pytest.approx(0.5e-15, abs=0)
 
 
 @pytest.mark.parametrize("capacitor, swing", [(("vpwr", "a", 2e-15), {"a": 1}), (("a", "b", 2e-15), {"a": 1, "b": 1}),
@@ -463,8 +465,8 @@ def test_broken_capacitor_or_move_fails():
 
 def test_d_rise_moves_the_write_path_and_storage(dice):
     swing, after = d_rise_swing(dice)
-    assert swing["x1"] == swing["dd1"] == swing["tp3"] == 1 and swing["x2"] == swing["dn1"] == swing["tn4"] == -1
-    assert "spa1" not in swing and after["gb1"] == after["rst4"] == 0
+    assert swing["x1"] == swing["x3"] == 1 and swing["x2"] == swing["dd2"] == swing["tn4"] == -1
+    assert "sp2" not in swing and after["eb2"] == after["en4"] == 0
 
 
 def test_d_rise_with_an_unplaced_data_node_fails(dice):
@@ -476,11 +478,11 @@ def test_d_rise_with_an_unplaced_data_node_fails(dice):
 
 def test_storage_stack_ties_to_vpwr_only_through_an_open_pfet(dice):
     _, devices = read_extraction((ROOT / "cells" / "DLRTP_DICE" / "DLRTP_DICE.spice").read_text().replace(
-        "w=0.63 l=0.8", "w=0.63 l=0.8 ad=0 as=0 pd=0 ps=0").replace("w=0.42 l=0.5", "w=0.42 l=0.5 ad=0 as=0 pd=0 ps=0"))
+        "w=0.42 l=0.8", "w=0.42 l=0.8 ad=0 as=0 pd=0 ps=0").replace("w=0.42 l=0.35", "w=0.42 l=0.35 ad=0 as=0 pd=0 ps=0"))
     _, after = d_rise_swing(dice)
     tied = tied_to_supply(devices, after)
-    assert {"x1", "dd1", "tp1", "q", "spa1", "spb1", "spa3"} <= tied
-    assert not {"x2", "spa2", "spb4", "sna1", "d", "gate"} & tied
+    assert {"x1", "x3", "q"} <= tied
+    assert not {"x2", "x4", "sp2", "sp4", "eb2", "dd2", "sna4", "d", "gate"} & tied
 
 
 # extraction and kit
@@ -501,9 +503,9 @@ def test_gate_and_junction_by_hand():
               "w": 1.0, "l": 0.5, "ad": 0.2, "as": 0.0, "pd": 1.4, "ps": 1.0, "m": 2.0}
     gate, drain, source = device_capacitors([device], {"nfet_test": bins})
     # 3.9 e0 / 4 nm over 0.5 um2, and 1e-3 F/m2 by 0.2 um2 + 1e-10 F/m by 0.4 um + 2e-10 F/m by 1 um
-    assert gate == ("g", "vgnd", pytest.approx(2 * 3.9 * 8.854e-12 / 4e-9 * 0.5e-12))
-    assert drain == ("a", "vgnd", pytest.approx(2 * (1e-3 * 0.2e-12 + 1e-10 * 0.4e-6 + 2e-10 * 1e-6)))
-    assert source[2] == pytest.approx(2 * 2e-10 * 1e-6)
+    assert gate == ("g", "vgnd", pytest.approx(2 * 3.9 * 8.854e-12 / 4e-9 * 0.5e-12, abs=0))
+    assert drain == ("a", "vgnd", pytest.approx(2 * (1e-3 * 0.2e-12 + 1e-10 * 0.4e-6 + 2e-10 * 1e-6), abs=0))
+    assert source[2] == pytest.approx(2 * 2e-10 * 1e-6, abs=0)
 
 
 def test_model_bins_that_disagree_on_oxide_fail():

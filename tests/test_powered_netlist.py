@@ -35,29 +35,23 @@ def write_case(tmp_path, name, edit):
 
 @pytest.mark.parametrize("name", build.cell_names())
 def test_cell_views_have_supply_ports_only_when_powered(name):
-    supplies = verilog.cell_supplies(name)
     view = OWN_MODELS.get(name, ROOT / "views" / "verilog" / f"{name}.v")
     for path in (ROOT / "cells" / name / f"{name}.v", view):
         text = path.read_text()
-        verilog.check_supplies(text, name, path.name, supplies)
+        verilog.check_supplies(text, name, path.name)
         powered = verilog.header_ports(verilog.preprocess(text, {verilog.POWER_MACRO}, path.name), name, path.name)
         plain = verilog.header_ports(verilog.preprocess(text, set(), path.name), name, path.name)
         declared = {port: direction for port, direction in powered.items() if port in verilog.SUPPLIES}
-        assert declared == dict.fromkeys(supplies, "inout")
+        assert declared == dict.fromkeys(verilog.SUPPLIES, "inout")
         assert not set(verilog.SUPPLIES) & set(plain)
 
 
-def test_only_a_cell_that_ties_its_own_wells_has_the_rails_alone():
-    assert verilog.cell_supplies("DLRTP_DICE") == ("VPWR", "VGND")
-    assert verilog.cell_supplies("INV_1") == verilog.cell_supplies("TAP") == verilog.SUPPLIES
-
-
-def test_model_with_well_ports_on_a_cell_that_ties_its_own_wells_fails():
+def test_model_without_well_ports_fails():
     text = (ROOT / "cells" / "DLRTP_DICE" / "DLRTP_DICE.v").read_text()
-    text = text.replace("    inout  VGND,\n", "    inout  VGND,\n    inout  VPB,\n")
-    assert "inout  VPB" in text
-    with pytest.raises(ViewError, match="DLRTP_DICE ties its own wells and has no VPB, but its model declares them"):
-        verilog.check_supplies(text, "DLRTP_DICE", "DLRTP_DICE.v", ("VPWR", "VGND"))
+    text = text.replace("    inout  VNB,\n", "")
+    assert "inout  VNB" not in text
+    with pytest.raises(ViewError, match="DLRTP_DICE lacks the inout supply ports VNB"):
+        verilog.check_supplies(text, "DLRTP_DICE", "DLRTP_DICE.v")
 
 
 def test_model_without_supply_ports_fails():

@@ -4,6 +4,8 @@ module DLRTP_DICE (
 `ifdef USE_POWER_PINS
     inout  VPWR,
     inout  VGND,
+    inout  VPB,
+    inout  VNB,
 `endif
     input  D,
     input  GATE,

@@ -60,11 +60,6 @@ class CellModel:
     def supplies(self):
         return [port for port in self.ports if port in SUPPLIES]
 
-    @property
-    def ties_own_wells(self):
-        """A logic cell with no VPB or VNB port ties its wells inside (DLRTP_DICE)."""
-        return not self.physical and not {"VPB", "VNB"} & set(self.ports)
-
 
 def load(name, root=ROOT):
     folder = pathlib.Path(root) / "cells" / name
@@ -90,6 +85,10 @@ def load(name, root=ROOT):
         return CellModel(name, ports, [], {}, [], True)
     if not pins:
         raise CellError(f"{path}: no pins")
+    # TAP ties the wells, so every logic cell brings them out as ports
+    wells = [port for port in ("VPB", "VNB") if port not in ports]
+    if wells:
+        raise CellError(f"{path}: logic cell {name} has no {' or '.join(wells)} port, and no cell ties its own wells")
     inputs, outputs = [], {}
     for pin, entry in pins.items():
         if pin not in ports:
@@ -186,8 +185,8 @@ def _strike(path, table):
     missing = [node for node in storage if nodes.get(node) != "storage"]
     if missing:
         raise CellError(f"{path}: storage nodes {missing} are not listed as storage in strike.nodes")
-    if not isinstance(enables, dict) or set(enables) != set(storage):
-        raise CellError(f"{path}: strike.enables must give the enables of every storage node and no other")
+    if not isinstance(enables, dict) or not enables or not set(enables) <= set(storage):
+        raise CellError(f"{path}: strike.enables must give the enables of the written storage nodes and no other")
     for node, levels in enables.items():
         if (not isinstance(levels, dict) or not levels
                 or not all(level in (0, 1) and not isinstance(level, bool) for level in levels.values())):

@@ -2,7 +2,7 @@
 .lib "{library}" tt
 .temp 25
 .include "{netlist}"
-xlatch d gate reset_b 0 vpwr q DLRTP_DICE
+xlatch d gate reset_b 0 0 vpwr vpwr q DLRTP_DICE
 vpwr vpwr 0 {supply}
 vreset reset_b 0 {supply}
 vgate gate 0 pwl(0 {supply} {shut_begin} {supply} {shut_end} 0 {open_begin} 0 {open_end} {supply} {close_begin} {supply} {close_end} 0)
