@@ -66,6 +66,22 @@ def test_supply_pins_are_their_met1_rails(rules, name):
     assert f"RECT 0 -0.085 {cell.width:g} 0.085 ;" in obstruction
 
 
+def test_supply_met2_goes_under_obstruction(rules):
+    cell = build.load_layout("INV_1").build(rules)
+    cell.rect("met2", 0.2, 2.0, 0.34, 3.0, "VPWR")
+    text = lef.cell_lef(cell, ROOT / "cells" / "INV_1" / "INV_1.spice")
+    assert "LAYER met2" not in _pin_body(text, "VPWR")
+    obstruction = text[text.index("  OBS"):]
+    assert "LAYER met2 ;" in obstruction and "RECT 0.2 2 0.34 3 ;" in obstruction
+
+
+def test_clock_pin_keeps_its_li1(rules):
+    cell = build.load_layout("DLRTP_DICE").build(rules)
+    text = lef.cell_lef(cell, ROOT / "cells" / "DLRTP_DICE" / "DLRTP_DICE.spice")
+    body = _pin_body(text, "GATE")
+    assert "USE CLOCK ;" in body and "LAYER li1 ;" in body and "ANTENNAGATEAREA" in body
+
+
 def test_no_rectangle_inside_another(rules):
     cell = build.load_layout("INV_1").build(rules)
     pins, obstructions = lef.pins_and_obstructions(cell, lef.subckt_ports(ROOT / "cells" / "INV_1" / "INV_1.spice", "INV_1"))

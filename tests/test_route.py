@@ -117,13 +117,33 @@ def test_shape_without_a_net(rules):
         router.route()
 
 
+SHORT_TRACKS = [0.45, 0.79, 2.15, 2.83, 3.17]
+
+
 def test_too_few_rounds_fail(rules):
-    # five tracks leave the pair short of room, so conflicts remain
+    # five tracks leave the pair short of room, so one round and its repair leave conflicts
     cell, router = inverter_pair(rules)
-    router.tracks = [0.45, 0.79, 2.15, 2.83, 3.17]
-    router.rounds = 3
-    with pytest.raises(route.RouteError, match="still conflict after 3 rounds"):
+    router.tracks = SHORT_TRACKS
+    router.rounds = 1
+    with pytest.raises(route.RouteError, match="still conflict after 1 rounds and repair"):
         router.route()
+
+
+def test_repair_clears_what_the_rounds_leave(rules):
+    cell, router = inverter_pair(rules)
+    router.tracks = SHORT_TRACKS
+    router.rounds = 3
+    left = []
+    repair = router._repair
+
+    def watched(routes, terminals, bad):
+        left.append(len(bad))
+        return repair(routes, terminals, bad)
+
+    router._repair = watched
+    router.route()
+    assert left and left[0] > 0
+    assert spacing_faults(cell, rules) == []
 
 
 @pytest.mark.parametrize("distance, bridged", [(0.135, True), (0.14, False)])

@@ -228,11 +228,12 @@ class Cell:
         r = self.rules
         return snap(r.rail_li_width / 2 + r["li.spacing"] + r["li.enclosure.licon.end"] - r["licon.enclosure.diff.end"])
 
-    def island(self, name, kind, x0, y0, width, items, channel="x"):
+    def island(self, name, kind, x0, y0, width, items, channel="x", device=None):
         """A strip of diffusion from (x0, y0), width across, holding contact rows and gates in the order given.
 
         channel is the direction of the channel length: along x the strip runs right with its gates drawn
-        upright, along y it runs up with its gates lying across it."""
+        upright, along y it runs up with its gates lying across it. device names the rule table's device
+        entry, by default the plain nfet or pfet of the kind."""
         r = self.rules
         if kind not in ("n", "p"):
             raise ValueError(f"{self.name}: island {name} has kind {kind!r}")
@@ -274,7 +275,7 @@ class Cell:
         pieces.append((piece_net or f"{name}.{len(pieces)}", piece_start, end))
         box = self.rect("diff", *_oriented(channel, start, side, end, side + width))
         self._check_island(name, kind, box, gates)
-        model = r.devices["nfet" if kind == "n" else "pfet"]["model"]
+        model = r.devices[device or ("nfet" if kind == "n" else "pfet")]["model"]
         for (gate_name, finger), (gate, low, high) in gates.items():
             rectangle = tuple(snap(v) for v in _oriented(channel, low, side, high, side + width))
             self.devices.append(Device(gate_name, model, name, rectangle, snap(width), gate.length, gate.net, channel,
@@ -350,8 +351,9 @@ class Cell:
             return self.rect("poly", x0, near, x1, far, device.gate_net)
         return self.rect("poly", near, y0, far, y1, device.gate_net)
 
-    def poly_contact(self, net, x, y):
-        """A poly contact centred on (x, y), with its poly pad, npc and li pad."""
+    def poly_contact(self, net, x, y, upright=False):
+        """A poly contact centred on (x, y), with its poly pad, npc and li pad. The pad's long enclosure runs
+        along x, or along y when upright."""
         r = self.rules
         half = r["licon.size"] / 2
         for island in self.islands.values():
@@ -362,11 +364,35 @@ class Cell:
                 raise ValueError(f"{self.name}: poly contact at ({x:g}, {y:g}) lies within {least} of island {island.name}")
         self.rect("licon1", x - half, y - half, x + half, y + half, net)
         side, end = r["licon.enclosure.poly"], r["licon.enclosure.poly.end"]
+        if upright:
+            side, end = end, side
         self.rect("poly", x - half - end, y - half - side, x + half + end, y + half + side, net)
         npc = r["npc.enclosure.licon"]
         self.rect("npc", x - half - npc, y - half - npc, x + half + npc, y + half + npc)
         li_end = r["li.enclosure.licon.end"]
         return self.rect("li1", x - half, y - half - li_end, x + half, y + half + li_end, net)
+
+    def close_gaps(self, layer, rule):
+        """Fill every gap narrower than rule between two shapes of layer that face each other, as a row of
+        contacts' npc must become one band."""
+        least = self.rules[rule]
+        boxes = [shape.box for shape in self.shapes if shape.layer == layer]
+        fillers = []
+        for index, a in enumerate(boxes):
+            for b in boxes[index + 1:]:
+                low, high = max(a[1], b[1]), min(a[3], b[3])
+                if high - low > 1e-9:
+                    left, right = (a, b) if a[2] <= b[0] else (b, a)
+                    if 1e-9 < right[0] - left[2] < least - 1e-9:
+                        fillers.append((left[2], low, right[0], high))
+                low, high = max(a[0], b[0]), min(a[2], b[2])
+                if high - low > 1e-9:
+                    below, above = (a, b) if a[3] <= b[1] else (b, a)
+                    if 1e-9 < above[1] - below[3] < least - 1e-9:
+                        fillers.append((low, below[3], high, above[1]))
+        for box in fillers:
+            self.rect(layer, *box)
+        return len(fillers)
 
     def wire(self, net, x0, y0, x1, y1, layer="li1"):
         return self.rect(layer, x0, y0, x1, y1, net)

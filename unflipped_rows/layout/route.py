@@ -18,6 +18,8 @@ BUCKET = 1.0
 # base price of a step per um of its length, and of a cut
 PRICE = {"li1": 2.0, "li1_along": 4.0, "met1": 1.0, "met2": 0.8, "met1_across": 3.0, "met2_across": 2.0, "mcon": 0.4, "via": 0.6}
 PRESENT_GROWTH = 1.6
+# the net of a kept-out area, which no terminal can have
+KEPT_OUT = "<kept out>"
 HISTORY_STEP = 0.5
 
 
@@ -66,9 +68,18 @@ def _merge(boxes):
 
 
 class Router:
-    def __init__(self, cell, tracks, rounds=60, gap_column=0.6):
+    def __init__(self, cell, tracks, rounds=60, gap_column=0.6, metals=("met1", "met2"), history_step=HISTORY_STEP,
+                 prices=None):
         r = cell.rules
+        if not metals or metals[0] != "met1" or not set(metals) <= {"met1", "met2"}:
+            raise RouteError(f"{cell.name}: routing metals {metals!r} are not met1 or met1 and met2")
+        unknown = sorted(set(prices or {}) - set(PRICE))
+        if unknown:
+            raise RouteError(f"{cell.name}: no price named {unknown}")
         self.cell = cell
+        self.metals = tuple(metals)
+        self.price = PRICE | dict(prices or {})
+        self.history_step = history_step
         self.tracks = [snap(y) for y in tracks]
         self.rounds = rounds
         self.gap_column = gap_column
@@ -83,41 +94,98 @@ class Router:
                     max(self.via_half + r["met1.enclosure.via"], self.via_half + r["met2.enclosure.via"]))
         self.wire_half = {"met1": r["met1.width"] / 2, "met2": r["met2.width"] / 2}
         self.terminals = []
+        self.kept_out = []
+        self.columns = []
 
-    def add(self, net, x, low, high):
-        """A terminal: an li1 column of net at x from low to high, already drawn."""
-        self.terminals.append((net, snap(x), snap(low), snap(high)))
+    def add(self, net, x, low, high, group=None):
+        """A terminal: an li1 column of net at x from low to high, already drawn.
 
-    def add_islands(self, islands):
+        A group routes as a net of its own, so that one net can be joined in separate trees."""
+        self.terminals.append((group or net, net, [(snap(x), snap(low), snap(high))]))
+
+    def add_column(self, x):
+        """A column of the grid with no terminal, such as over a gate whose poly needs no contact."""
+        self.columns.append(snap(x))
+
+    def add_rail(self, net, low, high, group):
+        """A terminal that any column meets between low and high, such as a rail that a track runs along."""
+        self.terminals.append((group, net, [(None, snap(low), snap(high))]))
+
+    def keep_out(self, layer, box):
+        """An area of layer that no net may use, such as the room above a pin that the block's router needs."""
+        if layer not in self.spacing:
+            raise RouteError(f"{self.cell.name}: no routing layer {layer}")
+        self.kept_out.append((layer, tuple(snap(v) for v in box), KEPT_OUT))
+
+    def add_any(self, net, columns, group):
+        """A terminal that any one of several li1 columns of net meets, such as every strap of a rail."""
+        if not columns:
+            raise RouteError(f"{self.cell.name}: group {group} of {net} has no column to reach")
+        self.terminals.append((group, net, [(snap(x), snap(low), snap(high)) for x, low, high in columns]))
+
+    def add_islands(self, islands, skip=(), upright=(), sides=None):
         """The islands' contacts and gates as terminals, every contact first. Supply contacts strap to their
         rail instead, and each gate gets a poly contact beside its island, on the side that faces the other
-        row."""
+        row, or for a strip whose channel runs along y, beside it on the side that sides gives (1 for the
+        right, -1 for the left, by island name; the right by default). Gates of the nets in skip get no
+        contact, for the caller draws their poly. Islands of the kinds in upright get upright poly contacts,
+        which leave room to move them along the strip.
+
+        A gate's contact moves away from a signal contact of its island that it would keep from rising in
+        li, when the gate's other side does not need it."""
         cell, rules = self.cell, self.cell.rules
+        straps, deferred = {"VGND": [], "VPWR": []}, []
         for island in islands:
             for (net, _, _), li in zip(island.columns, island.contact_li):
-                if net == "VGND":
-                    cell.wire(net, li[0], 0, li[2], li[3])
-                elif net == "VPWR":
-                    cell.wire(net, li[0], li[1], li[2], cell.height)
+                if net in straps:
+                    strap = (li[0], 0, li[2], li[3]) if net == "VGND" else (li[0], li[1], li[2], cell.height)
+                    # a strip with another between it and its rail joins a strap of that rail instead
+                    if any(other is not island and other.box[0] < strap[2] and other.box[2] > strap[0]
+                           and other.box[1] < strap[3] and other.box[3] > strap[1] for other in islands):
+                        deferred.append((net, li))
+                    else:
+                        straps[net].append(cell.wire(net, *strap))
                 else:
                     self.add(net, (li[0] + li[2]) / 2, li[1], li[3])
+        for index, (net, li) in enumerate(deferred, start=1):
+            group = f"{net}:{index}"
+            self.add(net, (li[0] + li[2]) / 2, li[1], li[3], group=group)
+            rail = 0.0 if net == "VGND" else cell.height
+            if rail in self.tracks:
+                self.add_rail(net, rail, rail, group)
+            else:
+                self.add_any(net, [((s[0] + s[2]) / 2, s[1], s[3]) for s in straps[net]], group)
         half = rules["licon.size"] / 2
+        clear = rules["li.width"] + rules["li.spacing"]
         for island in islands:
+            rising = [(low + high) / 2 for net, low, high in island.columns if net not in straps]
             for (name, finger), (gate, low, high) in island.gates.items():
-                x = snap((low + high) / 2)
-                if island.kind == "n":
-                    y = snap(island.box[3] + rules["licon.poly.spacing.diff"] + half)
+                if gate.net in skip:
+                    continue
+                centre = (low + high) / 2
+                away = rules["licon.poly.spacing.diff" if island.kind == "n" else "licon.poly.spacing.pdiff"] + half
+                if island.channel == "y":
+                    side = (sides or {}).get(island.name, 1)
+                    x = snap(island.box[2] + away if side > 0 else island.box[0] - away)
+                    y = snap(centre)
                 else:
-                    y = snap(island.box[1] - rules["licon.poly.spacing.pdiff"] - half)
-                pad = cell.poly_contact(gate.net, x, y)
+                    pushes = [math.copysign(clear - abs(centre - column), centre - column) for column in rising
+                              if abs(centre - column) < clear - 1e-9]
+                    x = snap(centre + pushes[0]) if len(pushes) == 1 else snap(centre)
+                    y = snap(island.box[3] + away if island.kind == "n" else island.box[1] - away)
+                pad = cell.poly_contact(gate.net, x, y, upright=island.kind in upright)
                 poly = cell.shapes[-3].box
-                cell.gate_poly(name, low=poly[1], high=poly[3], finger=finger)
+                if island.channel == "y":
+                    cell.gate_poly(name, low=poly[0], high=poly[2], finger=finger)
+                else:
+                    cell.gate_poly(name, low=poly[1], high=poly[3], finger=finger)
                 self.add(gate.net, x, pad[1], pad[3])
 
     # grid
 
     def _columns(self):
-        xs = sorted({x for _, x, _, _ in self.terminals})
+        xs = sorted({x for _, _, columns in self.terminals for x, _, _ in columns if x is not None}
+                    | set(self.columns))
         extra = []
         for a, b in zip(xs, xs[1:]):
             count = int((b - a) // self.gap_column)
@@ -129,6 +197,7 @@ class Router:
         for layer, box, net in self.fixed:
             if not net:
                 raise RouteError(f"{self.cell.name}: a {layer} shape at {box} has no net")
+        self.fixed += self.kept_out
         xs, ys = self._columns(), self.tracks
         self.xs = xs
         boxes, owners, graph = [], [], {}
@@ -148,7 +217,7 @@ class Router:
         for i, x in enumerate(xs):
             for j, y in enumerate(ys):
                 node[("li1", i, j)] = resource(("li1", (x - li, y - li, x + li, y + li)))
-                for metal in ("met1", "met2"):
+                for metal in self.metals:
                     w = wire[metal]
                     node[(metal, i, j)] = resource((metal, (x - w, y - w, x + w, y + w)))
         self.node = node
@@ -161,27 +230,28 @@ class Router:
             for j, y in enumerate(ys):
                 cut = resource(("mcon", (x - m, y - m, x + m, y + m)),
                                ("met1", (x - self.mcon_pad[0], y - self.mcon_pad[1], x + self.mcon_pad[0], y + self.mcon_pad[1])))
-                link(("li1", i, j), ("met1", i, j), (cut,), PRICE["mcon"])
-                cut = resource(("via", (x - v, y - v, x + v, y + v)),
-                               ("met1", (x - pad[0], y - pad[1], x + pad[0], y + pad[1])),
-                               ("met2", (x - pad[0], y - pad[1], x + pad[0], y + pad[1])))
-                link(("met1", i, j), ("met2", i, j), (cut,), PRICE["via"])
+                link(("li1", i, j), ("met1", i, j), (cut,), self.price["mcon"])
+                if "met2" in self.metals:
+                    cut = resource(("via", (x - v, y - v, x + v, y + v)),
+                                   ("met1", (x - pad[0], y - pad[1], x + pad[0], y + pad[1])),
+                                   ("met2", (x - pad[0], y - pad[1], x + pad[0], y + pad[1])))
+                    link(("met1", i, j), ("met2", i, j), (cut,), self.price["via"])
                 if j + 1 < len(ys):
                     up = ys[j + 1]
                     step = resource(("li1", (x - li, y, x + li, up)))
-                    link(("li1", i, j), ("li1", i, j + 1), (step,), PRICE["li1"] * (up - y))
-                    for metal in ("met1", "met2"):
+                    link(("li1", i, j), ("li1", i, j + 1), (step,), self.price["li1"] * (up - y))
+                    for metal in self.metals:
                         w = wire[metal]
                         step = resource((metal, (x - w, y, x + w, up)))
-                        link((metal, i, j), (metal, i, j + 1), (step,), PRICE[f"{metal}_across"] * (up - y))
+                        link((metal, i, j), (metal, i, j + 1), (step,), self.price[f"{metal}_across"] * (up - y))
                 if i + 1 < len(xs):
                     right = xs[i + 1]
                     step = resource(("li1", (x, y - li, right, y + li)))
-                    link(("li1", i, j), ("li1", i + 1, j), (step,), PRICE["li1_along"] * (right - x))
-                    for metal in ("met1", "met2"):
+                    link(("li1", i, j), ("li1", i + 1, j), (step,), self.price["li1_along"] * (right - x))
+                    for metal in self.metals:
                         w = wire[metal]
                         step = resource((metal, (x, y - w, right, y + w)))
-                        link((metal, i, j), (metal, i + 1, j), (step,), PRICE[metal] * (right - x))
+                        link((metal, i, j), (metal, i + 1, j), (step,), self.price[metal] * (right - x))
         self.graph, self.boxes, self.owners = graph, boxes, owners
         cut_pads = {index for index, numbers in enumerate(owners) if len(numbers) > 1}
 
@@ -237,24 +307,31 @@ class Router:
     # routing
 
     def _net_terminals(self):
-        found = {}
-        for net, x, low, high in self.terminals:
-            i = self.xs.index(x)
-            nodes = [("li1", i, j) for j, y in enumerate(self.tracks)
-                     if y - self.li_half < high - 1e-9 and y + self.li_half > low + 1e-9]
-            if not nodes:
-                raise RouteError(f"{self.cell.name}: the {net} terminal at x = {x:g} ({low:g} to {high:g}) "
-                                 f"holds no track")
-            found.setdefault(net, []).append(nodes)
-        for net, terminals in found.items():
+        """{group: [terminal nodes]}, and each group's net in self.net_of."""
+        found, self.net_of = {}, {}
+        for group, net, columns in self.terminals:
+            if self.net_of.setdefault(group, net) != net:
+                raise RouteError(f"{self.cell.name}: group {group} holds terminals of {self.net_of[group]} and {net}")
+            nodes = []
+            for x, low, high in columns:
+                every = range(len(self.xs)) if x is None else [self.xs.index(x)]
+                held = [("li1", i, j) for i in every for j, y in enumerate(self.tracks)
+                        if y - self.li_half < high - 1e-9 and y + self.li_half > low + 1e-9]
+                if not held:
+                    where = "along the cell" if x is None else f"at x = {x:g}"
+                    raise RouteError(f"{self.cell.name}: the {net} terminal {where} ({low:g} to {high:g}) "
+                                     f"holds no track")
+                nodes += held
+            found.setdefault(group, []).append(nodes)
+        for group, terminals in found.items():
             if len(terminals) < 2:
-                raise RouteError(f"{self.cell.name}: net {net} has only one terminal")
+                raise RouteError(f"{self.cell.name}: net {group} has only one terminal")
         return found
 
     def _price(self, uses, net):
         total = 0.0
         for index in uses:
-            if not self._allowed(index, net):
+            if not self._allowed(index, net) or (self.hard and self.load[index]):
                 return None
             total += (1.0 + self.history[index]) * (1.0 + self.present * self.load[index])
         return total
@@ -270,7 +347,8 @@ class Router:
             for other, _ in self.conflicts[index]:
                 self.load[other] += sign
 
-    def _route_net(self, net, terminals):
+    def _route_net(self, group, terminals):
+        net = self.net_of[group]
         tree = set(terminals[0])
         used = set()
         for target in sorted(terminals[1:], key=lambda nodes: abs(nodes[0][1] - terminals[0][0][1])):
@@ -279,7 +357,7 @@ class Router:
                 continue
             # A*, with the cheapest price per um along a track as the estimate of what is left
             aim = self.xs[target[0][1]]
-            floor = min(PRICE["met1"], PRICE["met2"])
+            floor = min(self.price[metal] for metal in self.metals)
 
             def estimate(node):
                 return floor * abs(self.xs[node[1]] - aim)
@@ -317,9 +395,10 @@ class Router:
                 used.add(self.node[here])
                 tree.add(here)
                 here = previous
-            tree.update(goal)
+            # of a terminal with several columns, only the one reached joins the tree
+            tree.update(node for node in goal if node[1] == reached[1])
         for nodes in terminals:
-            used.update(self.node[n] for n in nodes)
+            used.update(self.node[n] for n in nodes if n in tree)
         return used
 
     def _bridges(self, layer, boxes):
@@ -342,40 +421,77 @@ class Router:
         return found
 
     def _overused(self, users):
+        """Resources whose users are of two nets, or of one net where their shapes do not join."""
         bad = set()
-        for index, nets in enumerate(users):
-            if len(nets) > 1:
+        for index, groups in enumerate(users):
+            if len({self.net_of[group] for group in groups}) > 1:
                 bad.add(index)
             for other, touching in self.conflicts[index]:
-                for a in nets:
+                for a in groups:
                     for b in users[other]:
-                        if a != b or not touching:
+                        if self.net_of[a] != self.net_of[b] or not touching:
                             bad.update((index, other))
         return bad
 
+    def _repair(self, routes, terminals, bad):
+        """Route each net still in conflict again with every other net's resources barred, round after round,
+        while that clears some conflict; returns the conflicts left."""
+        for _ in range(self.rounds):
+            cleared = False
+            for group in sorted({group for index in bad for group in self.users[index]}):
+                self._occupy(group, routes[group], -1)
+                self.hard = True
+                try:
+                    found = self._route_net(group, terminals[group])
+                except RouteError:
+                    found = None
+                self.hard = False
+                if found is not None:
+                    routes[group], cleared = found, True
+                self._occupy(group, routes[group], 1)
+            bad = self._overused(self.users)
+            if not bad or not cleared:
+                return bad
+        return bad
+
     def route(self):
-        """Route every net and draw it; returns the number of rounds taken."""
+        """Route every net and draw it; returns the number of rounds taken.
+
+        When negotiation leaves conflicts, the round that left the fewest is taken again and repaired."""
         self._build()
         terminals = self._net_terminals()
         self.history = [0.0] * len(self.owners)
         self.load = [0] * len(self.owners)
         self.users = [set() for _ in self.owners]
         self.present = 0.5
-        routes = {}
+        self.hard = False
+        routes, best = {}, None
+        order = sorted(terminals, key=lambda name: (-len(terminals[name]), name))
         for round_number in range(1, self.rounds + 1):
-            for net in sorted(terminals, key=lambda n: (-len(terminals[n]), n)):
-                self._occupy(net, routes.get(net, ()), -1)
-                routes[net] = self._route_net(net, terminals[net])
-                self._occupy(net, routes[net], 1)
+            for group in order:
+                self._occupy(group, routes.get(group, ()), -1)
+                routes[group] = self._route_net(group, terminals[group])
+                self._occupy(group, routes[group], 1)
             bad = self._overused(self.users)
             if not bad:
                 break
+            if best is None or len(bad) < best[0]:
+                best = (len(bad), {group: set(used) for group, used in routes.items()})
             for index in bad:
-                self.history[index] += HISTORY_STEP
+                self.history[index] += self.history_step
             self.present *= PRESENT_GROWTH
         else:
-            raise RouteError(f"{self.cell.name}: {len(bad)} resources still conflict after {self.rounds} rounds")
-        for net, used in sorted(routes.items()):
+            routes = best[1]
+            self.load = [0] * len(self.owners)
+            self.users = [set() for _ in self.owners]
+            for group in order:
+                self._occupy(group, routes[group], 1)
+            bad = self._repair(routes, terminals, self._overused(self.users))
+            if bad:
+                raise RouteError(f"{self.cell.name}: {len(bad)} resources still conflict after {self.rounds} rounds "
+                                 f"and repair")
+        for group, used in sorted(routes.items()):
+            net = self.net_of[group]
             drawn = {}
             for index in sorted(used):
                 for number in self.owners[index]:

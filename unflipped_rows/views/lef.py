@@ -8,6 +8,7 @@ import jinja2
 TEMPLATES = pathlib.Path(__file__).resolve().parent / "templates"
 CLASSES = {"core": "CORE", "welltap": "CORE WELLTAP", "spacer": "CORE SPACER"}
 WELL_LAYERS = {"VPB": ("nwell", "nwell"), "VNB": ("pwell_pin", "pwell")}
+SUPPLY_USES = ("POWER", "GROUND")
 
 
 class ViewError(ValueError):
@@ -81,24 +82,25 @@ def pins_and_obstructions(cell, ports):
             layers.append((lef_layer, _outermost(boxes)))
         else:
             # a supply pin is its met1 rail alone, as in the kit's cells; its li1 goes under OBS
-            for layer in (("met1",) if pin.use != "SIGNAL" else ("li1", "met1", "met2")):
+            supply = pin.use in SUPPLY_USES
+            for layer in (("met1",) if supply else ("li1", "met1", "met2")):
                 boxes = [shape.box for shape in cell.shapes if shape.layer == layer and shape.net == port]
                 if boxes:
                     layers.append((layer, _outermost(boxes)))
             if not layers:
-                raise ViewError(f"{cell.name}: pin {port} has no {'met1' if pin.use != 'SIGNAL' else 'li1, met1 or met2'} shape")
-        signal = pin.use == "SIGNAL"
+                raise ViewError(f"{cell.name}: pin {port} has no {'met1' if supply else 'li1, met1 or met2'} shape")
+        signal = pin.use not in SUPPLY_USES
         pins.append({
             "name": port, "direction": pin.direction, "use": pin.use, "layers": layers,
             "abutment": pin.use in ("POWER", "GROUND") and port not in WELL_LAYERS,
             "gate_area": gate.get(port, 0.0) if signal and pin.direction == "INPUT" else 0.0,
             "diff_area": diffusion.get(port, 0.0) if signal and pin.direction == "OUTPUT" else 0.0,
         })
-    supplies = {port for port in ports if cell.pins[port].use != "SIGNAL"}
+    supplies = {port for port in ports if cell.pins[port].use in SUPPLY_USES}
     obstructions = []
     for layer in ("li1", "met1", "met2"):
         boxes = [shape.box for shape in cell.shapes if shape.layer == layer
-                 and (shape.net not in ports or (layer == "li1" and shape.net in supplies))]
+                 and (shape.net not in ports or (layer != "met1" and shape.net in supplies))]
         if boxes:
             obstructions.append((layer, _outermost(boxes)))
     return pins, obstructions

@@ -5,6 +5,8 @@ module DLRTP_DICE (
 `ifdef USE_POWER_PINS
     inout  VPWR,
     inout  VGND,
+    inout  VPB,
+    inout  VNB,
 `endif
     input  D,
     input  GATE,
@@ -29,12 +31,12 @@ module DLRTP_DICE (
     assign Q = powered ? state : 1'bx;
 
     specify
-        (D => Q) = (98.897, 111.089);
-        (posedge GATE => (Q +: D)) = (92.422, 111.394);
-        (RESET_B => Q) = (89.535, 35.036);
-        $setuphold(negedge GATE, D, 73.106, -47.148);
-        $width(posedge GATE, 57.384);
-        $recrem(posedge RESET_B, negedge GATE, 53.755, -37.648);
-        $width(negedge RESET_B, 37.596);
+        (D => Q) = (90.103, 103.759);
+        (posedge GATE => (Q +: D)) = (89.345, 113.544);
+        (RESET_B => Q) = (84.684, 57.668);
+        $setuphold(negedge GATE, D, 68.519, -46.679);
+        $width(posedge GATE, 70.376);
+        $recrem(posedge RESET_B, negedge GATE, 64.697, -46.679);
+        $width(negedge RESET_B, 44.962);
     endspecify
 endmodule
