@@ -6,17 +6,14 @@ import subprocess
 import pytest
 
 from unflipped_rows import build, rules as rule_table
-from unflipped_rows.characterise import cell as cell_model
 from unflipped_rows.flow import netlist_bench, platform, taps, timing
 from helpers import CASES, ROOT, rules_with
 
 PLATFORM_CASES = CASES / "platform"
+TIMING_CASES = CASES / "timing"
 BLOCK = ROOT / "build" / "block"
 BUILT_PLATFORM = ROOT / "build" / "platform"
 RTL = ROOT / "flow" / "block" / "inverter_chains.v"
-
-# DLRTP_DICE ties its wells inside, 108 sites wide
-TIED = {"DLRTP_DICE": 49.68}
 
 # A fraction of the hand value: the two agree within 0.01% today, and a stage twice as slow is off by 100%.
 TOLERANCE = 0.01
@@ -203,6 +200,7 @@ def test_table_with_a_tap_pitch_over_the_bound_does_not_load():
 def test_tapcell_script_takes_the_derived_distance(rules, tech_text):
     text = platform.scripts(rules, tech_text, "TAP")["tapcell.tcl"]
     assert re.search(r"^tapcell -tapcell_master TAP -endcap_master TAP .*-distance 13.8$", text, re.M)
+    assert re.search(r"^thin_taps TAP 27.6$", text, re.M)
 
 
 def test_taps_of_a_good_placement(rules):
@@ -247,65 +245,62 @@ def test_taps_missing_def(rules, tmp_path):
         taps.check_file(tmp_path / "missing.def", rules)
 
 
-def tied_case(sites=139):
-    """Two rows of 139 sites, each with a DLRTP_DICE beside its first TAP and 29 open sites before its last.
-    More sites leave the open stretch beyond the last TAP's reach."""
-    end = 4600 + (sites - 1) * 460
-    return f"""VERSION 5.8 ;
-DIVIDERCHAR "/" ;
-BUSBITCHARS "[]" ;
-DESIGN taps_tied ;
-UNITS DISTANCE MICRONS 1000 ;
-DIEAREA ( 0 0 ) ( {end + 5060} 16320 ) ;
-ROW ROW_0 unflipped_rows_12t 4600 4080 N DO {sites} BY 1 STEP 460 0 ;
-ROW ROW_1 unflipped_rows_12t 4600 8160 FS DO {sites} BY 1 STEP 460 0 ;
-COMPONENTS 7 ;
-    - TAP_0_4600 TAP + FIXED ( 4600 4080 ) N ;
-    - u_dice_0 DLRTP_DICE + FIXED ( 5060 4080 ) N ;
-    - u_0 INV_1 + PLACED ( 54740 4080 ) N ;
-    - TAP_0_{end} TAP + FIXED ( {end} 4080 ) N ;
-    - TAP_1_4600 TAP + FIXED ( 4600 8160 ) FS ;
-    - u_dice_1 DLRTP_DICE + FIXED ( 5060 8160 ) FS ;
-    - TAP_1_{end} TAP + FIXED ( {end} 8160 ) FS ;
-END COMPONENTS
-END DESIGN
-"""
+def tap_rows(rules, tmp_path, sites, rows=4):
+    """An empty floorplan of rows by sites with the platform's taps, placed by OpenROAD and read back."""
+    tech_path = pathlib.Path(os.environ["PDK_ROOT"]) / platform.TECH_LEF
+    tech_text = tech_path.read_text()
+    lefs = [ROOT / "views" / "lef" / f"{name}.lef" for name in (rules.site, "TAP", "INV_1")]
+    (tmp_path / "merged.lef").write_text(platform.merged_lef(tech_text, tech_path, lefs))
+    (tmp_path / "tapcell.tcl").write_text(platform.scripts(rules, tech_text, "TAP")["tapcell.tcl"])
+    x0, y0 = 10 * rules.site_width, rules.height
+    x1, y1 = x0 + sites * rules.site_width, y0 + rows * rules.height
+    environment = dict(os.environ, LEF=str(tmp_path / "merged.lef"), SITE=rules.site, TAPCELL=str(tmp_path / "tapcell.tcl"),
+                       DIE=f"0 0 {x1 + x0:.2f} {y1 + y0:.2f}", CORE=f"{x0:.2f} {y0:.2f} {x1:.2f} {y1:.2f}",
+                       OUT=str(tmp_path / "rows.def"))
+    run = subprocess.run(["openroad", "-no_init", "-exit", str(PLATFORM_CASES / "tap_rows.tcl")], cwd=ROOT,
+                         env=environment, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    placed = taps.read_def((tmp_path / "rows.def").read_text(), "rows.def")
+    assert len(placed.rows) == rows
+    return placed
 
 
-def test_taps_beside_a_cell_that_ties_its_own_wells(rules):
-    assert taps.check_taps(taps.read_def(tied_case(), "tied"), rules, tied=TIED) == []
+@pytest.mark.parametrize("sites", [61, 154])
+def test_tap_script_puts_the_first_and_last_rows_at_the_pitch(rules, tmp_path, sites):
+    # tapcell alone leaves 13.8 um between the first and last rows' taps
+    placed = tap_rows(rules, tmp_path, sites)
+    assert taps.check_taps(placed, rules) == []
+    assert taps.largest_gaps(placed) == {row.name: 27.6 for row in placed.rows}
 
 
-def test_taps_beside_a_cell_that_is_not_taken_as_tied(rules):
-    faults = taps.check_taps(taps.read_def(tied_case(), "tied"), rules)
-    assert faults == [f"row ROW_{row}: TAP at 4.6 and 68.08 um are 63.48 um apart, over 27.6 um" for row in (0, 1)]
+def test_tap_script_keeps_a_tap_one_site_past_the_pitch(rules, tmp_path):
+    # 62 sites: the row's end taps are 61 sites apart, so each row keeps one tap between them
+    placed = tap_rows(rules, tmp_path, 62)
+    assert taps.check_taps(placed, rules) == []
+    found, faults = taps.row_taps(placed)
+    assert faults == [] and all(len(xs) == 3 for xs in found.values())
+    first, last = placed.rows[0].name, placed.rows[-1].name
+    assert taps.largest_gaps(placed)[first] == taps.largest_gaps(placed)[last] == 27.6
 
 
-def test_taps_one_open_site_too_many_beside_a_tied_cell(rules):
-    faults = taps.check_taps(taps.read_def(tied_case(140), "tied"), rules, tied=TIED)
-    assert faults == [f"row ROW_{row}: TAP at 4.6 and 68.54 um are 63.94 um apart, and a part that no cell tying its "
-                      "own wells covers lies 13.8 um from the nearer TAP, over 13.57 um" for row in (0, 1)]
+def test_largest_gaps_of_a_case_placement():
+    placed = taps.read_def((PLATFORM_CASES / "taps_gap_over.def").read_text(), "taps_gap_over.def")
+    assert taps.largest_gaps(placed)["ROW_1"] == pytest.approx(28.06)
 
 
-def test_widths_of_the_merged_lef():
+def test_every_cell_fits_between_two_taps(rules):
     found = platform.widths((BUILT_PLATFORM / "unflipped_rows.lef").read_text())
-    assert set(found) == set(build.cell_names())
-    assert found["DLRTP_DICE"] == TIED["DLRTP_DICE"] and found["TAP"] == 0.46
+    assert set(found) == set(build.cell_names()) and found["TAP"] == rules.site_width
+    room = (rule_table.tap_pitch_sites(rules) - 1) * rules.site_width
+    assert {name: width for name, width in found.items() if width > room + 1e-9} == {}
 
 
 def test_taps_of_the_routed_block(rules):
+    # every row, the first and last among them, holds the widest cell between two taps
     placed = taps.read_def((BLOCK / "6_final.def").read_text(), "6_final.def")
-    assert len(placed.rows) >= 2
-    found = platform.widths((BUILT_PLATFORM / "unflipped_rows.lef").read_text())
-    tied = {name: found[name] for name in build.cell_names() if cell_model.load(name).ties_own_wells}
-    assert tied == TIED
-    assert taps.check_taps(placed, rules, tied=tied) == []
-
-    # the DLRTP_DICE rows hold their end taps alone
-    dice_rows = {row.name for row in placed.rows for _, master, _, y in placed.components
-                 if master == "DLRTP_DICE" and y == row.y}
-    untied = {re.match(r"row (\S+): ", fault)[1] for fault in taps.check_taps(placed, rules)}
-    assert len(dice_rows) == 2 and untied == dice_rows
+    assert len(placed.rows) >= 3
+    assert taps.check_taps(placed, rules) == []
+    assert taps.largest_gaps(placed) == {row.name: 27.6 for row in placed.rows}
 
 
 def test_routed_block_keeps_the_dice_pair():
@@ -317,15 +312,14 @@ def test_routed_block_keeps_the_dice_pair():
     assert slave.pins["D"] == master.pins["Q"] and slave.pins["Q"] == "q"
     assert master.pins["RESET_B"] == slave.pins["RESET_B"] == "reset_b"
 
-    # fixed, each in a row of its own
+
+def test_routed_block_places_every_cell_by_the_placer():
+    # only taps are fixed
     text = (BLOCK / "6_final.def").read_text()
-    placed = taps.read_def(text, "6_final.def")
-    for name in ("u_master", "u_slave"):
-        assert re.search(rf"^\s*- {name} DLRTP_DICE \+ FIXED ", text, re.M)
-    rows = {y for _, master_name, _, y in placed.components if master_name == "DLRTP_DICE"}
-    sharing = [name for name, master_name, _, y in placed.components
-               if y in rows and master_name not in ("DLRTP_DICE", "TAP")]
-    assert len(rows) == 2 and sharing == []
+    found = re.findall(r"^\s*- \S+ (\S+) .*?\+ (PLACED|FIXED|FIRM|COVER) ", text, re.M)
+    fixed = {master for master, status in found if status != "PLACED"}
+    placed = {master for master, status in found if status == "PLACED"}
+    assert fixed == {"TAP"} and {"INV_1", "DLRTP_DICE"} <= placed
 
 
 # timing
@@ -414,15 +408,20 @@ def test_block_links_against_our_liberty_alone(tmp_path):
     run = yosys(ROOT / "views" / "lib", tmp_path)
     assert run.returncode == 0, run.stderr
     netlist = (tmp_path / "1_synth.v").read_text()
-    assert len(re.findall(r"^\s*INV_1 ", netlist, re.M)) == len(re.findall(r"^\s*INV_1 ", RTL.read_text(), re.M)) >= 20
+    for cell, least in (("INV_1", 20), ("DLRTP_DICE", 2)):
+        count = len(re.findall(rf"^\s*{cell} ", netlist, re.M))
+        assert count == len(re.findall(rf"^\s*{cell} ", RTL.read_text(), re.M)) >= least
 
 
-def test_block_without_inv_1_in_liberty_does_not_link(tmp_path):
+@pytest.mark.parametrize("cell", ["INV_1", "DLRTP_DICE"])
+def test_block_without_a_cell_in_liberty_does_not_link(tmp_path, cell):
     for path in (ROOT / "views" / "lib").glob("*.lib"):
-        (tmp_path / path.name).write_text(path.read_text().replace("cell (INV_1)", "cell (INV_9)"))
+        text = path.read_text()
+        assert f"cell ({cell})" in text
+        (tmp_path / path.name).write_text(text.replace(f"cell ({cell})", "cell (UNUSED_9)"))
     run = yosys(tmp_path, tmp_path)
     assert run.returncode != 0
-    assert "INV_1" in run.stdout + run.stderr
+    assert cell in run.stdout + run.stderr
 
 
 def test_block_uses_every_cell_with_logic():
@@ -432,16 +431,149 @@ def test_block_uses_every_cell_with_logic():
     assert with_logic and with_logic <= used
 
 
+# limits
+
+def sta_limits(tmp_path, netlist, top, slew=10, load=0.01, port_capacitance=None):
+    """The limits report of a case netlist at tt, as flow/block/limits.tcl writes it, read back."""
+    out = tmp_path / "limits_tt.rpt"
+    environment = dict(os.environ, NETLIST=str(TIMING_CASES / netlist), TOP=top, SLEW=str(slew), LOAD=str(load),
+                       OUT=str(out))
+    if port_capacitance is not None:
+        environment["PORT_CAPACITANCE"] = str(port_capacitance)
+    run = subprocess.run(["sta", "-no_init", "-exit", str(TIMING_CASES / "limits.tcl")], cwd=ROOT, env=environment,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return timing.read_limits_file(out, "tt")
+
+
+def test_limits_report_an_inverter_driving_seventeen(tmp_path):
+    entries = sta_limits(tmp_path, "overload.v", "overload", slew=1)
+    assert [str(entry) for entry in entries if entry.violated] == ["tt: u_drive/Y capacitance 0.051 over max capacitance 0.05"]
+    pins = {(entry.check, entry.pin) for entry in entries}
+    assert len(pins) == len(entries) == 18 * 2 + 18
+
+
+@pytest.mark.parametrize("limit, violated", [(0.05, ["tt: a capacitance 0.051 over max capacitance 0.05"]),
+                                              (0.0511, [])])
+def test_limits_report_an_input_port_driving_seventeen(tmp_path, limit, violated):
+    entries = sta_limits(tmp_path, "port_overload.v", "port_overload", slew=1, port_capacitance=limit)
+    assert [str(entry) for entry in entries if entry.violated] == violated
+    assert ("max capacitance", "a") in {(entry.check, entry.pin) for entry in entries}
+
+
+@pytest.mark.parametrize("slew, load, violated", [
+    (100, 0.01, []),
+    (100.001, 0.01, [("max slew", "u_1/A")]),
+    (10, 0.05, []),
+    (10, 0.050001, [("max capacitance", "u_1/Y")]),
+])
+def test_limits_at_and_just_over(tmp_path, slew, load, violated):
+    entries = sta_limits(tmp_path, "one_inverter.v", "one_inverter", slew, load)
+    assert [(entry.check, entry.pin) for entry in entries if entry.violated] == violated
+    assert len(entries) == 3
+
+
+def test_limits_of_a_case_report():
+    entries = timing.read_limits_file(TIMING_CASES / "limits_tt.rpt", "tt")
+    assert [(entry.check, entry.pin, entry.limit, entry.value) for entry in entries] == [
+        ("max slew", "u_1/A", 100, 10), ("max slew", "u_1/Y", 100, 5), ("max capacitance", "u_1/Y", 0.05, 0.01)]
+    assert not any(entry.violated for entry in entries)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_limit_in_either_order(order):
+    entries = timing.read_limits_file(TIMING_CASES / "limits_tt.rpt", "tt")[::order]
+    assert timing.worst(entries, "max slew").pin == "u_1/A"
+    assert timing.worst(entries, "max capacitance").pin == "u_1/Y"
+
+
+def test_violated_status_with_a_value_at_the_limit():
+    # OpenSTA's own verdict counts, even where the printed digits meet the limit
+    text = (TIMING_CASES / "limits_tt.rpt").read_text().replace("95.000000 (MET)", "95.000000 (VIOLATED)")
+    assert [entry.pin for entry in timing.read_limits(text, "tt") if entry.violated] == ["u_1/Y"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("limits_garbled.rpt", "line 18: not understood in the entry of u_1/Y: 'capacitance        0.0l0000'"),
+    # OpenSTA prints -INF where it computed no slew
+    ("limits_no_slew.rpt", "line 10: not understood in the entry of u_1/Y: 'slew            -INF'"),
+])
+def test_limits_report_that_cannot_be_read(case, message):
+    with pytest.raises(timing.TimingError, match=rf"^{re.escape(str(TIMING_CASES / case))}, {re.escape(message)}$"):
+        timing.read_limits_file(TIMING_CASES / case, "tt")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: "", ": no max slew entries"),
+    (lambda text: text[:text.index("max capacitance")], ": no max capacitance entries"),
+    (lambda text: text[text.index("max capacitance"):], ": no max slew entries"),
+    (lambda text: text[:text.index("Slack              0.040000")], ": the entry of u_1/Y is cut off"),
+    (lambda text: text.replace("max capacitance\n", ""),
+     ", line 16: not understood in the entry of u_1/Y: 'max capacitance    0.050000'"),
+    (lambda text: text.replace("max slew\n\n", "", 1), ", line 1: not understood: 'Pin u_1/A ^ (corner tt)'"),
+    (lambda text: text + text[text.index("max capacitance"):], ", line 22: a second max capacitance section"),
+    (lambda text: text.replace("slew        5.000000", "slew        6.000000"),
+     ", line 12: the slack of u_1/Y is not its limit less its slew"),
+    (lambda text: text.replace("(corner tt)", "(corner ss)"), ", line 3: u_1/A is at corner ss, not tt"),
+])
+def test_limits_report_missing_or_garbled(edit, message):
+    text = edit((TIMING_CASES / "limits_tt.rpt").read_text())
+    with pytest.raises(timing.TimingError, match=rf"^report{re.escape(message)}$"):
+        timing.read_limits(text, "tt")
+
+
+def test_missing_limits_report(tmp_path):
+    with pytest.raises(timing.TimingError, match="limits_tt.rpt: No such file"):
+        timing.read_limits_file(tmp_path / "limits_tt.rpt", "tt")
+
+
+def limits_folder(tmp_path, corners, replace=("", "")):
+    text = (TIMING_CASES / "limits_tt.rpt").read_text().replace(*replace)
+    for corner in corners:
+        (tmp_path / f"limits_{corner}.rpt").write_text(text.replace("(corner tt)", f"(corner {corner})"))
+    return tmp_path
+
+
+def test_limits_command_passes_a_clean_block(tmp_path, capsys):
+    assert timing.main([str(limits_folder(tmp_path, ["tt", "ss", "ff"])), "--corners", "tt", "ss", "ff"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 6 and lines[0] == "limits: worst tt: u_1/A slew 10 within max slew 100"
+
+
+def test_limits_command_fails_on_a_violation(tmp_path, capsys):
+    folder = limits_folder(tmp_path, ["tt", "ss", "ff"], ("0.010000\n---------------------------\nSlack              0.040000 (MET)",
+                                                        "0.056926\n---------------------------\nSlack             -0.006926 (VIOLATED)"))
+    assert timing.main([str(folder), "--corners", "tt", "ss", "ff"]) == 1
+    assert capsys.readouterr().out.splitlines() == [
+        f"limits: {corner}: u_1/Y capacitance 0.056926 over max capacitance 0.05" for corner in ("tt", "ss", "ff")]
+
+
+def test_limits_command_fails_on_a_missing_corner(tmp_path, capsys):
+    assert timing.main([str(limits_folder(tmp_path, ["tt", "ss"])), "--corners", "tt", "ss", "ff"]) == 1
+    assert "limits_ff.rpt: No such file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_routed_block_within_its_limits(corner):
+    entries = timing.read_limits_file(BLOCK / f"limits_{corner}.rpt", corner)
+    assert [str(entry) for entry in entries if entry.violated] == []
+
+    # every cell pin of the netlist against max_transition, and every output and signal input port
+    # against max_capacitance too
+    library = timing.read_tables(BUILT_PLATFORM / f"unflipped_rows__{corner}_025C_0v50.lib").library
+    netlist = netlist_bench.instances((BLOCK / "6_final.v").read_text(), "6_final.v")
+    direction = {f"{instance.name}/{pin}": library.one("cell", instance.cell).one("pin", pin).attributes.get("direction")
+                 for instance in netlist for pin in instance.pins}
+    assert set(direction.values()) == {"input", "output"}
+    pins = set(direction)
+    outputs = {pin for pin, way in direction.items() if way == "output"}
+    assert {entry.pin for entry in entries if entry.check == "max slew"} == pins
+    inputs = set(re.findall(r"^\s*input\s+wire\s+(\w+)", RTL.read_text(), re.M))
+    assert {"clk", "d", "reset_b"} <= inputs
+    assert {entry.pin for entry in entries if entry.check == "max capacitance"} == outputs | inputs
+
+
 # slew index against the block
-
-def test_worst_slew_of_a_case_report():
-    assert timing.read_worst_slew(PLATFORM_CASES / "slew_ss.rpt") == ("u_c0_3/Y", "ss", 64.32)
-
-
-def test_garbled_worst_slew_report():
-    with pytest.raises(timing.TimingError, match="0 max slew entries"):
-        timing.read_worst_slew(PLATFORM_CASES / "slew_garbled.rpt")
-
 
 def test_largest_slew_index_of_a_case_library():
     assert timing.largest_slew_index(CASES / "characterise" / "mini.lib") == 100
@@ -449,7 +581,6 @@ def test_largest_slew_index_of_a_case_library():
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_slew_index_covers_the_routed_block(corner):
-    _, found, slew = timing.read_worst_slew(BLOCK / f"slew_{corner}.rpt")
+    worst = timing.worst(timing.read_limits_file(BLOCK / f"limits_{corner}.rpt", corner), "max slew")
     top = timing.largest_slew_index(BUILT_PLATFORM / f"unflipped_rows__{corner}_025C_0v50.lib")
-    assert found == corner
-    assert 0 < slew < top
+    assert 0 < worst.value < top

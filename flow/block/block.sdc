@@ -13,6 +13,7 @@ set_input_delay -max 0 -clock clk [get_ports {d reset_b}]
 set_input_delay -min 200 -clock clk [get_ports {d reset_b}]
 set_output_delay 0 -clock clk [get_ports q]
 
-# ports driven and loaded as by one INV_1
+# ports driven and loaded as by one INV_1, whose max_capacitance bounds each input's net
 set_input_transition 6 [all_inputs]
+set_max_capacitance 0.05 [get_ports {a0 a1 a2 a3 clk d reset_b}]
 set_load 0.0032 [all_outputs]

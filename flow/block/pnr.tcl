@@ -4,9 +4,10 @@ set out [expr {[info exists ::env(BLOCK_OUT)] ? $::env(BLOCK_OUT) : "build/block
 source $platform/config.tcl
 
 # floorplan, in sites and rows
-# A row of 110 sites holds one DLRTP_DICE (108 sites) between the row's two end taps.
-set core_sites 110
-set core_rows 5
+# A row of one tap pitch and a site keeps only its two end taps, so every row has the free sites that the
+# widest cell may take. Six rows put the cells at about half of the core.
+set core_sites [expr {$platform_tap_pitch_sites + 1}]
+set core_rows 6
 set margin_sites 10
 set margin_rows 1
 
@@ -23,25 +24,13 @@ initialize_floorplan -site $platform_site \
     -die_area [list 0 0 [expr {$x1 + $x0}] [expr {$y1 + $y0}]] -core_area [list $x0 $y0 $x1 $y1]
 source $platform/tracks.tcl
 
-# DICE latches
-# Each DLRTP_DICE is placed FIXED before tapcell, which places no tap over a fixed instance, so its row keeps
-# its two end taps alone. A 108-site cell cannot sit between two taps 60 sites apart, and it needs none,
-# because it ties its own wells inside. The bottom and top rows take the pair, both in orientation N, so the
-# router works out DLRTP_DICE's pin access once (about 30 s) and not once for each orientation.
-set rows [[ord::get_db_block] getRows]
-foreach {name row} {u_slave 0 u_master 4} {
-    set location [list [expr {$x0 + $platform_site_width}] [expr {$y0 + $row * $platform_row_height}]]
-    place_inst -name $name -location $location -orientation [[lindex $rows $row] getOrient] -status FIRM
-}
-
 # taps and power
 source $platform/tapcell.tcl
 source $platform/pdn.tcl
 
 # placement
 global_placement -skip_io
-# The DICE rows leave no met2 way through from the bottom and top edges.
-place_pins -hor_layers met3 -ver_layers met2 -exclude bottom:* -exclude top:*
+place_pins -hor_layers met3 -ver_layers met2
 global_placement
 detailed_placement
 check_placement -verbose

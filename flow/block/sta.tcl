@@ -2,6 +2,7 @@
 set platform [expr {[info exists ::env(PLATFORM)] ? $::env(PLATFORM) : "build/platform"}]
 set out [expr {[info exists ::env(BLOCK_OUT)] ? $::env(BLOCK_OUT) : "build/block"}]
 source $platform/config.tcl
+source flow/block/limits.tcl
 
 define_corners tt ss ff
 read_liberty -corner tt $platform_lib(tt_025C_0v50)
@@ -23,5 +24,5 @@ foreach corner {tt ss ff} {
         > $out/latch_$corner.rpt
     report_checks -corner $corner -path_delay max -format summary
     report_checks -corner $corner -path_delay min -format summary
-    report_check_types -max_slew -corner $corner -verbose > $out/slew_$corner.rpt
+    report_limits $corner $out/limits_$corner.rpt
 }

@@ -197,6 +197,7 @@ def write(options):
         (out / name).write_text(text)
     (out / "config.tcl").write_text(render("config.tcl", {
         "site": rules.site, "site_width": rules.site_width, "row_height": rules.height, "tap": tap, "fill": fill,
+        "tap_pitch_sites": rule_table.tap_pitch_sites(rules),
         "lef": lef, "libs": libs, "gds": gds, "layer_map": out / "layers.map", "rcx_rules": rcx_rules}))
     return out
 

@@ -112,34 +112,11 @@ def read_def(text, source="DEF"):
     return Placed(units, rows, components)
 
 
-def _open_stretches(low, high, covers):
-    """The parts of [low, high] that no (left, right) of covers holds."""
-    stretches, start = [], low
-    for left, right in sorted(covers):
-        if right <= start or left >= high:
-            continue
-        if left > start:
-            stretches.append((start, left))
-        start = max(start, right)
-    if start < high:
-        stretches.append((start, high))
-    return stretches
-
-
-def check_taps(placed, rules, tap="TAP", tied=None):
-    """Faults of the tap placement: each row's first and last tap within the latch-up bound of its ends,
-    and no two neighbouring taps further apart than the tap pitch. A wider gap passes where cells that tie
-    their own wells (tied, {master: width in um}) cover every part of it beyond a tap's reach."""
-    def to_dbu(um):
-        return round(um * placed.units)
-
-    bound = to_dbu(rules["latchup.tap_distance"])
-    pitch = to_dbu(rule_table.tap_pitch_sites(rules) * rules.site_width)
-    width = to_dbu(rules.site_width)  # TAP is one site
-    widths = {master: to_dbu(um) for master, um in (tied or {}).items()}
-    taps, covers, faults = {}, {}, []
+def row_taps(placed, tap="TAP"):
+    """The x of each row's taps in order, and the faults of taps that are not placed or lie in no row."""
+    taps, faults = {row.name: [] for row in placed.rows}, []
     for name, master, x, y in placed.components:
-        if master != tap and master not in widths:
+        if master != tap:
             continue
         if x is None:
             faults.append(f"{name} is not placed")
@@ -147,12 +124,32 @@ def check_taps(placed, rules, tap="TAP", tied=None):
         row = next((row for row in placed.rows if row.y == y and row.x <= x < row.end), None)
         if row is None:
             faults.append(f"{name} at ({x / placed.units:g}, {y / placed.units:g}) lies in no row")
-        elif master == tap:
-            taps.setdefault(row.name, []).append(x)
         else:
-            covers.setdefault(row.name, []).append((x, x + widths[master]))
+            taps[row.name].append(x)
+    return {name: sorted(xs) for name, xs in taps.items()}, faults
+
+
+def largest_gaps(placed, tap="TAP"):
+    """The largest distance in um between neighbouring taps of each row that has two taps or more."""
+    taps, faults = row_taps(placed, tap)
+    if faults:
+        raise DefError("; ".join(faults))
+    return {name: max(right - left for left, right in zip(xs, xs[1:])) / placed.units
+            for name, xs in taps.items() if len(xs) > 1}
+
+
+def check_taps(placed, rules, tap="TAP"):
+    """Faults of the tap placement: each row's first and last tap within the latch-up bound of its ends,
+    and no two neighbouring taps further apart than the tap pitch."""
+    def to_dbu(um):
+        return round(um * placed.units)
+
+    bound = to_dbu(rules["latchup.tap_distance"])
+    pitch = to_dbu(rule_table.tap_pitch_sites(rules) * rules.site_width)
+    width = to_dbu(rules.site_width)  # TAP is one site
+    taps, faults = row_taps(placed, tap)
     for row in placed.rows:
-        xs = sorted(taps.get(row.name, []))
+        xs = taps[row.name]
         if not xs:
             faults.append(f"row {row.name} has no {tap}")
             continue
@@ -163,31 +160,15 @@ def check_taps(placed, rules, tap="TAP", tied=None):
             faults.append(f"row {row.name}: the last {tap} ends {(row.end - xs[-1] - width) / placed.units:g} um before "
                           f"the row's end, over {bound / placed.units:g} um")
         for left, right in zip(xs, xs[1:]):
-            if right - left <= pitch:
-                continue
-            low, high = left + width, right
-            inside = [(start, end) for start, end in covers.get(row.name, []) if start < high and end > low]
-            apart = (f"row {row.name}: {tap} at {left / placed.units:g} and {right / placed.units:g} um are "
-                     f"{(right - left) / placed.units:g} um apart")
-            if not inside:
-                faults.append(f"{apart}, over {pitch / placed.units:g} um")
-                continue
-
-            # the open point furthest from both taps, against the reach that the pitch gives
-            furthest = 0
-            for start, end in _open_stretches(low, high, inside):
-                middle = min(max((low + high) / 2, start), end)
-                furthest = max(furthest, min(middle - low, high - middle))
-            reach = (pitch - width) / 2
-            if furthest > reach:
-                faults.append(f"{apart}, and a part that no cell tying its own wells covers lies "
-                              f"{furthest / placed.units:g} um from the nearer {tap}, over {reach / placed.units:g} um")
+            if right - left > pitch:
+                faults.append(f"row {row.name}: {tap} at {left / placed.units:g} and {right / placed.units:g} um are "
+                              f"{(right - left) / placed.units:g} um apart, over {pitch / placed.units:g} um")
     return faults
 
 
-def check_file(path, rules, tap="TAP", tied=None):
+def check_file(path, rules, tap="TAP"):
     try:
         text = pathlib.Path(path).read_text()
     except OSError as error:
         raise DefError(f"{path}: {error.strerror}") from None
-    return check_taps(read_def(text, str(path)), rules, tap, tied)
+    return check_taps(read_def(text, str(path)), rules, tap)

@@ -1,9 +1,12 @@
-"""One path of an OpenSTA report, and its cell delays summed again by hand from the Liberty tables."""
+"""OpenSTA reports: one path with its cell delays summed again by hand from the Liberty tables, and every pin
+against its max_transition and max_capacitance."""
 
+import argparse
 import bisect
 import dataclasses
 import pathlib
 import re
+import sys
 
 from unflipped_rows.views import liberty_reader
 
@@ -187,21 +190,100 @@ def compare(path, tables, tolerance):
     return by_hand, faults
 
 
-WORST_SLEW = re.compile(rf"^Pin (?P<pin>\S+) [v^] \(corner (?P<corner>\w+)\)\s*\n\s*max slew\s+(?P<limit>{NUMBER})\s*\n"
-                        rf"\s*slew\s+(?P<slew>{NUMBER})\s*$", re.M)
+# limits
+
+CHECKS = {"max slew": "slew", "max capacitance": "capacitance"}
+LIMIT_PIN = re.compile(r"^Pin (?P<pin>\S+) (?P<edge>[v^]) \(corner (?P<corner>\w+)\)$")
+LIMIT_STATUS = re.compile(rf"^Slack\s+(?P<slack>{NUMBER}) \((?P<status>MET|VIOLATED)\)$")
 
 
-def read_worst_slew(path):
-    """(pin, corner, slew) of a report_check_types -max_slew -verbose report."""
+@dataclasses.dataclass(frozen=True)
+class Limit:
+    check: str  # "max slew" or "max capacitance"
+    pin: str
+    corner: str
+    limit: float
+    value: float
+    status: str
+
+    @property
+    def slack(self):
+        return self.limit - self.value
+
+    @property
+    def violated(self):
+        return self.value > self.limit or self.status == "VIOLATED"
+
+    def __str__(self):
+        quantity = CHECKS[self.check]
+        verdict = "over" if self.violated else "within"
+        return f"{self.corner}: {self.pin} {quantity} {self.value:g} {verdict} {self.check} {self.limit:g}"
+
+
+def read_limits(text, corner, source="report"):
+    """Every entry of a report_check_types -max_slew -max_capacitance -verbose report at one corner. Both
+    checks must be there with at least one pin each, and every line must be understood."""
+    lines = [(number, line.strip()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    entries, sections, check, index = [], set(), None, 0
+    while index < len(lines):
+        number, line = lines[index]
+        if line in CHECKS:
+            if line in sections:
+                raise TimingError(f"{source}, line {number}: a second {line} section")
+            sections.add(line)
+            check, index = line, index + 1
+            continue
+        found = LIMIT_PIN.match(line)
+        if not found or check is None:
+            raise TimingError(f"{source}, line {number}: not understood: {line!r}")
+        pin = found["pin"]
+        if found["corner"] != corner:
+            raise TimingError(f"{source}, line {number}: {pin} is at corner {found['corner']}, not {corner}")
+        body = lines[index + 1:index + 5]
+        patterns = (rf"{check}\s+({NUMBER})", rf"{CHECKS[check]}\s+({NUMBER})", r"-+", LIMIT_STATUS.pattern)
+        matches = []
+        for (number, line), pattern in zip(body, patterns):
+            matches.append(re.fullmatch(pattern, line))
+            if not matches[-1]:
+                raise TimingError(f"{source}, line {number}: not understood in the entry of {pin}: {line!r}")
+        if len(matches) < len(patterns):
+            raise TimingError(f"{source}: the entry of {pin} is cut off")
+        limit, value, slack = float(matches[0][1]), float(matches[1][1]), float(matches[3]["slack"])
+        # OpenSTA keeps single-precision times and capacitances
+        if abs(slack - (limit - value)) > 1e-5 * max(abs(limit), 1):
+            raise TimingError(f"{source}, line {body[3][0]}: the slack of {pin} is not its limit less its {CHECKS[check]}")
+        entries.append(Limit(check, pin, corner, limit, value, matches[3]["status"]))
+        index += 1 + len(patterns)
+    for name in CHECKS:
+        if not any(entry.check == name for entry in entries):
+            raise TimingError(f"{source}: no {name} entries")
+    return entries
+
+
+def read_limits_file(path, corner):
     try:
         text = pathlib.Path(path).read_text()
     except OSError as error:
         raise TimingError(f"{path}: {error.strerror}") from None
-    found = WORST_SLEW.findall(text)
-    if len(found) != 1:
-        raise TimingError(f"{path}: {len(found)} max slew entries, not one")
-    pin, corner, _, slew = found[0]
-    return pin, corner, float(slew)
+    return read_limits(text, corner, str(path))
+
+
+def worst(entries, check):
+    """The entry of a check with the least slack."""
+    found = [entry for entry in entries if entry.check == check]
+    if not found:
+        raise TimingError(f"no {check} entries")
+    return min(found, key=lambda entry: entry.slack)
+
+
+def check_limits(folder, corners):
+    """Violations of every limits_<corner>.rpt in folder, and the worst pin of each check at each corner."""
+    violations, worst_pins = [], []
+    for corner in corners:
+        entries = read_limits_file(pathlib.Path(folder) / f"limits_{corner}.rpt", corner)
+        violations += [entry for entry in entries if entry.violated]
+        worst_pins += [worst(entries, check) for check in CHECKS]
+    return violations, worst_pins
 
 
 def largest_slew_index(path):
@@ -219,3 +301,28 @@ def largest_slew_index(path):
     if len(tops) != 1:
         raise TimingError(f"{path}: {len(tops)} different largest slew indexes")
     return tops.pop()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m unflipped_rows.flow.timing",
+                                     description="fail on any pin over its max_transition or max_capacitance")
+    parser.add_argument("folder", help="the folder of the limits_<corner>.rpt reports")
+    parser.add_argument("--corners", nargs="+", required=True)
+    options = parser.parse_args(argv)
+    try:
+        violations, worst_pins = check_limits(options.folder, options.corners)
+    except TimingError as error:
+        print(f"limits: {error}", file=sys.stderr)
+        return 1
+    for entry in violations:
+        print(f"limits: {entry}")
+    if violations:
+        print(f"limits: {len(violations)} violations", file=sys.stderr)
+        return 1
+    for entry in worst_pins:
+        print(f"limits: worst {entry}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
