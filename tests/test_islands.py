@@ -29,6 +29,8 @@ STRIPS = {
     "P4": ["VPWR", ("XP4", "X3"), "X4", ("XP4", "X3", 2), "VPWR"],
     "N1a": ["VGND", ("XN1", "X2"), "X1"],
     "N1b": ["X1", ("XC1", "A"), "VGND"],
+    "P4a": ["VPWR", ("XP4", "X3"), "X4"],
+    "P4b": ["VPWR", ("XP4", "X3", 2), "X4"],
 }
 
 # DLRTP_DICE's order: G1 G2 G3 G4 on the n side, G2 G3 G4 G1 on the p side
@@ -46,8 +48,11 @@ def root(tmp_path):
     return tmp_path
 
 
-def draw(rules, places=None, implants=True):
+def draw(rules, places=None, implants=True, rows=None, folded=()):
+    """RING4 with each strip at its x. rows gives a strip its own (y, width) in place of its side's, and each
+    device of folded has one gate strip through both its fingers with a poly contact between them."""
     places = places or {name: 0.5 + PITCH * slot for name, slot in ORDER.items()}
+    rows = rows or {}
     cell = Cell("RING4", SITES, rules)
     if implants:
         cell.template()
@@ -55,11 +60,17 @@ def draw(rules, places=None, implants=True):
         kind = name[0].lower()
         device = rules.devices["nfet" if kind == "n" else "pfet"]
         y = N_BOTTOM if kind == "n" else snap(rules.nwell_edge + rules["nwell.enclosure.pdiff"])
+        y, width = rows.get(name, (y, device["width"]))
         items = [Contact(item) if isinstance(item, str) else Gate(item[0], item[1], device["length"], *item[2:])
                  for item in STRIPS[name]]
-        cell.island(name, kind, snap(x), y, device["width"], items)
+        cell.island(name, kind, snap(x), y, width, items)
     for device in cell.devices:
-        cell.gate_poly(device.name, finger=device.finger)
+        if device.name not in folded:
+            cell.gate_poly(device.name, finger=device.finger)
+    for name in folded:
+        first, second = cell.device(name, 1), cell.device(name, 2)
+        cell.gate_poly(name, high=second.gate[3] + rules["poly.endcap"])
+        cell.poly_contact(first.gate_net, (first.gate[0] + first.gate[2]) / 2, (first.gate[3] + second.gate[1]) / 2)
     return cell
 
 
@@ -267,6 +278,73 @@ def test_group_without_an_island_of_the_struck_kind(root, rules):
     assert report.faults == ["X3 collects on p diffusion, and no p island holds group G3's devices"]
     assert "pair X4n-X3p while Q=0: no island" in report.text()
     assert "pair X1p-X3p while Q=0: no island" in report.text()
+
+
+# folded group
+
+def fold_rows(rules):
+    """(y, width) of the lower and upper strip of a folded p island, a row of poly contacts apart."""
+    width = rules["pfet.width"]
+    low = snap(rules.nwell_edge + rules["nwell.enclosure.pdiff"])
+    apart = rules["licon.size"] + 2 * rules["licon.poly.spacing.pdiff"]
+    return (low, width), (snap(low + width + apart), width)
+
+
+def draw_folded(rules, p2_row, gap):
+    """RING4 with G4's p island folded into P4a under P4b, and P2 gap to their left in the row of one of them."""
+    lower, upper = fold_rows(rules)
+    fold = 8.0
+    places = {"N1": 0.5, "N2": 4.0, "N3": 7.5, "N4": 11.0,
+              "P2": fold - gap - length(rules, "P2"), "P4a": fold, "P4b": fold, "P3": 11.0, "P1": 14.0}
+    return draw(rules, places, rows={"P4a": lower, "P4b": upper, "P2": upper if p2_row == "upper" else lower},
+                folded=["XP4"])
+
+
+@pytest.mark.parametrize("p2_row, near", [("lower", "P4a"), ("upper", "P4b")])
+@pytest.mark.parametrize("offset, passes", [(-0.005, False), (0.0, True)])
+def test_folded_group_is_measured_from_its_nearer_strip(root, rules, p2_row, near, offset, passes):
+    pairs_only(root, '[["X2", "X4"]]')
+    spacing = rules.hardening["pair_spacing"]
+    cell = draw_folded(rules, p2_row, spacing + offset)
+    report = run(cell, root, rules)
+    folded = [island for island in report.islands if island.name in ("P4a", "P4b")]
+    assert [(island.kind, island.groups) for island in folded] == [("p", ["G4"])] * 2
+    found = pair(report, "X2p-X4p while Q=1")
+    assert found.islands == ("P2", near)
+    assert found.distance == pytest.approx(spacing + offset, abs=1e-6)
+    assert report.passed == passes, report.faults
+    if not passes:
+        assert report.faults == [f"X2p-X4p while Q=1 is {spacing + offset:.3f} um apart on islands P2 and {near}, "
+                                 f"under pair_spacing ({spacing:g} um)"]
+
+
+def test_folded_strips_lie_a_contact_row_apart(rules):
+    cell = draw_folded(rules, "lower", 3.0)
+    lower, upper = cell.islands["P4a"].box, cell.islands["P4b"].box
+    assert upper[1] - lower[3] == pytest.approx(0.64, abs=1e-6)
+    assert islands.gap(*(box(*strip) for strip in (lower, upper))) == pytest.approx(0.64, abs=1e-6)
+
+
+def test_folded_island_under_one_record_name(root, rules):
+    pairs_only(root, '[["X2", "X4"]]')
+    gds, placement = write(draw_folded(rules, "lower", 3.0), root)
+    data = json.loads(placement.read_text())
+    for entry in data["devices"]:
+        if entry["island"] == "P4b":
+            entry["island"] = "P4a"
+    placement.write_text(json.dumps(data))
+    report = islands.check("RING4", gds, placement, rules, root=root)
+    assert report.faults == ["island P4a of the record is drawn as 2 separate islands (XP4; XP4)"]
+    assert {"P4a/1", "P4a/2"} <= {island.name for island in report.islands}
+
+
+def test_folded_strip_bridged_to_another_group(root, rules):
+    cell = draw_folded(rules, "upper", 3.0)
+    a, b = cell.islands["P2"].box, cell.islands["P4b"].box
+    cell.rect("diff", a[2] - 0.1, a[1], b[0] + 0.1, a[1] + 0.2)
+    report = run(cell, root, rules)
+    assert "island P2+P4b holds devices of groups G2 and G4" in report.faults
+    assert "islands P2 and P4b of the record share one drawn island" in report.faults
 
 
 def box(x0, y0, x1, y1):

@@ -23,8 +23,8 @@ def dice():
 
 def test_pulse_carries_its_charge():
     # by hand: the double exponential integrates to Q, whatever its time constants
-    assert strike.pulse_charge(strike.pulse()) == pytest.approx(50e-15, rel=0.01)
-    assert strike.pulse_charge(strike.pulse(charge=10e-15)) == pytest.approx(10e-15, rel=0.01)
+    assert strike.pulse_charge(strike.pulse()) == pytest.approx(50e-15, rel=0.01, abs=0)
+    assert strike.pulse_charge(strike.pulse(charge=10e-15)) == pytest.approx(10e-15, rel=0.01, abs=0)
 
 
 def test_pulse_peak_by_hand():
@@ -67,7 +67,7 @@ def delivered(tmp_path, source, step):
 def test_production_pulse_delivers_its_charge(tmp_path):
     shape = [(100e-9 + t, value) for t, value in strike.pulse()]
     source = f"i1 0 n pwl(0 0 {strike.pwl_text(shape)})"
-    assert delivered(tmp_path, source, 1e-6 / strike.STEPS) == pytest.approx(50e-15, rel=0.01)
+    assert delivered(tmp_path, source, 1e-6 / strike.STEPS) == pytest.approx(50e-15, rel=0.01, abs=0)
 
 
 @pytest.mark.ngspice
@@ -129,7 +129,7 @@ def test_recovery_ignores_a_disturbance_before_the_strike():
 def test_every_internal_node_is_struck_with_each_diffusion_kind(dice):
     nodes = strike.strike_nodes(dice, SCHEMATIC)
     assert ("X1", "n") in nodes and ("X1", "p") in nodes
-    assert ("SPA1", "p") in nodes and ("SPA1", "n") not in nodes
+    assert ("SP2", "p") in nodes and ("SP2", "n") not in nodes
     assert {node for node, _ in nodes} == set(dice.strike.nodes)
 
 
@@ -156,8 +156,8 @@ def test_lower_case_net_missing_from_the_node_list(dice, tmp_path):
 
 def test_node_missing_from_the_schematic(dice, tmp_path):
     path = tmp_path / "DLRTP_DICE.spice"
-    path.write_text(SCHEMATIC.read_text().replace("SPA1", "SQA1"))
-    with pytest.raises(strike.StrikeError, match=r"strike nodes \['SPA1'\] are not nets"):
+    path.write_text(SCHEMATIC.read_text().replace(" SP2 ", " SQ2 "))
+    with pytest.raises(strike.StrikeError, match=r"strike nodes \['SP2'\] are not nets"):
         strike.strike_nodes(dice, path)
 
 
@@ -275,13 +275,13 @@ def test_recovery_against_a_quarter_of_the_window(dice, tmp_path, until, fails):
 
 
 def test_windows_hold_the_extracted_recoveries(dice):
-    # extracted DLRTP_DICE: a 1 written in 972 ns at sf, the slowest case back in these times
-    recovery = {"tt": 336e-9, "ss": 2015e-9, "ff": 107e-9, "sf": 4687e-9, "fs": 524e-9}
+    # extracted DLRTP_DICE: a 0 written in 1314 ns at sf, the slowest case back in these times
+    recovery = {"tt": 120e-9, "ss": 642e-9, "ff": 53.2e-9, "sf": 1655e-9, "fs": 498e-9}
     for section, slowest in recovery.items():
         assert strike.WINDOW_SHARE * strike.WINDOW[section] > slowest, section
     corner = {"name": "sf_025C_0v50", "process": "sf", "vdd": SUPPLY}
     start, _, strike_time = strike.Deck(dice, corner, "header.spice", SCHEMATIC).times()
-    assert strike_time - strike.EDGE / 2 - 2 * 972e-9 > start
+    assert strike_time - strike.EDGE / 2 - 2 * 1314e-9 > start
 
 
 def test_case_with_neither_waveforms_nor_a_skip_line(dice, tmp_path):
@@ -350,8 +350,8 @@ def test_pair_cases_strike_each_node_on_its_off_diffusion(dice, value, kinds):
     assert cases[1].name == f"pair{value}_X1_X3" and cases[1].label == f"q{value} X1 X3"
 
 
-def pair_deck(dice, selected=None):
-    return strike.Deck(dice, CORNER, "header.spice", SCHEMATIC, selected).pair_control()
+def pair_deck(dice, selected=None, charge=strike.PAIR_CHARGE):
+    return strike.Deck(dice, CORNER, "header.spice", SCHEMATIC, selected, strike.PAIR_WINDOW).pair_control(charge)
 
 
 def test_pair_deck_has_twelve_cases_in_hold(dice):
@@ -383,9 +383,102 @@ def pulses(lines, name):
 def test_pair_deck_strikes_both_nodes_at_once(dice, name, signs):
     lines, _ = pair_deck(dice)
     found, after = pulses(lines, name)
-    strike_time = strike.START + strike.WINDOW["tt"] / 4
+    strike_time = strike.START + strike.PAIR_WINDOW["tt"] / 4
     assert found == {node: (sign, pytest.approx(strike_time)) for node, sign in signs.items()}
     assert after == [f"alter @i_{node}[pwl] = [ 0 0 1 0 ]" for node in signs]
+
+
+def delivered_charges(lines):
+    """{node: coulombs} of every pulse that the lines switch on, each integrated from its PWL corners."""
+    found = {}
+    for line in lines:
+        match = re.fullmatch(r"alter @i_(\w+)\[pwl\] = \[ 0 0 (.*) \]", line)
+        if match and match[2] != "1 0":
+            values = [float(word) for word in match[2].split()]
+            points = [(0.0, 0.0)] + list(zip(values[::2], values[1::2]))
+            found.setdefault(match[1], []).append(abs(strike.pulse_charge(points)))
+    return found
+
+
+@pytest.mark.parametrize("charge", [200e-15, strike.PAIR_CHARGE])
+def test_pair_deck_strikes_with_its_charge(dice, charge):
+    lines, cases = pair_deck(dice, charge=charge)
+    found = delivered_charges(lines)
+    assert sorted(found) == ["x1", "x2", "x3", "x4"]
+    assert all(value == pytest.approx(charge, rel=0.01, abs=0) for values in found.values() for value in values)
+    assert sum(map(len, found.values())) == 2 * len(cases) and {case.charge for case in cases} == {charge}
+
+
+def test_single_nodes_are_still_struck_with_50_fc(dice):
+    text, cases = strike.Deck(dice, CORNER, "header.spice", SCHEMATIC).text(strike.strike_nodes(dice, SCHEMATIC))
+    found = delivered_charges(text.splitlines())
+    assert sum(map(len, found.values())) == len(cases)
+    assert all(value == pytest.approx(50e-15, rel=0.01, abs=0) for values in found.values() for value in values)
+
+
+class DeckWritten(Exception):
+    pass
+
+
+def pair_main(monkeypatch, tmp_path, *options):
+    """The deck text that the pair mode of main hands to ngspice, which is never started."""
+    written = []
+
+    def capture(folder, text):
+        written.append(text)
+        raise DeckWritten
+
+    monkeypatch.setattr(strike, "run_ngspice", capture)
+    with pytest.raises(DeckWritten):
+        strike.main(["DLRTP_DICE", "--corner", "tt_025C_0v50", "--netlist", str(SCHEMATIC), "--out", str(tmp_path),
+                     "--pairs", *options])
+    return written[0]
+
+
+def test_pair_mode_uses_its_own_windows_and_charge(dice, monkeypatch, tmp_path):
+    lines = pair_main(monkeypatch, tmp_path, "--charge", "250").splitlines()
+    strike_time = strike.START + strike.PAIR_WINDOW["tt"] / 4
+    found, _ = pulses(lines, "pair1_X1_X3")
+    assert found == {"x1": (1, pytest.approx(strike_time)), "x3": (1, pytest.approx(strike_time))}
+    charges = [value for values in delivered_charges(lines).values() for value in values]
+    assert len(charges) == 24 and all(value == pytest.approx(250e-15, rel=0.01, abs=0) for value in charges)
+    assert strike.Deck(dice, CORNER, "", "").tran(strike_time + strike.PAIR_WINDOW["tt"]) in lines
+
+
+def test_pair_mode_charge_by_default(monkeypatch, tmp_path):
+    lines = pair_main(monkeypatch, tmp_path).splitlines()
+    found = [value for values in delivered_charges(lines).values() for value in values]
+    assert len(found) == 24 and all(value == pytest.approx(strike.PAIR_CHARGE, rel=0.01, abs=0) for value in found)
+
+
+@pytest.mark.parametrize("charge, runs", [("0.99", False), ("1", True), ("10000", True), ("10001", False),
+                                          ("-500", False)])
+def test_pair_charge_limits(monkeypatch, tmp_path, charge, runs):
+    if runs:
+        pair_main(monkeypatch, tmp_path, "--charge", charge)
+    else:
+        with pytest.raises(strike.StrikeError, match=f"a pair charge of {float(charge):g} fC, outside 1 to 10000 fC"):
+            strike.main(["DLRTP_DICE", "--corner", "tt_025C_0v50", "--netlist", str(SCHEMATIC), "--out",
+                         str(tmp_path), "--pairs", "--charge", charge])
+
+
+def test_garbled_pair_charge(tmp_path):
+    with pytest.raises(SystemExit):
+        strike.main(["DLRTP_DICE", "--corner", "tt_025C_0v50", "--netlist", str(SCHEMATIC), "--out", str(tmp_path),
+                     "--pairs", "--charge", "lots"])
+
+
+def test_charge_without_pairs(tmp_path):
+    with pytest.raises(strike.StrikeError, match="--charge sets the pair mode's charge"):
+        strike.main(["DLRTP_DICE", "--corner", "tt_025C_0v50", "--netlist", str(SCHEMATIC), "--out", str(tmp_path),
+                     "--charge", "100"])
+
+
+def test_pair_windows_hold_the_slowest_recoveries():
+    # schematic pair bench from 50 fC to 2 pC: the slowest held case at each section, close to its threshold
+    recovery = {"tt": 326e-9, "ss": 1330e-9, "ff": 56e-9, "sf": 8540e-9, "fs": 207e-9}
+    for section, slowest in recovery.items():
+        assert strike.WINDOW_SHARE * strike.PAIR_WINDOW[section] > slowest, section
 
 
 def pair_files(tmp_path, dice, flipped=(), stored=None):
@@ -403,7 +496,11 @@ def test_pair_results(dice, tmp_path):
     assert len(results) == 6
 
 
-@pytest.mark.parametrize("until, fails", [(1.01e-6 + QUARTER - 20e-9, False), (1.01e-6 + QUARTER + 20e-9, True)])
+PAIR_QUARTER = strike.WINDOW_SHARE * strike.PAIR_WINDOW["tt"]
+
+
+@pytest.mark.parametrize("until, fails", [(1.01e-6 + PAIR_QUARTER - 20e-9, False),
+                                          (1.01e-6 + PAIR_QUARTER + 20e-9, True)])
 def test_pair_recovery_against_a_quarter_of_the_window(dice, tmp_path, until, fails):
     cases = pair_files(tmp_path, dice)
     write_run(tmp_path / "pair1_X1_X2.txt", dice, 1, "X2", until)
@@ -451,6 +548,7 @@ def test_pair_report_takes_the_least_margin_and_longest_recovery(dice, order):
     lines = strike.pair_report(results)
     assert "flipped pair: q1 X1 X3" in lines and sum(line.startswith("flipped pair:") for line in lines) == 1
     assert "pair q1 X3 X4: held, margin 49 mV, recovery 80 ns" in lines
+    assert lines[0] == "pair_charge_fc = 1000"
     assert lines[-4:] == ["pair_cases = 3", "pair_flips = 1", "pair_least_margin_mv = 30",
                           "pair_longest_recovery_ns = 80"]
 

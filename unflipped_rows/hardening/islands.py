@@ -240,6 +240,8 @@ def _place(name, islands, devices, owner, gds_cell, rules):
             labels.setdefault(label, []).append(island)
         if len(island.labels) > 1:
             faults.append(f"islands {_listed(island.labels)} of the record share one drawn island")
+    # A recorded island split over polygons is a fault even within one group. The record names each strip of
+    # a folded island on its own, so every name stays one polygon and a cut in diffusion drawn as one is caught.
     for label, drawn in labels.items():
         if len(drawn) > 1:
             drawn.sort(key=lambda island: island.box)

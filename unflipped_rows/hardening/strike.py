@@ -1,5 +1,5 @@
-"""Strike bench of a hardened latch: one 50 fC hit on each internal node, in hold and as it closes, or on
-two storage nodes at once in hold."""
+"""Strike bench of a hardened latch: one 50 fC hit on each internal node, in hold and as it closes, or a
+larger hit on two storage nodes at once in hold."""
 
 import argparse
 import dataclasses
@@ -32,14 +32,21 @@ START = 50e-9
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16"
 STEPS = 50
 
-# Time after each strike before the cell is judged, per section. Each is at least four times the longest
-# recovery the bench measured there (see Hardening, section Strike bench), with room to spare, and the bench
-# fails if a case recovers later than a quarter of it. The slowest case is a hit on X2's n drain 2 ns before
-# the enables close on a write of 0, which the extracted cell takes 336 ns to recover from at tt, 2015 ns at
-# ss and 4687 ns at sf (107 ns at ff and 524 ns at fs for the slowest case there).
+# Time after each strike before the cell is judged, per section, and the bench fails if a case recovers
+# later than a quarter of it. They were set at four times the slowest recovery of the first, 84-device
+# cell on its extraction (336 ns at tt, 2015 ns at ss, 4687 ns at sf), and the 36-device cell takes at most
+# a tenth of each (see Hardening, section Strike bench).
 WINDOW = {"tt": 2e-6, "ss": 12e-6, "ff": 1e-6, "sf": 28e-6, "fs": 4e-6}
 WINDOW_SHARE = 0.25
 HELD_SECTION = "fs"
+
+# Pair bench. The charge is well above every pair's flipping charge on the schematic (see Hardening, section
+# Pair strikes). A held case close to its threshold can take microseconds to settle (8.5 us at sf at 150 fC),
+# so the windows are twice the single-node ones and a quarter of each holds every recovery seen from 50 fC
+# to 2 pC.
+PAIR_CHARGE = 1e-12
+PAIR_CHARGE_RANGE_FC = (1, 10000)
+PAIR_WINDOW = {"tt": 4e-6, "ss": 24e-6, "ff": 2e-6, "sf": 56e-6, "fs": 8e-6}
 
 
 class StrikeError(RuntimeError):
@@ -64,6 +71,7 @@ class PairCase:
     nodes: tuple
     kinds: tuple
     strike: float
+    charge: float = PAIR_CHARGE
 
     @property
     def label(self):
@@ -191,24 +199,25 @@ def levels_for(model, value):
     return {node: level if value else 1 - level for node, level in model.strike.storage.items()}
 
 
-def pair_cases(model, value, strike):
+def pair_cases(model, value, strike, charge=PAIR_CHARGE):
     """Every unordered pair of storage nodes in the order of the storage table, each struck on its off diffusion."""
     cases = []
     for first, second in itertools.combinations(model.strike.storage, 2):
         kinds = (model.strike.kind(first, value), model.strike.kind(second, value))
-        cases.append(PairCase(f"pair{value}_{first}_{second}", f"hold{value}", value, (first, second), kinds, strike))
+        cases.append(PairCase(f"pair{value}_{first}_{second}", f"hold{value}", value, (first, second), kinds, strike,
+                              charge))
     return cases
 
 
 # deck
 
 class Deck:
-    def __init__(self, model, corner, header, netlist, selected=None):
+    def __init__(self, model, corner, header, netlist, selected=None, windows=WINDOW):
         self.selected = {scenario.name for scenario in scenarios(selected)}
         self.model = model
         self.corner = corner
         self.supply = corner["vdd"]
-        self.window = WINDOW[corner["process"]]
+        self.window = windows[corner["process"]]
         self.data, self.enable, self.clear = latch_pins(model)
         self.header = header
         self.netlist = netlist
@@ -361,12 +370,12 @@ class Deck:
         return lines + [f"let {result} = vecmax(times) - {origin:.9g}"]
 
     @staticmethod
-    def hit(node, kind, time):
+    def hit(node, kind, time, charge=CHARGE):
         """Control lines that put the pulse on node at time and that take it off again.
 
         The current leaves the node on an n diffusion and enters it on a p diffusion."""
         sign = 1 if kind == "n" else -1
-        shape = [(time + t, sign * value) for t, value in pulse()]
+        shape = [(time + t, sign * value) for t, value in pulse(charge)]
         source = f"@i_{node.lower()}[pwl]"
         return f"alter {source} = [ 0 0 {pwl_text(shape)} ]", f"alter {source} = [ 0 0 1 0 ]"
 
@@ -380,8 +389,8 @@ class Deck:
         return [f"if $level_{case.scenario}_{case.node.lower()} {skip}", f"echo \"skip {case.name}\"", "else",
                 on, self.tran(stop), f"wrdata {case.name}.txt {self.probes()}", "destroy all", off, "end"]
 
-    def pair_control(self):
-        """Every pair of storage nodes struck at the same instant, in hold with D opposite."""
+    def pair_control(self, charge=PAIR_CHARGE):
+        """Every pair of storage nodes struck at the same instant with charge each, in hold with D opposite."""
         _, _, strike = self.times()
         lines, cases = [".control", "set wr_singlescale"], []
         for value in (1, 0):
@@ -391,8 +400,8 @@ class Deck:
             data, enable = self.hold_pins(value)
             lines += self.reference(name, data, enable, strike + self.window, strike)
             lines += self.pins(data, enable)
-            for case in pair_cases(self.model, value, strike):
-                hits = [self.hit(node, kind, strike) for node, kind in zip(case.nodes, case.kinds)]
+            for case in pair_cases(self.model, value, strike, charge):
+                hits = [self.hit(node, kind, strike, charge) for node, kind in zip(case.nodes, case.kinds)]
                 lines += [on for on, _ in hits]
                 lines += [self.tran(strike + self.window), f"wrdata {case.name}.txt {self.probes()}", "destroy all"]
                 lines += [off for _, off in hits]
@@ -406,7 +415,7 @@ class Deck:
         lines, runs = [".control", "set wr_singlescale"], []
         for value in (1, 0):
             lines += self.pins(*self.hold_pins(value))
-            for node in self.model.strike.storage:
+            for node in self.model.strike.enables:
                 name = f"held{value}_{node}"
                 source = f"@vforce_{node.lower()}[pwl]"
                 runs.append((name, value))
@@ -490,9 +499,9 @@ def stored_reference(model, corner, folder, scenario):
     return time, waves
 
 
-def settled_run(model, corner, folder, case):
+def settled_run(model, corner, folder, case, windows=WINDOW):
     """(Result without a node recovery, time, waves) of one case's run by the settle rule."""
-    supply, window = corner["vdd"], WINDOW[corner["process"]]
+    supply, window = corner["vdd"], windows[corner["process"]]
     time, waves = read_waves(folder / f"{case.name}.txt", list(model.strike.nodes))
     expected = levels_for(model, case.value)
     try:
@@ -537,14 +546,14 @@ def pair_results(model, corner, folder, cases, log_text):
     read_log_errors(log_text)
     for scenario in scenarios(sorted({case.scenario for case in cases})):
         stored_reference(model, corner, folder, scenario)
-    return [settled_run(model, corner, folder, case)[0] for case in cases]
+    return [settled_run(model, corner, folder, case, PAIR_WINDOW)[0] for case in cases]
 
 
 def pair_report(results):
     """Printed lines of the pair mode: each case, each flipped pair and the totals."""
     if not results:
         raise StrikeError("no pair case ran")
-    lines = []
+    lines = [f"pair_charge_fc = {results[0].case.charge * 1e15:g}"]
     for result in results:
         line = f"pair {result.case.label}: {result.outcome}, margin {result.margin * 1e3:.4g} mV"
         if result.outcome == "held":
@@ -602,9 +611,9 @@ def corner_from_environment(options):
     return corner, header, pathlib.Path(options.netlist).resolve(), folder
 
 
-def pair_bench(model, corner, deck, netlist, folder):
+def pair_bench(model, corner, deck, netlist, folder, charge):
     struck = set(strike_nodes(model, netlist))
-    control, cases = deck.pair_control()
+    control, cases = deck.pair_control(charge)
     for case in cases:
         for node, kind in zip(case.nodes, case.kinds):
             if (node, kind) not in struck:
@@ -639,6 +648,8 @@ def main(argv=None):
                         "how long a forced node is held")
     parser.add_argument("--pairs", action="store_true", help="strike every pair of storage nodes at once in "
                         "hold, each on the diffusion that is off, instead of one node at a time")
+    parser.add_argument("--charge", type=float, help=f"the pair mode's charge on each node in fC (default "
+                        f"{PAIR_CHARGE * 1e15:g}); single nodes are always struck with {CHARGE * 1e15:g} fC")
     parser.add_argument("--scenario", action="append", help="strike only in this scenario, such as hold1 or "
                         "edge0_10ns; signoff runs every scenario")
     options = parser.parse_args(argv)
@@ -649,14 +660,22 @@ def main(argv=None):
     corner, header, netlist, folder = corner_from_environment(options)
     if corner["process"] not in WINDOW:
         raise StrikeError(f"no strike window for section {corner['process']!r}")
-    deck = Deck(model, corner, header, netlist, options.scenario)
+    if options.charge is not None and not options.pairs:
+        raise StrikeError("--charge sets the pair mode's charge; single nodes are struck with "
+                          f"{CHARGE * 1e15:g} fC")
     if options.pairs:
         if options.held is not None:
             raise StrikeError("--pairs and --held are separate runs")
+        low, high = PAIR_CHARGE_RANGE_FC
+        if options.charge is not None and not low <= options.charge <= high:
+            raise StrikeError(f"a pair charge of {options.charge:g} fC, outside {low:g} to {high:g} fC")
+        charge = PAIR_CHARGE if options.charge is None else options.charge * 1e-15
+        deck = Deck(model, corner, header, netlist, options.scenario, PAIR_WINDOW)
         edges = sorted(name for name in deck.selected if not name.startswith("hold"))
         if options.scenario and edges:
             raise StrikeError(f"the pair mode runs in hold only, not in {edges}")
-        return pair_bench(model, corner, deck, netlist, folder / "pairs")
+        return pair_bench(model, corner, deck, netlist, folder / "pairs", charge)
+    deck = Deck(model, corner, header, netlist, options.scenario)
     if options.held is not None:
         if options.held <= 0:
             raise StrikeError(f"a held write of {options.held} s")
