@@ -9,7 +9,9 @@ CELLS := INV_1 TAP FILL_1 DLRTP_DICE
 CORNERS := tt_025C_0v50 ss_025C_0v50 ff_025C_0v50
 TYPICAL_LIB := build/lib/unflipped_rows__tt_025C_0v50.lib
 
-BUILD_CELLS = $(PYTHON) -m unflipped_rows.build && $(PYTHON) -m unflipped_rows.views.sheet --out build/doc/template.rst
+PICTURED := DLRTP_DICE
+BUILD_CELLS = $(PYTHON) -m unflipped_rows.build && $(PYTHON) -m unflipped_rows.views.sheet --out build/doc/template.rst \
+	&& $(PYTHON) -m unflipped_rows.views.picture $(PICTURED) --out build/doc/pictures
 ISLANDS = $(PYTHON) -m unflipped_rows.hardening.islands
 EXTRACT = $(SIGNOFF) extract $(LIBRARY)
 TRIAL = $(PYTHON) -m unflipped_rows.characterise.trial --netlist build/extracted/INV_1.spice --subckt INV_1 --out build/trial/extracted
@@ -24,11 +26,13 @@ BLOCK = rm -rf build/block && mkdir -p build/block \
 	&& { openroad -no_init -exit flow/block/pnr.tcl > build/block/pnr.log 2>&1 || { tail -20 build/block/pnr.log; exit 1; }; }
 COMPARE_LATCH = $(SIGNOFF) extract $(LIBRARY) sky130_fd_sc_hd__dlrtp_1 \
 	&& $(PYTHON) -m unflipped_rows.characterise.compare_latch --out doc/dlrtp_dice_beside_kit.rst
-STA = rm -f build/block/sta_*.rpt build/block/hold_*.rpt build/block/latch_*.rpt && sta -no_init -exit flow/block/sta.tcl > build/block/sta.log 2>&1 && grep -A3 "^Startpoint .*Slack" build/block/sta.log
+STA = rm -f build/block/sta_*.rpt build/block/hold_*.rpt build/block/latch_*.rpt build/block/limits_*.rpt \
+	&& sta -no_init -exit flow/block/sta.tcl > build/block/sta.log 2>&1 && grep -A3 "^Startpoint .*Slack" build/block/sta.log \
+	&& $(PYTHON) -m unflipped_rows.flow.timing build/block --corners tt ss ff
 
 phase = start=$$(date +%s); $(2); status=$$?; echo "phase $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all check venv cells islands template views extract trial trial-sweep liberty platform block sta compare compare-latch signoff test pending clean
+.PHONY: all check venv cells islands template pictures views extract trial trial-sweep storage-devices liberty platform block sta compare compare-latch signoff test pending clean
 
 all: venv
 	$(BUILD_CELLS)
@@ -71,6 +75,10 @@ islands: cells
 template: venv
 	$(PYTHON) -m unflipped_rows.views.sheet --out doc/template.rst
 
+# pictures of the drawn cells for the cells document
+pictures: cells
+	$(PYTHON) -m unflipped_rows.views.picture $(PICTURED) --out doc/pictures
+
 extract: cells
 	$(EXTRACT)
 
@@ -80,6 +88,10 @@ trial: extract
 # The schematic sweep behind the device choice; about 55 minutes on eight cores, so not part of CI.
 trial-sweep: venv
 	$(PYTHON) -m unflipped_rows.characterise.trial --out build/trial/sweep
+
+# Storage-cell devices by write, hold and reset under mismatch, on the DLRTP_DICE schematic; not part of CI.
+storage-devices: venv
+	$(PYTHON) -m unflipped_rows.characterise.storage_devices --out build/storage_devices
 
 liberty: extract
 	$(CHARACTERISE)

@@ -3,8 +3,7 @@ Cells
 
 Every cell sits on the 4.08 um row described in the template sheet. Pin names follow the kit. VPB and
 VNB are the n-well and substrate terminals, which a logic cell never ties to its rails. TAP does that,
-so the schematics carry VPB and VNB as ports of their own, as the kit's cells do. DLRTP_DICE is the
-exception, because it is too wide to rely on TAP and ties its wells itself.
+so the schematics carry VPB and VNB as ports of their own, as the kit's cells do.
 
 Built cells
 -----------
@@ -30,8 +29,8 @@ Built cells
      - VGND VNB VPB VPWR
    * - DLRTP_DICE
      - latch, Q = D while GATE is high, Q = 0 while RESET_B is low
-     - 108
-     - D GATE RESET_B VGND VPWR Q
+     - 32
+     - D GATE RESET_B VGND VNB VPB VPWR Q
 
 INV_1 has one nfet_01v8_lvt (0.42/0.50) on an island just above VGND and one pfet_01v8_lvt (0.63/0.80)
 on an island just above the n-well edge, the devices the trial chose (see the device document). Both
@@ -100,8 +99,8 @@ cold corner is not necessarily faster.
 Before the tables, a probe runs at every corner of the configuration, sf and fs included, and prints
 its fastest and worst transitions and its worst delay. At ss nothing switches faster than 4.5 ns, so an
 index shared with tt would waste its lower points there. The skewed sections sf and fs have no Liberty,
-so signoff's logic check holds each vector for ``step_ns`` (1.5 us), above the slowest delay the probe
-finds there and above DLRTP_DICE's slowest write (839 ns at sf). The figures below are from the
+so signoff's logic check holds each vector for ``step_ns`` (2.5 us), above the slowest delay the probe
+finds there and about twice DLRTP_DICE's slowest write (1184 ns at sf). The figures below are from the
 characteriser's probe (``python -m unflipped_rows.characterise.run``) on 2026-12-20, on the three-site
 INV_1, with the 50 fF top load.
 
@@ -155,17 +154,16 @@ come out between 0 and 5 fF.
 DLRTP_DICE has two such checks at tt, each run by the characteriser for one point only. The setup of a
 rising D at the smallest slews and 1.5 fF must lie within the bisection's last step, plus 1 ns, plus
 its guard band, of a separate deck (``tests/cases/latch/setup_sweep.spice``), which moves D in 1 ns steps
-before GATE falls and takes the least offset that passes the same rule (59.7 ns against 56 ns in the
-test run of 2026-12-20). The internal energy of D
-to Q rising at the smallest slew and load must lie between 0.6 and 1.6 times the charge that VPWR puts
-into linear capacitors as the nets of the write path and storage move, times the supply (11.6 fJ
-against 11.1 fJ). Those capacitors are the extracted wiring, W L Cox of every gate with the kit's oxide
-(toxe 4.148 nm for nfet_01v8_lvt and 4.23 nm for pfet_01v8_lvt) and the junctions at zero bias.
+before GATE falls and takes the least offset that passes the same rule (56.7 ns against 51 ns on the
+cell as drawn on 2026-12-20). The internal energy of D to Q rising at the smallest slew and load must lie
+between 0.6 and 1.45 times the charge that VPWR puts into linear capacitors as the nets of the write path
+and storage move, times the supply (3.49 fJ against 4.38 fJ, a ratio of 0.79). Those capacitors are the
+extracted wiring, W L Cox of every gate with the kit's oxide (toxe 4.148 nm for nfet_01v8_lvt and
+4.23 nm for pfet_01v8_lvt) and the junctions at zero bias. The band is narrower than a factor of two
+each side of that ratio, so a doubled or halved energy fails it.
 
 Every functional model, and so every timing view, declares VPWR, VGND, VPB and VNB as inout ports at
-the head of its port list when the macro ``USE_POWER_PINS`` is defined, as the kit's models do. A cell
-that ties its own wells (DLRTP_DICE) has no VPB or VNB in its schematic or LEF, so its model declares
-VPWR and VGND alone. Without
+the head of its port list when the macro ``USE_POWER_PINS`` is defined, as the kit's models do. Without
 the macro the port list is the plain one that signoff reads. With it, the routed block's powered netlist
 compiles against the views, and a cell's outputs are x unless VPWR is 1 and VGND is 0 (the ``powered``
 wire in INV_1, which later cells use the same way for their outputs and state). TAP has all four ports
@@ -182,8 +180,9 @@ DLRTP_DICE
 ----------
 
 DLRTP_DICE is a D latch with an active-low reset: Q follows D while GATE is high, holds while GATE is
-low, and goes to 0 while RESET_B is low, whatever GATE does. It passes every drawn and model check of
-the library run, and its function and strike rows run on its extraction.
+low, and goes to 0 while RESET_B is low, whatever GATE does. It is a row cell like INV_1: 32 sites wide,
+placed between taps, with no well ties of its own. It passes every drawn and model check of the library
+run, and its function, mismatch and strike rows run on its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +194,7 @@ the library run, and its function and strike rows run on its extraction.
      - input
      - data, stored while GATE is high
    * - GATE
-     - input
+     - input (USE CLOCK)
      - transparent while high
    * - RESET_B
      - input
@@ -205,7 +204,10 @@ the library run, and its function and strike rows run on its extraction.
      - the stored value, buffered from X2
    * - VPWR, VGND
      - supply
-     - rails, which the cell's own taps also tie to the n-well and the substrate
+     - rails
+   * - VPB, VNB
+     - well and substrate
+     - tied to the rails by TAP
 
 The state sits on four nodes in the dual interlocked arrangement of Calin, Nicolaidis and Velasco
 ("Upset hardened memory design for submicron CMOS technology"). X1 and X3 hold Q, X2 and X4 hold its
@@ -213,33 +215,62 @@ complement. Each node Xi is pulled up by a pfet gated by the node before it and 
 gated by the node after it (X1 by X4 and X2, X2 by X1 and X3, and so on), so a single disturbed node
 is driven back by its two neighbours. Q is an inverter on X2, so the output load never sits on the loop.
 
-Each node belongs to a group of its own, G1 for X1 to G4 for X4, and every group carries its own copy
-of the control and data logic, made from the pins alone:
+Only X2 and X4 are written. X4 gates X1's pfet and X2 gates X1's nfet, so writing X2 and X4 turns X1's
+pull-up off and its pull-down on together, and X3 likewise, and the plain nodes X1 and X3 follow without a
+fight. Each written node has its own copy of the control and data logic, made from the pins alone:
 
-* inverters of GATE and RESET_B, giving GB and RST;
-* a data driver, a buffer of D for X1 and X3 and an inverter of D for X2 and X4, giving DD;
-* a write gate from DD to Xi, two nfets in series gated by GATE and RESET_B and two pfets in series
-  gated by GB and RST, so it conducts only while GATE is high and RESET_B is high;
-* the storage pfet and nfet, the pfet in series with pfets gated by RST and GATE and the nfet with nfets
-  gated by GB and RESET_B, so the feedback is cut while the node is written or reset;
-* a reset device, an nfet to VGND gated by RST on X1 and X3 and a pfet to VPWR gated by RESET_B on X2
-  and X4.
+* a NAND2 of GATE and RESET_B, whose output EB is low only while the latch is written;
+* an inverter of D, giving DD;
+* a write gate from DD to the node, two nfets in series gated by the GATE and RESET_B pins and one pfet
+  gated by EB, so it conducts only while GATE and RESET_B are high;
+* the storage pull-up, in series with a pfet gated by the GATE pin, and the storage pull-down, in series
+  with nfets gated by EB and by the RESET_B pin, so the feedback is cut while the node is written, and
+  the pull-down also while it is reset;
+* a reset pfet from VPWR gated by the RESET_B pin.
 
-The pins gate half of every write path and half of every cut directly. An internal node of a group
-(GB or RST) can therefore open only the pfet half of its own node's write gate, and a hit on it acts
-like a weak, ratioed write into one node, which the other three restore. While RESET_B is low the write
-gates are shut and the feedback is cut, so the reset devices act alone. A write is not ratioed either,
-because nothing opposes the write gate while it drives. When RESET_B rises with GATE low, the write gates
-stay shut and the feedback returns within a gate delay, so D cannot reach the nodes.
+Writes are not ratioed, because nothing opposes the write gate while it drives. While RESET_B is low the
+write gates are shut and the pull-downs cut, so the reset pfets take X2 and X4 to 1 unopposed, and X1
+and X3 follow to 0. The pull-up stays in place during a reset, because it can only help. When RESET_B
+rises with GATE low, EB stays high and the write gates stay shut, so D cannot reach the nodes.
 
-The circuit went through two earlier versions. The first reset the cell by writing the reset levels
-through the write gates, with one enable per group doing both jobs. It passed at all five sections, but
-under mismatch at fs 11 of 30 samples stored a 1 when RESET_B rose with GATE low and D high, because the
-data left its reset level no later than the write gate closed. The second added separate reset devices
-and per-group NAND and NOR gates for the enables and cuts (98 devices). The third, the current one, drives the
-series devices from the pins and needs 74 devices. Ten of them are drawn as two fingers (``m=2``) so
-that each group's nfets, and each group's pfets, form a single diffusion strip: with them, every island's
-nets have at most two odd-degree nodes, so one Euler path through the island exists.
+A hit on a node can act on more than that node, so every internal node is listed with the storage nodes
+it writes, resets or cuts. None reaches more than one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - internal node
+     - what it drives
+     - storage node it reaches
+   * - X1, X3
+     - storage gates of the interlock
+     - itself; a hit disturbs the nodes it gates, which the interlock restores
+   * - X2, X4
+     - storage gates of the interlock, and X2 the output inverter
+     - itself, as for X1
+   * - EB2
+     - the pfet half of X2's write gate and the top of X2's pull-down stack
+     - X2
+   * - EN2
+     - the middle of G2's NAND, which sets EB2
+     - X2, through EB2
+   * - DD2
+     - the input of X2's write gate
+     - X2
+   * - TN2
+     - the middle of the nfet half of X2's write gate
+     - X2
+   * - SP2, SNB2, SNA2
+     - the nodes of X2's pull-up and pull-down stacks
+     - X2
+   * - EB4, EN4, DD4, TN4, SP4, SNB4, SNA4
+     - the same for X4
+     - X4
+
+GATE and RESET_B gate the nfet halves of both write gates, the GATE pin the pull-up cuts, the RESET_B
+pin the pull-down cuts and the reset pfets, so a hit on any internal control node can open only the
+pfet half of one write gate and cut only the pull-down of one node. A hit on the D, GATE or RESET_B
+driver outside the cell is an input transient that any latch captures.
 
 .. list-table::
    :header-rows: 1
@@ -249,33 +280,41 @@ nets have at most two odd-degree nodes, so one Euler path through the island exi
      - devices
    * - G1
      - X1 (Q)
-     - XGP1 XGN1 (GB), XRP1 XRN1 (RST), XIP1 XIN1 XDP1 XDN1 (D buffer), XTNA1 XTNB1 XTPA1 XTPB1 (write
-       gate), XSP1 XCPR1 XCPG1 XCNG1 XCNR1 XSN1 (storage), XRS1 (reset nfet)
+     - XSP1 XSN1 (storage)
    * - G2
      - X2 (!Q)
-     - as G1 with suffix 2, but XDP2 XDN2 (D inverter) and XRS2 (reset pfet), and XQP XQN (output
-       inverter)
+     - XEPG2 XEPR2 XENG2 XENR2 (enable NAND), XDP2 XDN2 (D inverter), XTNG2 XTNR2 XTP2 (write gate),
+       XSP2 XCP2 XCNE2 XCNR2 XSN2 (storage and cuts), XRS2 (reset pfet), XQP XQN (output inverter)
    * - G3
      - X3 (Q)
-     - as G1, with suffix 3
+     - XSP3 XSN3 (storage)
    * - G4
      - X4 (!Q)
-     - as G2, with suffix 4 and no output inverter
+     - as G2 with suffix 4, and no output inverter
 
-Every device is nfet_01v8_lvt 0.42/0.50 or pfet_01v8_lvt 0.63/0.80: 74 devices, 19 in each of G1 to G3
-and 17 in G4, of which XGN1, XRN1, XGP1, XGN2, XGP2, XRS2, XGN3, XRN3, XGP3 and XGP4 have two fingers.
-cell.toml declares each device's group, the storage levels, each node's write control, the sensitive
-pairs and every internal node with its role, and the strike bench and the island check read those lists
-from there.
+There are 36 devices: nfet_01v8_lvt 0.42/0.35 and pfet_01v8_lvt 0.42/0.80, which the storage-device bench
+chose (see the device document), 17 in G2, 15 in G4 and two each in G1 and G3. The output pfet XQP is drawn
+as two fingers, so that Q drives the library's 50 fF load within the slew index as INV_1 does. With one
+finger Q's rise at ss reached 603 ns against the index's 400 ns. cell.toml declares each device's group,
+the storage levels, each written node's enable, the sensitive pairs and every internal node with its
+role, and the strike bench and the island check read those lists from there.
+
+The first DLRTP_DICE wrote and reset all four nodes and needed 74 devices, with inverters of GATE and
+RESET_B in every group. It was 108 sites wide and could not sit between taps.
 
 Layout
 ~~~~~~
 
-DLRTP_DICE is 108 sites wide (49.68 um), 202.7 um\ :sup:`2`, 12.5 times sky130_fd_sc_hd__dlrtp_1
-(16.3 um\ :sup:`2`). Each group's nfets form one strip along the bottom of the row and its pfets one strip
-along the top, in Euler order, with shared diffusion and no contact at every series node. Along x the n
-strips run G1 G2 G3 G4 and the p strips G2 G3 G4 G1, so each group's two strips sit in different columns
-and G1's lie at the two ends of the cell.
+DLRTP_DICE is 32 sites wide (14.72 um), 60.06 um\ :sup:`2`, 3.7 times sky130_fd_sc_hd__dlrtp_1
+(16.27 um\ :sup:`2`) and 0.30 times the first DLRTP_DICE (202.7 um\ :sup:`2`). Every gate's channel runs
+along x. The n side holds one row of strips. The p side holds two, with a row of poly contacts between
+them, so G2's and G4's pfets fold into two strips each. Along x every row runs G2, G1, G3, G4, so G1 and
+G3, which each drive a gate of G2 and of G4, sit between them, and the 2 um between G1 and G3 also keeps
+G2 from G4. G1's and G3's nfets stand upright, with their channels along y and their gate contacts in
+the gap between them, and their pfets lie in the upper p row, well away from every n strip.
+
+.. image:: pictures/DLRTP_DICE.svg
+   :width: 100%
 
 .. list-table::
    :header-rows: 1
@@ -284,28 +323,30 @@ and G1's lie at the two ends of the cell.
      - group
      - gates
      - x (um)
+   * - N2, P2L, P2U
+     - G2
+     - 9, 5, 4
+     - 0.14 to 5.78, 0.14 to 5.79, 0.14 to 4.64
    * - N1, P1
      - G1
-     - 12, 10
-     - 2.07 to 11.47, 38.71 to 49.55
-   * - N2, P2
-     - G2
-     - 10, 12
-     - 12.19 to 20.03, 2.07 to 15.07
+     - 1, 1
+     - 6.19 to 6.61, 4.99 to 6.32
    * - N3, P3
      - G3
-     - 12, 10
-     - 22.53 to 31.93, 15.79 to 26.63
-   * - N4, P4
+     - 1, 1
+     - 8.75 to 9.17, 8.40 to 9.73
+   * - N4, P4L, P4U
      - G4
-     - 8, 10
-     - 34.43 to 40.71, 27.15 to 37.99
+     - 8, 3, 4
+     - 9.58 to 14.59, 8.98 to 12.47, 10.09 to 14.59
 
-The width is set by the p strips, 45.5 um of 0.8 um gates, and the n strips, 32.9 um in all, are spread
-over the same width with 2.5 um between them. That costs no area and moves the closest sensitive pair from
-4.7 um (strips 0.6 um apart) to 7.9 um. The island check measures every pair on the drawn cell in the
-islands phase of ``make``, against a least spacing of 2 um in the rule table. The distances below are
-from its report in the ``make check`` run of 2026-12-20.
+Each group's devices lie on diffusion of its own. A sensitive pair is the drain of one node's off device
+and the drain of another's that flip the cell when struck together (see the hardening document). The
+island check measures each pair over every polygon of the two groups, in the islands phase of
+``make check``, against the rule table's least spacing of 2 um. The distances below are from its report
+on the cell drawn on 2026-12-20 (``make islands``). The upper p strips lie at least 2.2 um above the n
+strips, so pairs across those rows are met by height. G1's and G3's strips sit as far apart as the width
+allows.
 
 .. list-table::
    :header-rows: 1
@@ -317,55 +358,71 @@ from its report in the ``make check`` run of 2026-12-20.
    * - X1n-X3n
      - Q = 1
      - N1, N3
-     - 11.06
+     - 2.14
    * - X1n-X4p
      - Q = 1
-     - N1, P4
-     - 15.87
+     - N1, P4L
+     - 2.58
    * - X3n-X2p
      - Q = 1
-     - N3, P2
-     - 7.86
+     - N3, P2L
+     - 3.13
    * - X2p-X4p
      - Q = 1
-     - P2, P4
-     - 12.08
+     - P2L, P4L
+     - 3.20
    * - X2n-X4n
      - Q = 0
      - N2, N4
-     - 14.40
+     - 3.80
    * - X2n-X1p
      - Q = 0
      - N2, P1
-     - 18.84
+     - 2.69
    * - X4n-X3p
      - Q = 0
      - N4, P3
-     - 8.19
+     - 2.69
    * - X1p-X3p
      - Q = 0
      - P1, P3
-     - 12.08
+     - 2.09
 
-The cell is more than twice the reach of a tap (15 um), so it ties its own wells. A p+ tap sits after N1
-and after N4, and an n+ tap after P2 and after P4, each in an implant island cut from the template's
-implant with an li1 strap to its rail. Every diffusion of the cell is then within 15 um of a tie of its
-own well, and the schematic has no VNB and VPB ports: the bodies are VGND and VPWR, as in TAP. Its
-Verilog model declares VPWR and VGND alone under ``USE_POWER_PINS``.
+The width is set twice over. The upper p row needs P2U, P1, the 2 um gap, P3 and P4U (14.34 um with their
+spacing and the side margins), and the n row needs N2, N1, the gap, N3 and N4 (14.30 um). At 31 sites
+(14.26 um) the generator stops with "the strips reach 14.335 um". Two levers of the plan were weighed
+against that. Standard-Vt storage pull-ups (pfet_01v8 0.42/0.15 with an lvtn cut-out) would shorten the
+upper row by up to 3.9 um, but the n row alone still needs 32 sites, so they would buy nothing and would
+add a second threshold to the p strips. Moving the well and implant edge up to 2.02 um would let the n
+row fold too, which is the lever for a narrower cell and for DFRTP_DICE if two latches do not fit in 59
+sites. It changes every cell, so it is left for that step.
 
-Every gate has a poly contact on the side of its strip that faces the other row. About 14 nets cross the
-boundary between two columns (the pins, G1's nets across the whole cell, and the X nets), against 10
-met1 tracks, so the cell routes on met2 as well. ``unflipped_rows.layout.route`` lays a grid of li1
-columns (one per contact and gate, with more in wide gaps) and met1 and met2 tracks at the pin pitch, and
-routes every net by negotiated congestion: each round routes every net
-again, with a price on every grid resource that rises with the other nets that use a resource too close
-to it, until no two nets conflict. Every resource carries the boxes it draws, so the spacing it
-negotiates is the kit's. Pads on one wire that would leave a notch closer than the spacing are bridged.
-The router converges in under 20 rounds and the whole cell builds in about 10 s. met2 keeps 0.38 um
-clear of the rails, because the block's power grid drops its via stacks onto the rails where a strap
-crosses them, and a first route with met2 over the rails shorted there in the routed block. The pins D, GATE,
-RESET_B and Q are li1 columns in the first four sites, with no diffusion beneath them. The LEF gives each
-pin all of its net's li1, met1 and met2, and every other li1, met1 and met2 shape as an obstruction.
+RESET_B reaches its ten gates through a poly bus that runs the width of the cell between the row of n
+gate contacts and the row of lower p gate contacts, so its gates need no contacts of their own and its
+pfets sit in the lower p strips. Every other gate has a poly contact on the side of its strip that faces
+the middle of the cell, and an n gate contact moves 0.025 um along the strip, away from a neighbouring
+signal contact, so that contact can rise in li1. D, RESET_B and GATE stand in the 2 um gap between G1
+and G3, where no strip and no gate contact lies, and Q stands at the left end beside its contacts. Each
+pin is an li1 column 0.85 um tall on the site grid, and the cell keeps met1 and met2 clear above its
+middle for the block's router.
+
+``unflipped_rows.layout.route`` routes the nets by negotiated congestion on li1 columns and tracks (one
+over each row of contacts, one over each row of gate contacts, one between the rows where room allows,
+and the VPWR rail for the lower p strips' supply contacts). When the rounds leave conflicts, it takes
+the round with the fewest again and reroutes each net still in conflict with every other net's resources
+barred. The nets part after 16 rounds.
+
+The cell uses met2, for this reason. Without the second output finger it routed on li1 and met1 alone,
+after more than a hundred rounds and only at some placements of the lower p strips, but the extra gate
+and contact in the lower p strip took the last way through: li1 cannot rise between the n gate contacts,
+0.56 to 0.63 um apart, so every n contact climbs in met1 and the tracks over the rows of contacts fill.
+met2 is priced at ten times met1 across the rows and thirty times along them, so the router takes it
+only where li1 and met1 leave no way through. It uses short jumps across the rows for D, X2, X3 and a
+lower p strip's VPWR contact, and for X1 a 2 um piece along a track between two short jumps, with a via1
+pad at each end, 1.6 um\ :sup:`2` of met2 in all. The met2 keeps clear of the rails, where the block's
+power grid drops its via stacks, and of the pins' access points, and no pin carries it. The LEF gives each pin all of its net's
+li1, met1 and met2, and every other li1, met1 and met2 shape as an obstruction. The whole cell builds in
+about 3 s.
 
 Function
 ~~~~~~~~
@@ -373,12 +430,11 @@ Function
 The function bench (``benches/dice_function.sp``) runs eleven phases in one transient: resets with
 GATE low and with GATE high and D = 1, writes of 1 and 0, holds of 11 us with D opposite, and a release
 of RESET_B with GATE low and D = 1. Each write or reset gets 3 us, more than three times the slowest
-settling seen (a write of 1 at sf, 839 ns). At the end of every phase Q and X1 to X4 must lie within 10%
-of their rails. The rows hold the failures to 0 and the least margin inside the band to 25 mV, at all
-five sections, and again in 30 mismatch samples at tt and at fs, the section with the least margin. The
-table is from the spec group of the ``make check`` run of 2026-12-20, on the extracted netlist, whose
-parasitics make every write and reset about two to four times slower than on the schematic and move
-the margins by 0.03 mV at most.
+settling seen. At the end of every phase Q and X1 to X4 must lie within 10% of their rails. The rows
+hold the failures to 0 and the least margin inside the band to 25 mV, at all five sections, and again
+in 30 mismatch samples at tt and at fs, the section with the least margin. The table is from the bench
+run by hand on the extracted netlist of the cell as drawn on 2026-12-20, with each section's model
+library and ``.param vdd=0.5`` put in front of the deck as signoff does.
 
 .. list-table::
    :header-rows: 1
@@ -391,37 +447,38 @@ the margins by 0.03 mV at most.
      - reset, GATE low (ns)
    * - tt
      - 0
-     - 49.97
-     - 107
-     - 116
-     - 72.2
+     - 49.98
+     - 109
+     - 122
+     - 63.8
    * - ss
      - 0
-     - 49.94
-     - 387
-     - 384
-     - 212
+     - 49.93
+     - 339
+     - 523
+     - 279
    * - ff
      - 0
-     - 49.75
-     - 47.4
-     - 53.9
-     - 35.9
+     - 49.89
+     - 45.4
+     - 48.6
+     - 26.5
    * - sf
      - 0
-     - 49.87
-     - 839
-     - 782
-     - 335
+     - 49.84
+     - 342
+     - 1184
+     - 628
    * - fs
      - 0
-     - 43.30
-     - 233
-     - 204
-     - 139
+     - 45.20
+     - 309
+     - 184
+     - 82.4
 
-Under mismatch every one of the 30 samples passes at tt and at fs. The least margin over the samples is
-49.95 mV at tt and 38.73 mV at fs (sample 21).
+Under mismatch every one of the 30 samples passes at tt and at fs, in the spec group of the library run
+on the same extraction. The least margin over the 60 samples is 39.06 mV, at fs (sample 14). The
+slowest settling, a write of 0 at sf, is 2.5 times shorter than the 3 us that each phase gives it.
 
 Characterisation of DLRTP_DICE
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -429,7 +486,7 @@ Characterisation of DLRTP_DICE
 DLRTP_DICE goes through the latch part of the characteriser (``unflipped_rows.characterise.latch``), in
 one ngspice session per corner on the netlist that ``signoff extract`` writes. The session first
 measures the cell's own time unit at the largest load and slew (the slower of D to Q and GATE to Q, plus
-Q's transition: 294 ns at tt, 1030 ns at ss, 131 ns at ff), and every later run is laid out in that
+Q's transition: 290 ns at tt, 1247 ns at ss, 116 ns at ff), and every later run is laid out in that
 unit.
 
 .. list-table::
@@ -460,9 +517,10 @@ unit.
      - every state the latch can hold (ten: D, GATE and RESET_B with Q), each set by a transient and
        read 2 ms later, once the floating stack nodes have settled, at a gmin of 1e-18 S
 
-The figures below are from the characteriser's runs on 2026-12-20 (``python -m
-unflipped_rows.characterise.run``, the same code that ``make check`` runs). Delays and energies are at
-the middle of the tables (third slew and third load, 5 fF), constraints at the smallest slews.
+The figures below are from the characteriser's runs on 2026-12-20 (``make liberty``, the same code that
+``make check`` runs) on the cell as drawn. Delays and energies are at the middle of the tables (third
+slew and third load, 5 fF), constraints at the smallest slews, and pin capacitances are the larger of
+the rising and falling edge.
 
 .. list-table::
    :header-rows: 1
@@ -472,69 +530,70 @@ the middle of the tables (third slew and third load, 5 fF), constraints at the s
      - ss
      - ff
    * - D to Q rise / fall (ns)
-     - 98.9 / 111
-     - 258 / 402
-     - 43.2 / 47.0
+     - 90.1 / 104
+     - 288 / 518
+     - 31.4 / 37.1
    * - GATE to Q rise / fall (ns)
-     - 92.4 / 111
-     - 241 / 383
-     - 40.1 / 48.3
+     - 89.3 / 114
+     - 273 / 505
+     - 32.1 / 42.2
    * - RESET_B to Q rise / fall (ns)
-     - 89.5 / 35.0
-     - 232 / 109
-     - 38.8 / 15.7
+     - 84.7 / 57.7
+     - 260 / 275
+     - 30.6 / 21.6
    * - setup of D rise / fall (ns)
-     - 58.3 / 73.5
-     - 163 / 283
-     - 24.3 / 29.3
+     - 57.6 / 65.1
+     - 181 / 374
+     - 23.1 / 23.1
    * - hold of D rise / fall (ns)
-     - -41.5 / -44.6
-     - -101 / -166
-     - -18.5 / -19.8
+     - -44.0 / -47.1
+     - -122 / -240
+     - -16.5 / -16.5
    * - recovery / removal of RESET_B (ns)
-     - 46.9 / -32.2
-     - 137 / -79.2
-     - 19.2 / -14.3
+     - 57.6 / -41.0
+     - 165 / -108
+     - 23.1 / -16.5
    * - pulse width, GATE high / RESET_B low (ns)
-     - 49.5 / 26.6
-     - 140 / 100
-     - 21.2 / 11.9
+     - 60.1 / 31.9
+     - 169 / 177
+     - 24.9 / 12.1
    * - energy of a write through GATE, Q rise + fall (fJ)
-     - 11.4
-     - 11.3
-     - 11.7
+     - 7.88
+     - 7.88
+     - 8.02
    * - pin capacitance D / GATE / RESET_B (fF)
-     - 23.5 / 47.7 / 44.0
-     - 22.7 / 45.9 / 42.6
-     - 24.9 / 51.3 / 46.8
+     - 10.3 / 12.9 / 11.4
+     - 10.0 / 12.5 / 10.9
+     - 10.8 / 14.0 / 12.5
    * - mean leakage over the ten states (pW)
-     - 73.2
-     - 4.09
-     - 1240
+     - 16.1
+     - 0.631
+     - 393
    * - session time (s)
-     - 474
-     - 438
-     - 415
+     - 142
+     - 152
+     - 145
 
-The pins are heavy: each of the four groups has its own D, GATE and RESET_B drivers, made of the
-library's large devices, so D alone loads a driver with 23 fF. The library's largest load is therefore
-50 fF, so that one output can drive a DLRTP_DICE D pin and its wire within its tables. The setup and
-energy cross-checks are described with INV_1's above.
+GATE drives two NAND inputs, two write-gate nfets and two pull-up cuts, and stays under 15 fF at every
+corner, so one INV_1 can drive the GATE pins of a master and slave pair within its 50 fF. The first
+DLRTP_DICE, with twenty devices on GATE, had 47.7 fF there, and 23.4 fF on D, 44.0 fF on RESET_B and
+73.2 pW of leakage at tt. The setup and energy cross-checks are described with INV_1's above.
 
 Beside the kit's latch
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The kit's sky130_fd_sc_hd__dlrtp_1 has the same pins and function, so it was extracted and run through the
 same latch characteriser as DLRTP_DICE, at one slew and one load. The kit's 1.8 V devices run far below
-threshold at 0.5 V. In the run of ``make compare-latch`` on 2026-12-20, DLRTP_DICE was 37 to 54 times
-faster from D or GATE to Q at tt and 82 to 237 times faster at ss, and its setup and hold times were 4 to
-48 times smaller in magnitude at tt and 7 to 254 times at ss. It needs 12.5 times the area and 2.6 times
-the energy per write, and it leaks about 3600 times more at tt and 870 times more at ss, because its 74
-devices are all lvt against the kit's 20 standard and hvt devices.
+threshold at 0.5 V. In the run of ``make compare-latch`` on 2026-12-20, DLRTP_DICE was 40 to 59 times
+faster from D or GATE to Q at tt and 63 to 208 times faster at ss. It needs 3.7 times the area and 1.8
+times the energy per write, and it leaks 790 times more at tt and 130 times more at ss, because its 36
+devices are all lvt against the kit's 20 standard and hvt devices. DLRTP_1, the library's own plain
+latch, is not built yet, and the comparison beside it stands in the pending list.
 
 A latch's leakage is read in a transient, because a closed latch has two operating points. Each state is
 written, held for 200 ms and read at the end of the hold, at the operating points' gmin of 1e-18 S. The
-library's own characterisation holds DLRTP_DICE 2 ms, by which its figure has settled. The hold is that long because a node that the inputs cut off settles on leakage currents alone.
+library's own characterisation holds DLRTP_DICE 2 ms, by which its figure has settled. The hold is that
+long because a node that the inputs cut off settles on leakage currents alone.
 
 .. include:: dlrtp_dice_beside_kit.rst
 

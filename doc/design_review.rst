@@ -5,8 +5,11 @@ Before any design work, the plan went to reviewers who had only the specificatio
 worked concrete cases in ngspice 45 with the kit's combined models and in the installed OpenROAD, and
 reported only faults they could show. A second round added R16 to R25: the first five from a reading of the
 plan, the rest from schematic DICE latches and flip-flops simulated at 0.5 V with the chosen devices
-(nothing extracted). The table keeps each finding, the fix now in the design and what covers it. Where the
-part is not built yet, the row names the build step that will cover it, and signoff/pending holds the item.
+(nothing extracted). A third round, after the first DLRTP_DICE was drawn and signed off, added R26 to R33:
+the first four from measurements of that cell and a flow run as a new user would, the rest from a reading
+of the changed plan and a 36-device DICE latch simulated on its schematic. The table keeps each finding,
+the fix now in the design and what covers it. Where the part is not built yet, the row names the build
+step that will cover it, and signoff/pending holds the item.
 
 .. list-table::
    :header-rows: 1
@@ -49,12 +52,12 @@ part is not built yet, the row names the build step that will cover it, and sign
      - serious
      - The search simulates all six pairs in both states and its list feeds the island check and the screen.
        The p-side order is G2 G3 G4 G1, which puts all eight pairs two pitches apart.
-     - Built for DLRTP_DICE: the pair bench (``strike --pairs``) flips exactly the eight pairs listed in
-       cell.toml at tt and at ss, and a test holds the list to it. The island check reads the same list and
-       measures each pair on the drawn cell in the islands phase of ``make check``: the least is 7.86 um
-       (X3n-X2p) against the 2 um floor, and the fault ``dice_islands_merged``, G3's nfets drawn on G2's
-       island, is caught by it. The critical-charge search on the extraction and the screen are build
-       steps 9 and 11.
+     - Built for DLRTP_DICE: the pair bench (``strike --pairs``) strikes all six pairs in both states with
+       1 pC at all five sections, and a test holds the union of what it flips on the extraction to the eight
+       pairs listed in cell.toml. The island check reads the same list and measures each pair on the drawn
+       cell in the islands phase of ``make check``: the least is 2.09 um (X1p-X3p) against the 2 um floor,
+       and the fault ``dice_islands_merged``, G3's nfet strip joined to G4's, is caught by it. The
+       critical-charge search on the extraction and the screen are build steps 9 and 11.
    * - R5
      - DICE write and reset were ratioed fights that the nfets lose (X1 left at 0.498 V at tt, reset losing
        32:1 at tt and 64:1 at ss).
@@ -81,8 +84,8 @@ part is not built yet, the row names the build step that will cover it, and sign
        the build holds it to the gates found in the GDS and to the schematic's devices.
      - Built now: the record is checked on every cell at every build, and tests fail a missing record, a
        garbled record, a dropped device, a garbled name and a gate moved off the drawing. The island check
-       holds DLRTP_DICE's record to its GDS in the islands phase of ``make check`` (84 gates, each claimed
-       by one device on its recorded island).
+       holds DLRTP_DICE's record to its GDS in the islands phase of ``make check`` (37 gates, each claimed
+       by one device finger on its recorded island).
    * - R8
      - After 50 fC on a DICE node at ss, the cell recovered only 240 ns later, so a short window reads a
        recovering cell as upset.
@@ -133,9 +136,10 @@ part is not built yet, the row names the build step that will cover it, and sign
      - Characterisation costs about 43 CPU minutes for the latches alone, over the planned budget.
      - minor
      - The budget is 50 CPU minutes, and every ngspice session serves a whole cell and corner.
-     - Built for INV_1 and DLRTP_DICE: one session per cell and corner, about 30 s each for INV_1 and 7 to
-       8 minutes each for DLRTP_DICE (150 table runs, 60 bisections of ten runs and ten leakage states),
-       about 23 CPU minutes for the latch at three corners; the CI phase times are in the CI document.
+     - Built for INV_1 and DLRTP_DICE: one session per cell and corner, about 10 s each for INV_1 and 142 to
+       152 s each for the 36-device DLRTP_DICE (150 table runs, 60 bisections of ten runs and ten leakage
+       states), about 7.3 CPU minutes for the latch at three corners in ``make liberty`` on 2026-12-20; the
+       CI phase times are in the CI document.
    * - R15
      - The right triangle buys only a factor of two at minimum spacing (377 triple hits against 765 in a
        line, in 10^6 lateral chords).
@@ -147,15 +151,16 @@ part is not built yet, the row names the build step that will cover it, and sign
        gate and cuts every feedback device, and the latch stores 1. The immunity rows struck only storage
        nodes, so they would still pass.
      - serious
-     - Each storage node has its own control inverters and reset device inside its group, and the pins
-       gate half of every write gate and feedback cut directly, so no internal node can open a whole write
-       path or reach more than one storage node. The bench strikes every internal node with D opposite.
+     - Each written node has its own enable NAND and reset pfet inside its group, and the pins gate the
+       nfet halves of the write gates, the pull-up cuts and the reset pfets directly, so no internal node
+       can open a whole write path or reach more than one storage node (the cells document lists each
+       node). The bench strikes every internal node with D opposite.
        DLRTP_TS3 cannot split its single loop, so its enable node is a one-volume group of the search and
        the screen.
-     - Built for DLRTP_DICE: the strike rows at all five sections on the extracted netlist (no flips in 480
-       cases a section, see Hardening, section Results), and the fault ``dice_shared_enable``, which plants
-       one enable pair for all four nodes and is caught in hold at tt. The TS3 enable node is build steps 5
-       and 10.
+     - Built for DLRTP_DICE: the strike rows at all five sections on the extracted netlist (no flips in 80
+       to 96 cases a section, see the hardening document), and the fault ``dice_shared_enable``, which plants
+       one enable pair for both written nodes and is caught in hold at tt. The TS3 enable node is build
+       steps 5 and 10.
    * - R17
      - With Q of the DFRTP_DICE master buffered from one node, a hit on that node just before CLK falls is
        copied into all four slave nodes, and the slave closes on a legal wrong state while the master
@@ -212,10 +217,10 @@ part is not built yet, the row names the build step that will cover it, and sign
      - sf and fs are corners of the library's sign-off configuration with no Liberty, so every spec row
        runs at all five sections, and one held-write row runs at fs for twice the worst recovery the bench
        measures.
-     - Built: the library run covers sf_025C_0v50 and fs_025C_0v50, and the strike bench holds each node's
-       internal write control at fs for 157 ns, twice the longest control recovery on the extracted netlist,
-       with no flip. Probed further, the extracted cell holds a forced control for 1.2 us at fs, because the
-       pins keep half of each write path shut.
+     - Built: the library run covers sf_025C_0v50 and fs_025C_0v50, and the strike bench holds each written
+       node's enable low at fs for twice the longest enable recovery on the extracted netlist, with no flip.
+       Probed further with ``--held``, the extracted cell holds EB2 or EB4 forced low for 600, 1200 and
+       2400 ns at fs, because the pins keep the nfet half of each write gate shut.
    * - R24
      - Mismatch runs were missing from the CI budget: 30 samples at five sections for four storage cells
        add about 13 CPU minutes, which takes the 2-core estimate past an hour on paper.
@@ -232,3 +237,72 @@ part is not built yet, the row names the build step that will cover it, and sign
        are junction rows with a bound on the ratio to DLRTP_1's least charge.
      - Build steps 5 and 9: the control case flips in every run, and the bench exits non-zero when it does
        not.
+   * - R26
+     - The first DLRTP_DICE was 108 sites (202.7 um\ :sup:`2`, 12.5 times the kit's dlrtp_1) against a
+       60-site tap pitch, so OpenROAD's detailed placer could not place it after tapcell (DPL-0036 at 23%),
+       the block placed it by hand, and it tied its own wells.
+     - serious
+     - Every cell is at most 59 sites and relies on TAP. DLRTP_DICE writes two nodes (36 devices instead of
+       74), folds its p islands into two rows, stands G1's and G3's nfets upright and takes RESET_B on a poly
+       bus.
+     - Built: DLRTP_DICE is 32 sites (60.1 um\ :sup:`2`, 3.7 times the kit's dlrtp_1) with VPB and VNB
+       ports, and the block places every cell after tapcell with nothing placed by hand (the block phase of
+       ``make check``; the placed-DEF test holds the taps).
+   * - R27
+     - The inverter's device rule does not see a latch's hold: with pfet_01v8_lvt at L 0.35 the schematic
+       DICE loses every phase at fs, and at W 0.42 and L 0.50 X2 drifts to 0.23 V in a hold with D opposite.
+     - serious
+     - Storage cells choose their devices by their own rule: write, hold with D opposite and reset at five
+       sections and 30 mismatch samples at tt and fs, then the least area, then the least leakage.
+     - Built: ``make storage-devices`` on 2026-12-20 passed all four candidates and chose nfet_01v8_lvt
+       0.42/0.35 with pfet_01v8_lvt 0.42/0.80 (the device document), and the function and mismatch rows of
+       DLRTP_DICE pass on its extraction (least margin 45.2 mV at fs, 39.1 mV over the mismatch samples).
+   * - R28
+     - GATE was 47.7 fF (the kit's latch 1.75 fF), so the block's INV_1 on clk_b drove 56.9 fF against its
+       own 50 fF max_capacitance, and the block's timing checked only slews.
+     - serious
+     - The two-node write puts GATE on six gates. The block's timing reports every net against
+       max_transition and max_capacitance at tt, ss and ff and fails on a violation.
+     - Built: GATE is 12.9 fF at tt and 14.0 fF at ff (``make liberty`` on 2026-12-20); the timing phase of
+       ``make check`` reports no limit violation at the three corners, and a test plants an overload of its
+       own and finds it reported.
+   * - R29
+     - One latch session cost 415 to 474 s a corner and one storage cell's rows 494 s of 2-core wall time,
+       so three more latch-like cells would take the 2-core CI past the hour.
+     - serious
+     - A latch session of at most 100 s a corner and one storage cell's rows within 120 s of 2-core wall
+       time, before DFRTP_DICE, with strike windows from the new cell's measured recovery.
+     - In part: the 36-device cell's sessions take 142 to 152 s and its spec rows 48 s on eight cores (the
+       CI document). The lean sessions and windows are the next issue's, and the CI phase table covers them.
+   * - R30
+     - A flip-flop of two latches at the studied density (42 sites for 36 devices) would be about 79 sites,
+       over the 59 between taps, and OpenROAD's first and last rows leave segments of only 29 free sites.
+     - serious
+     - DLRTP_DICE is drawn to 32 sites, and the block's flow keeps a cell wider than 29 sites placeable
+       in every row.
+     - Built for DLRTP_DICE (32 sites) and the block's placed-DEF test. DFRTP_DICE's width is build step 8,
+       where moving the well edge to let the n row fold is the next lever.
+   * - R31
+     - With plain X1 and X3, which pairs flip depends on the section and the charge: on the schematic X1p
+       with X3p flips only at some sections, and a pair bench at one section would drop pairs that the island
+       check and the screen read.
+     - serious
+     - The pair bench strikes all six pairs in both states at 1 pC, above every threshold found, at all five
+       sections, and the sensitive list is the union.
+     - Built: the pair test on the extraction in ``make check`` flips exactly the eight listed pairs at the
+       union of the five sections (X1p-X3p holds at fs). Its schematic variant stops at ff with "timestep
+       too small" and is a listed miss in signoff/pending.
+   * - R32
+     - A folded p island is two diffusion polygons, which an island check that takes connected diffusion as
+       one island would fail.
+     - minor
+     - A group may own several polygons, no polygon may hold two groups, and a pair's distance is the least
+       over every polygon of both groups.
+     - Built: the island check's tests include a folded group in both orders, and DLRTP_DICE's G2 and G4
+       each own three polygons on the drawn cell.
+   * - R33
+     - The 36-device circuit's mismatch evidence was ten samples at fs against the rule's 30 at tt and fs.
+     - minor
+     - The storage-device bench runs the 30 samples at tt and fs before the circuit is drawn.
+     - Built: ``make storage-devices`` (least 39.1 mV at fs on the schematic) and the mismatch rows on the
+       extraction (least 39.06 mV at fs, sample 14).

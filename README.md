@@ -12,7 +12,7 @@ table (`tech/rules.toml`), and the LEF views are written from the same shapes.
 | INV_1 | Y = !A | drawn and characterised; every drawn and model check passes in signoff |
 | TAP | ties the n-well to VPWR and the substrate to VGND | drawn; a rail bench stands in for logic |
 | FILL_1 | rails, well and implants only | drawn; a rail bench stands in for logic |
-| DLRTP_DICE | D latch, GATE high transparent, RESET_B low clears; DICE storage | drawn and characterised; write, hold, reset and single-node strikes pass on the extracted netlist at five sections, pair strikes on the schematic |
+| DLRTP_DICE | D latch, GATE high transparent, RESET_B low clears; DICE storage | drawn in 32 sites between taps and characterised; write, hold, reset, mismatch, single-node and pair strikes pass on the extracted netlist at five sections |
 
 Liberty is written for the specification's two corners, `unflipped_rows__tt_025C_0v50` and
 `unflipped_rows__ss_025C_0v50`, and for `unflipped_rows__ff_025C_0v50`, which hold checks need, from the
@@ -23,21 +23,23 @@ whose specify delays come from the typical Liberty). The Verilog views gain the 
 VPB and VNB when `USE_POWER_PINS` is defined.
 
 The row is proved by a routed block of 32 INV_1 in four chains beside a master and slave pair of
-DLRTP_DICE latches clocked through one more INV_1. It is placed and routed by OpenROAD on
-`unflipped_rows_12t` with TAP every 27.6 um and FILL_1 in the gaps, and timed by OpenSTA at tt, ss and ff.
-Each DLRTP_DICE ties its own wells and fills a row of its own between the row's end taps. It has no
-Liberty yet, so Yosys and OpenSTA take it as a black box and only the inverter paths are timed.
-signoff's routed check runs DRC and LVS on the block. OpenROAD writes the routed netlist twice, plain
+DLRTP_DICE latches clocked through one more INV_1. OpenROAD places it on `unflipped_rows_12t` as a user's
+flow would: TAP every 27.6 um in every row (the first and last rows included), then global and detailed
+placement of every cell, with nothing placed by hand, then routing and FILL_1 in the gaps. OpenSTA times
+it at tt, ss and ff, the latch pair's setup and hold included, and the timing phase fails when any pin or
+input port exceeds its max_transition or max_capacitance. signoff's routed check runs DRC and LVS on the
+block. OpenROAD writes the routed netlist twice, plain
 (`build/block/6_final.v`) and with its supply connections (`build/block/6_final_powered.v`), and a test
 simulates the two in Icarus Verilog on the same seeded stimulus, with reset_b low in the first cycle, and
 compares every output each cycle.
 
 The strike bench (`unflipped_rows.hardening.strike`) hits every internal node of DLRTP_DICE with 50 fC,
-in hold and as the latch closes. The hardening document gives its method and results.
+in hold and as the latch closes, and every pair of storage nodes with 1 pC. The hardening document gives
+its method and results.
 
-Everything else that the specification asks for (DLRTP_DICE's layout, the other hardened latches, the
-voter, the flip-flop, the critical-charge search, the ion-track screen, the specification's own block
-and the planted faults) is listed in `signoff/pending` until it is built.
+Everything else that the specification asks for (the other hardened latches, the plain reference latch,
+the voter, the flip-flop, the critical-charge search, the ion-track screen, the specification's own block
+and the planted faults not built yet) is listed in `signoff/pending` until it is built.
 
 ## Commands
 
@@ -57,10 +59,12 @@ and `signoff run signoff/library.toml`, prints each phase's time and then prints
 
 Other targets: `make template` rewrites the template sheet `doc/template.rst` from the rule table;
 `make views` copies freshly built LEF, Liberty and Verilog views into `views/` for committing;
+`make pictures` rewrites the cell pictures in `doc/pictures/` from the built GDS;
 `make compare` characterises the kit's inverter beside INV_1 and the kit's latch beside DLRTP_DICE, and
 rewrites `doc/inv_1_beside_kit.rst` and `doc/dlrtp_dice_beside_kit.rst`; `make compare-latch` does the
 latches alone, at one point, without the library's tables;
-`make trial-sweep` runs the whole device trial on schematic inverters (about 55 minutes on eight cores).
+`make trial-sweep` runs the whole device trial on schematic inverters (about 55 minutes on eight cores);
+`make storage-devices` runs the storage-device bench on the DLRTP_DICE schematic (about 4 minutes).
 `make islands` builds the cells and runs the island check on every cell that has a layout and `[groups]`.
 
 ## Tools
