@@ -6,7 +6,7 @@ import pytest
 
 from unflipped_rows.characterise import cell as cell_model
 from unflipped_rows.hardening import setup_probe, strike
-from helpers import ROOT
+from helpers import ROOT, written_deck
 
 SCHEMATIC = ROOT / "cells" / "DLRTP_DICE" / "DLRTP_DICE.spice"
 SUPPLY = 0.5
@@ -323,23 +323,10 @@ def test_garbled_session_fails(dice, tmp_path, log, message):
 
 # deck
 
-class DeckWritten(Exception):
-    pass
-
-
 def probe_main(monkeypatch, tmp_path, *options):
-    """The deck text that main hands to ngspice, which is never started."""
-    written = []
-
-    def capture(folder, text):
-        written.append(text)
-        raise DeckWritten
-
-    monkeypatch.setattr(strike, "run_ngspice", capture)
-    with pytest.raises(DeckWritten):
-        setup_probe.main(["DLRTP_DICE", "--corner", "fs_025C_0v50", "--netlist", str(SCHEMATIC), "--out",
-                          str(tmp_path), *options])
-    return written[0].splitlines()
+    """The deck lines that main hands to ngspice, which is never started."""
+    return written_deck(monkeypatch, strike, setup_probe.main, ["DLRTP_DICE", "--corner", "fs_025C_0v50", "--netlist",
+                                                                str(SCHEMATIC), "--out", str(tmp_path), *options]).splitlines()
 
 
 def test_deck_places_d_and_gate_from_the_closing_delay(monkeypatch, tmp_path):

@@ -7,7 +7,7 @@ import pytest
 
 from unflipped_rows.characterise import cell as cell_model, session
 from unflipped_rows.hardening import strike
-from helpers import ROOT
+from helpers import ROOT, written_deck
 
 SCHEMATIC = ROOT / "cells" / "DLRTP_DICE" / "DLRTP_DICE.spice"
 SUPPLY = 0.5
@@ -416,23 +416,10 @@ def test_single_nodes_are_still_struck_with_50_fc(dice):
     assert all(value == pytest.approx(50e-15, rel=0.01, abs=0) for values in found.values() for value in values)
 
 
-class DeckWritten(Exception):
-    pass
-
-
 def pair_main(monkeypatch, tmp_path, *options):
     """The deck text that the pair mode of main hands to ngspice, which is never started."""
-    written = []
-
-    def capture(folder, text):
-        written.append(text)
-        raise DeckWritten
-
-    monkeypatch.setattr(strike, "run_ngspice", capture)
-    with pytest.raises(DeckWritten):
-        strike.main(["DLRTP_DICE", "--corner", "tt_025C_0v50", "--netlist", str(SCHEMATIC), "--out", str(tmp_path),
-                     "--pairs", *options])
-    return written[0]
+    return written_deck(monkeypatch, strike, strike.main, ["DLRTP_DICE", "--corner", "tt_025C_0v50", "--netlist",
+                                                           str(SCHEMATIC), "--out", str(tmp_path), "--pairs", *options])
 
 
 def test_pair_mode_uses_its_own_windows_and_charge(dice, monkeypatch, tmp_path):

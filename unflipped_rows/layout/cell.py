@@ -1,6 +1,7 @@
 """Drawing a row cell with gdstk: template, diffusion islands, contacts, wires and pins."""
 
 import dataclasses
+import itertools
 import math
 
 import gdstk
@@ -17,6 +18,23 @@ def snap(value):
 
 def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def facing_gaps(boxes, least):
+    """Fillers between every two boxes that face each other across a gap narrower than least."""
+    found = []
+    for a, b in itertools.combinations(sorted(set(boxes)), 2):
+        low, high = max(a[1], b[1]), min(a[3], b[3])
+        if high - low > 1e-9:
+            left, right = (a, b) if a[2] <= b[0] else (b, a)
+            if 1e-9 < right[0] - left[2] < least - 1e-9:
+                found.append((left[2], low, right[0], high))
+        low, high = max(a[0], b[0]), min(a[2], b[2])
+        if high - low > 1e-9:
+            below, above = (a, b) if a[3] <= b[1] else (b, a)
+            if 1e-9 < above[1] - below[3] < least - 1e-9:
+                found.append((low, below[3], high, above[1]))
+    return found
 
 
 def _oriented(channel, along0, across0, along1, across1):
@@ -375,21 +393,7 @@ class Cell:
     def close_gaps(self, layer, rule):
         """Fill every gap narrower than rule between two shapes of layer that face each other, as a row of
         contacts' npc must become one band."""
-        least = self.rules[rule]
-        boxes = [shape.box for shape in self.shapes if shape.layer == layer]
-        fillers = []
-        for index, a in enumerate(boxes):
-            for b in boxes[index + 1:]:
-                low, high = max(a[1], b[1]), min(a[3], b[3])
-                if high - low > 1e-9:
-                    left, right = (a, b) if a[2] <= b[0] else (b, a)
-                    if 1e-9 < right[0] - left[2] < least - 1e-9:
-                        fillers.append((left[2], low, right[0], high))
-                low, high = max(a[0], b[0]), min(a[2], b[2])
-                if high - low > 1e-9:
-                    below, above = (a, b) if a[3] <= b[1] else (b, a)
-                    if 1e-9 < above[1] - below[3] < least - 1e-9:
-                        fillers.append((low, below[3], high, above[1]))
+        fillers = facing_gaps([shape.box for shape in self.shapes if shape.layer == layer], self.rules[rule])
         for box in fillers:
             self.rect(layer, *box)
         return len(fillers)

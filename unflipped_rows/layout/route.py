@@ -12,7 +12,7 @@ import heapq
 import itertools
 import math
 
-from unflipped_rows.layout.cell import snap
+from unflipped_rows.layout.cell import facing_gaps, snap
 
 BUCKET = 1.0
 # base price of a step per um of its length, and of a cut
@@ -406,19 +406,7 @@ class Router:
         notch is left between a pad and a wire or between two pads."""
         if layer in ("mcon", "via"):
             return []
-        least, found = self.spacing[layer], []
-        for a, b in itertools.combinations(sorted(set(boxes)), 2):
-            low, high = max(a[1], b[1]), min(a[3], b[3])
-            if high - low > 1e-9:
-                left, right = (a, b) if a[2] <= b[0] else (b, a)
-                if 1e-9 < right[0] - left[2] < least - 1e-9:
-                    found.append((left[2], low, right[0], high))
-            low, high = max(a[0], b[0]), min(a[2], b[2])
-            if high - low > 1e-9:
-                below, above = (a, b) if a[3] <= b[1] else (b, a)
-                if 1e-9 < above[1] - below[3] < least - 1e-9:
-                    found.append((low, below[3], high, above[1]))
-        return found
+        return facing_gaps(boxes, self.spacing[layer])
 
     def _overused(self, users):
         """Resources whose users are of two nets, or of one net where their shapes do not join."""
