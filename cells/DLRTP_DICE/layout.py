@@ -4,7 +4,8 @@ from unflipped_rows.layout.cell import GRID, Cell, Contact, Gate, snap
 from unflipped_rows.layout.route import Router
 
 SITES = 32
-# met2 costs ten times met1, so the router takes it only where li1 and met1 leave no way through.
+# met2 costs ten times met1 across the rows and thirty times along them, so the router takes it only where
+# li1 and met1 leave no way through.
 MET2_PRICES = {"met2": 30.0, "met2_across": 10.0, "via": 10.0}
 # G4's lower p strip stands this far past its least x, which moves it from 2.0 to 2.6 um from G1's nfet.
 P4L_SHIFT = 0.65
@@ -148,21 +149,15 @@ def build(rules):
     x2l = margin
     length("P2L", p_g2_lower(p))
     length("P4L", p_g4_lower(p))
-    x4l = max(snap(x1n + width + upright_diagonal), snap(x2l + lengths["P2L"] + pair),
-              snap(x2u + lengths["P2U"] + across))
     if x2l + lengths["P2L"] > x3n - upright_diagonal + 1e-9:
         raise ValueError(f"{cell.name}: G2's lower p strip comes within pair_spacing of G3's n strip")
-    length("N4", n_g4(n))
-    length("P4U", p_g4_upper(p))
-    ends = {"N4": x4n + lengths["N4"], "P4U": x4u + lengths["P4U"], "P4L": x4l + lengths["P4L"]}
-    right = max(ends.values())
+    right = max(x4n + length("N4", n_g4(n)), x4u + length("P4U", p_g4_upper(p)))
     if right > cell.width - margin + 1e-9:
         raise ValueError(f"{cell.name}: the strips reach {right:g} um, past {cell.width - margin:g} of {SITES} sites")
     lengths["N1"] = lengths["N3"] = width
 
     # spread the strips over the width
-    starts = {"N2": x2n, "N1": x1n, "N3": x3n, "N4": x4n, "P2U": x2u, "P1": x1p, "P3": x3p, "P4U": x4u,
-              "P2L": x2l, "P4L": x4l}
+    starts = {"N2": x2n, "N1": x1n, "N3": x3n, "N4": x4n, "P2U": x2u, "P1": x1p, "P3": x3p, "P4U": x4u}
     for row in (("N2", "N1", "N3", "N4"), ("P2U", "P1", "P3", "P4U")):
         last = row[-1]
         share = (cell.width - margin - (starts[last] + lengths[last])) / (len(row) - 1)
@@ -171,9 +166,10 @@ def build(rules):
     x2n, x1n, x3n, x4n = (starts[name] for name in ("N2", "N1", "N3", "N4"))
     x2u, x1p, x3p, x4u = (starts[name] for name in ("P2U", "P1", "P3", "P4U"))
 
-    x2l = margin
     x4l = snap(max(x1n + width + upright_diagonal, x2l + lengths["P2L"] + pair, x2u + lengths["P2U"] + across)
                + P4L_SHIFT)
+    if x4l + lengths["P4L"] > cell.width - margin + 1e-9:
+        raise ValueError(f"{cell.name}: G4's lower p strip reaches past {cell.width - margin:g} of {SITES} sites")
 
     islands = [
         cell.island("N2", "n", x2n, n_bottom, width, n_g2(n), device="storage_nfet"),
