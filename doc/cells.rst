@@ -420,9 +420,10 @@ met2 is priced at ten times met1 across the rows and thirty times along them, so
 only where li1 and met1 leave no way through. It uses short jumps across the rows for D, X2, X3 and a
 lower p strip's VPWR contact, and for X1 a 2 um piece along a track between two short jumps, with a via1
 pad at each end, 1.6 um\ :sup:`2` of met2 in all. The met2 keeps clear of the rails, where the block's
-power grid drops its via stacks, and of the pins' access points, and no pin carries it. The LEF gives each pin all of its net's
-li1, met1 and met2, and every other li1, met1 and met2 shape as an obstruction. The whole cell builds in
-about 3 s.
+power grid drops its via stacks, and of the pins' access points. The LEF gives each pin its net's li1
+and met1, and every other li1, met1 and met2 shape as an obstruction, D's met2 jump included, so no pin
+carries met2. The first routed block drawn with D's jump in its pin put a via of its own beside the
+cell's, and failed DRC there. The whole cell builds in about 3 s.
 
 Function
 ~~~~~~~~

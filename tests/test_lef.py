@@ -75,6 +75,23 @@ def test_supply_met2_goes_under_obstruction(rules):
     assert "LAYER met2 ;" in obstruction and "RECT 0.2 2 0.34 3 ;" in obstruction
 
 
+def test_signal_met2_goes_under_obstruction(rules):
+    cell = build.load_layout("INV_1").build(rules)
+    cell.rect("met2", 0.2, 2.0, 0.34, 3.0, "A")
+    text = lef.cell_lef(cell, ROOT / "cells" / "INV_1" / "INV_1.spice")
+    assert "LAYER met2" not in _pin_body(text, "A") and "LAYER li1 ;" in _pin_body(text, "A")
+    obstruction = text[text.index("  OBS"):]
+    assert "LAYER met2 ;" in obstruction and "RECT 0.2 2 0.34 3 ;" in obstruction
+
+
+def test_no_pin_of_the_library_carries_met2(rules):
+    for name in build.cell_names():
+        cell = build.load_layout(name).build(rules)
+        text = lef.cell_lef(cell, ROOT / "cells" / name / f"{name}.spice")
+        pins = text[:text.index("  OBS")] if "  OBS" in text else text
+        assert "LAYER met2" not in pins, name
+
+
 def test_clock_pin_keeps_its_li1(rules):
     cell = build.load_layout("DLRTP_DICE").build(rules)
     text = lef.cell_lef(cell, ROOT / "cells" / "DLRTP_DICE" / "DLRTP_DICE.spice")

@@ -9,6 +9,7 @@ TEMPLATES = pathlib.Path(__file__).resolve().parent / "templates"
 CLASSES = {"core": "CORE", "welltap": "CORE WELLTAP", "spacer": "CORE SPACER"}
 WELL_LAYERS = {"VPB": ("nwell", "nwell"), "VNB": ("pwell_pin", "pwell")}
 SUPPLY_USES = ("POWER", "GROUND")
+PIN_LAYERS = ("li1", "met1")
 
 
 class ViewError(ValueError):
@@ -81,14 +82,16 @@ def pins_and_obstructions(cell, ports):
                 raise ViewError(f"{cell.name}: the well pin {port} has no {drawn} shape")
             layers.append((lef_layer, _outermost(boxes)))
         else:
-            # a supply pin is its met1 rail alone, as in the kit's cells; its li1 goes under OBS
+            # A supply pin is its met1 rail alone, as in the kit's cells, and its li1 goes under OBS. A signal
+            # pin is its net's li1 and met1, and any met2 of the net goes under OBS, so that the block's router
+            # never lands on a cell's inner met2.
             supply = pin.use in SUPPLY_USES
-            for layer in (("met1",) if supply else ("li1", "met1", "met2")):
+            for layer in (("met1",) if supply else PIN_LAYERS):
                 boxes = [shape.box for shape in cell.shapes if shape.layer == layer and shape.net == port]
                 if boxes:
                     layers.append((layer, _outermost(boxes)))
             if not layers:
-                raise ViewError(f"{cell.name}: pin {port} has no {'met1' if supply else 'li1, met1 or met2'} shape")
+                raise ViewError(f"{cell.name}: pin {port} has no {'met1' if supply else 'li1 or met1'} shape")
         signal = pin.use not in SUPPLY_USES
         pins.append({
             "name": port, "direction": pin.direction, "use": pin.use, "layers": layers,
@@ -100,7 +103,8 @@ def pins_and_obstructions(cell, ports):
     obstructions = []
     for layer in ("li1", "met1", "met2"):
         boxes = [shape.box for shape in cell.shapes if shape.layer == layer
-                 and (shape.net not in ports or (layer != "met1" and shape.net in supplies))]
+                 and (shape.net not in ports or (layer != "met1" and shape.net in supplies)
+                      or (layer not in PIN_LAYERS and shape.net not in supplies))]
         if boxes:
             obstructions.append((layer, _outermost(boxes)))
     return pins, obstructions
