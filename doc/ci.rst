@@ -8,7 +8,7 @@ two cores.
 
 The times below are from two runs of ``.ci/run`` in fresh clones of main, with an empty HOME, on
 2026-12-20, one on all eight cores of this machine and one held to two cores by ``taskset -c 0,1``.
-Both ended ``SIGNOFF PASS``.
+Both ended ``SIGNOFF PASS``, in 9 min 35 s and 16 min 31 s.
 
 .. list-table::
    :header-rows: 1
@@ -19,65 +19,67 @@ Both ended ``SIGNOFF PASS``.
      - 2 cores (s)
    * - setup
      - Python virtual environment from requirements.txt (the total less the phases)
-     - 27
-     - 20
+     - 29
+     - 28
    * - build
-     - GDS, placement records, LEF and the template sheet of every cell, DLRTP_DICE's routing included
-     - 11
-     - 9
+     - GDS, placement records, LEF, the template sheet and the cell pictures, DLRTP_DICE's routing included
+     - 4
+     - 4
    * - islands
      - the island check of DLRTP_DICE
-     - 0
      - 1
+     - 0
    * - extraction
      - ``signoff extract``
      - 2
-     - 2
+     - 3
    * - device trial
      - the DC rule and FO4 delays of the extracted INV_1 at five sections
-     - 11
-     - 29
+     - 16
+     - 40
    * - characterisation
      - slew probes at all five sections, INV_1 and DLRTP_DICE at tt, ss and ff, Liberty and Verilog timing views
-     - 421
-     - 811
+     - 188
+     - 386
    * - platform
      - the OpenROAD platform in build/platform
-     - 0
+     - 1
      - 0
    * - block
-     - Yosys and OpenROAD on the block: 32 inverters and the DLRTP_DICE master and slave pair
-     - 94
-     - 86
+     - Yosys and OpenROAD on the block: 32 inverters and the DLRTP_DICE master and slave pair, placed by the
+       placer after the taps
+     - 18
+     - 23
    * - timing
-     - OpenSTA at tt, ss and ff, the latch pair's setup and hold included
-     - 0
+     - OpenSTA at tt, ss and ff, the latch pair's setup and hold and every pin's and input's limits included
+     - 1
      - 0
    * - tests
-     - pytest, 527 tests, some running ngspice (the latch cross-checks among them), and the block and powered-netlist tests running Yosys and Icarus Verilog
-     - 168
-     - 164
+     - pytest, 727 tests, some running ngspice (the latch cross-checks and the pair bench on the schematic
+       and the extraction among them), and the block and powered-netlist tests running Yosys and Icarus
+       Verilog
+     - 227
+     - 290
    * - signoff run
-     - ``signoff run signoff/library.toml``, of which the spec group (DLRTP_DICE's strike bench at five sections, its function rows and 60 mismatch samples) took 164 s and 494 s and the three faults 41 s and 39 s
-     - 206
-     - 535
+     - ``signoff run signoff/library.toml``, of which the spec group (DLRTP_DICE's strike bench at five
+       sections, its function rows and 60 mismatch samples) took 56 s and 175 s and the three faults 30 s
+       and 41 s
+     - 88
+     - 217
    * - total
      -
-     - 940
-     - 1657
+     - 575
+     - 991
 
 Characterising DLRTP_DICE sets the length of the characterisation phase. Each corner is one ngspice
-session of about 7 minutes of one core (150 table runs, 60 bisections of ten runs and ten leakage states),
-and the three corners run side by side, so on two cores the phase takes about 14 minutes. Characterising
-INV_1 takes under a minute a corner, most of it loading the models and running the probe that sets the
-corner's slew index. The probe runs at sf and fs too, where it gives the slowest delay that signoff's
-logic step must exceed. The schematic sweep of the device trial (``make trial-sweep``, 53 minutes on
-eight cores) and the comparisons with the kit's cells (``make compare``) are not part of CI.
+session of about two and a half minutes of one core (150 table runs, 60 bisections of ten runs and ten
+leakage states), and the three corners run side by side, so on two cores the phase takes about six
+minutes. The first, 74-device DLRTP_DICE took about 7 minutes a corner. Characterising INV_1 takes
+about 10 s a corner, most of it loading the models and running the probe that sets the corner's slew
+index. The probe runs at sf and fs too, where it gives the slowest delay that signoff's logic step must
+exceed. The schematic sweep of the device trial (``make trial-sweep``, 53 minutes on eight cores), the
+storage-device bench (``make storage-devices``, about 4 minutes on three cores) and the comparisons with
+the kit's cells (``make compare``) are not part of CI.
 
-In the block phase about 30 s is the detailed router working out DLRTP_DICE's pin access, because each
-of its pins holds the cell's whole routed net. The router does this once for each orientation, so both
-instances are placed in orientation N.
-
-The strike bench of DLRTP_DICE costs two to three minutes of one core a section on the schematic and more
-on the extraction, whose windows are longer, and signoff runs the five sections side by side, so on two
-cores it sets the length of the signoff run.
+The strike bench of DLRTP_DICE costs about 20 s of one core a section on the extraction, and signoff
+runs the five sections side by side with the function rows and the mismatch samples.

@@ -272,8 +272,9 @@ step that will cover it, and signoff/pending holds the item.
      - serious
      - A latch session of at most 100 s a corner and one storage cell's rows within 120 s of 2-core wall
        time, before DFRTP_DICE, with strike windows from the new cell's measured recovery.
-     - In part: the 36-device cell's sessions take 142 to 152 s and its spec rows 48 s on eight cores (the
-       CI document). The lean sessions and windows are the next issue's, and the CI phase table covers them.
+     - In part: the 36-device cell's sessions take 142 to 152 s, and its spec rows 56 s on eight cores and
+       175 s on two (the CI document, runs of 2026-12-20). The lean sessions and windows are the next
+       issue's, and the CI phase table covers them.
    * - R30
      - A flip-flop of two latches at the studied density (42 sites for 36 devices) would be about 79 sites,
        over the 59 between taps, and OpenROAD's first and last rows leave segments of only 29 free sites.
