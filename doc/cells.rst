@@ -509,8 +509,8 @@ unit.
        run moved a tenth of itself to the safe side, because a run just past the boundary can leave the
        latch balanced for several units before it resolves
    * - pulse width of GATE high and of RESET_B low
-     - the same bisection, one value for each slew: a GATE pulse must store a D opposite to Q, and a
-       RESET_B pulse must clear a stored 1
+     - the same bisection, one value for each slew: a GATE pulse must store a D opposite to Q, searched
+       once for each value of D with the longer width kept, and a RESET_B pulse must clear a stored 1
    * - pin capacitance
      - charge over one edge divided by the supply, at the smallest slew and load: D from D to Q, GATE
        and RESET_B from an edge that does not move Q
@@ -518,10 +518,10 @@ unit.
      - every state the latch can hold (ten: D, GATE and RESET_B with Q), each set by a transient and
        read 2 ms later, once the floating stack nodes have settled, at a gmin of 1e-18 S
 
-The figures below are from the characteriser's runs on 2026-12-20 (``make liberty``, the same code that
-``make check`` runs) on the cell as drawn. Delays and energies are at the middle of the tables (third
-slew and third load, 5 fF), constraints at the smallest slews, and pin capacitances are the larger of
-the rising and falling edge.
+The figures below are from the characteriser's runs on 2026-12-21 (the characterisation phase of
+``make check``, which runs the same commands as ``make liberty``) on the cell as drawn. Delays and
+energies are at the middle of the tables (third slew and third load, 5 fF), constraints at the smallest
+slews, and pin capacitances are the larger of the rising and falling edge.
 
 .. list-table::
    :header-rows: 1
@@ -555,9 +555,9 @@ the rising and falling edge.
      - 165 / -108
      - 23.1 / -16.5
    * - pulse width, GATE high / RESET_B low (ns)
-     - 60.1 / 31.9
-     - 169 / 177
-     - 24.9 / 12.1
+     - 78.9 / 31.9
+     - 355 / 177
+     - 28.7 / 12.1
    * - energy of a write through GATE, Q rise + fall (fJ)
      - 7.88
      - 7.88
@@ -571,14 +571,16 @@ the rising and falling edge.
      - 0.631
      - 393
    * - session time (s)
-     - 142
-     - 152
-     - 145
+     - 70
+     - 70
+     - 71
 
 GATE drives two NAND inputs, two write-gate nfets and two pull-up cuts, and stays under 15 fF at every
 corner, so one INV_1 can drive the GATE pins of a master and slave pair within its 50 fF. The first
 DLRTP_DICE, with twenty devices on GATE, had 47.7 fF there, and 23.4 fF on D, 44.0 fF on RESET_B and
-73.2 pW of leakage at tt. The setup and energy cross-checks are described with INV_1's above.
+73.2 pW of leakage at tt. The setup and energy cross-checks are described with INV_1's above. A deck
+of its own writes each value of D with one GATE pulse of the Liberty's min_pulse_width at the middle
+slew, at tt, ss and ff, and Q must stay within 10% of its rail from five to eight units after the pulse.
 
 Beside the kit's latch
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -307,3 +307,8 @@ step that will cover it, and signoff/pending holds the item.
      - The storage-device bench runs the 30 samples at tt and fs before the circuit is drawn.
      - Built: ``make storage-devices`` (least 39.1 mV at fs on the schematic) and the mismatch rows on the
        extraction (least 39.06 mV at fs, sample 14).
+   * - F1
+     - At ss a GATE pulse of the Liberty width stored no 0, because the search wrote only a 1.
+     - serious
+     - Both values are searched at every slew, the longer kept.
+     - The GATE pulse test at tt, ss and ff.

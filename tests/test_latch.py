@@ -44,7 +44,8 @@ def test_plan_covers_every_table_and_constraint(plan):
     searched = [(search["kind"], search["edge"]) for search in plan.searches]
     for kind, edge in (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0), ("recovery", 1), ("removal", 1)):
         assert searched.count((kind, edge)) == 9
-    assert searched.count(("enable_width", 1)) == searched.count(("clear_width", 0)) == 3
+    assert searched.count(("enable_width", 1)) == searched.count(("enable_width", 0)) == 3
+    assert searched.count(("clear_width", 0)) == 3
 
 
 def test_leakage_states_hold_what_the_latch_can(model, plan):
@@ -78,9 +79,20 @@ def test_table_point_plan_runs_every_edge_once(model):
     assert kinds.count("data") == kinds.count("enable") == kinds.count("clear") == 2
     assert kinds.count("leakage") == 10
     assert {(run["slew"], run["load"]) for run in plan.runs if run["kind"] != "leakage"} == {(8e-9, 4e-15)}
-    assert len(plan.searches) == 8 and plan.constraint_slews == [8e-9]
+    assert len(plan.searches) == 9 and plan.constraint_slews == [8e-9]
     text = plan.deck("netlist.spice")
     assert "let t0 = 5e-05" in text and "+ 0.2\n" in text
+
+
+@pytest.mark.parametrize("edge, before, target", [(1, "0", "0.5"), (0, "0.5", "0")])
+def test_gate_pulse_search_stores_the_value_d_moves_to(model, edge, before, target):
+    plan = latch.point_plan(model, CORNER, INDEX, INDEX["load"][1])
+    plan.search("enable_width", edge, INDEX["slew"][0], INDEX["slew"][0])
+    text = plan.deck("netlist.spice")
+    data = [line for line in text.splitlines() if line.startswith("alter @vd[pwl]")][1:]
+    assert len(data) == 3 and all(line.startswith(f"alter @vd[pwl] = [ 0 {before} ") for line in data)
+    assert all(line.endswith(f" {target} ]") for line in data)
+    assert text.count(f"abs(search0_q0 - {target}) <") == 3
 
 
 def test_leakage_runs_at_the_operating_points_gmin(plan):
@@ -165,6 +177,17 @@ def test_table_point_searched_twice_fails():
     grid, _ = latch.constraint_tables(searches, {0: 1e-9, 1: 2e-9}, slews)
     with pytest.raises(latch.LatchError, match="searched 2 times"):
         grid("hold", 0)
+
+
+@pytest.mark.parametrize("first, second, wanted", [([2e-9, 5e-9], [3e-9, 4e-9], [3e-9, 5e-9]),
+                                                   ([3e-9, 4e-9], [2e-9, 5e-9], [3e-9, 5e-9])])
+def test_gate_width_keeps_the_longer_at_each_slew(first, second, wanted):
+    assert latch.longer(first, second) == wanted
+
+
+def test_gate_width_lines_of_unequal_length_fail():
+    with pytest.raises(latch.LatchError, match="width lines of 2 and 3 points"):
+        latch.longer([1e-9, 2e-9], [1e-9, 2e-9, 3e-9])
 
 
 # views

@@ -200,7 +200,8 @@ class Plan:
 
     def search(self, kind, edge, data_slew, clock_slew):
         """Bisect one constraint. kind: setup, hold, recovery, removal, enable_width or clear_width. edge is
-        the constrained pin's: 1 for a rise."""
+        the constrained pin's, 1 for a rise, except for enable_width, where it is D's and so the value that
+        the GATE pulse must store."""
         number = len(self.searches)
         label = f"search{number}"
         data_ramp, clock_ramp, fast = ramp(data_slew), ramp(clock_slew), ramp(self.index["slew"][0])
@@ -247,14 +248,14 @@ class Plan:
             self.pwl(self.enable, 1, [(close, clock_ramp, 0)])
             want, event = (1 if kind == "recovery" else 0), close
         elif kind == "enable_width":
-            # closed on a 0 with D = 1, then a GATE pulse must store the 1
+            # closed on the other value, then D moves and a GATE pulse must store it
             close = self.let(f"{fast:.9g}")
             turn = self.let(f"{close} + {SETTLE_UNITS:g} * $unit")
             middle = self.let(f"{turn} + {SETTLE_UNITS:g} * $unit + {clock_ramp:.9g}")
             self.flat(self.clear, 1)
-            self.pwl(self.data, 0, [(turn, fast, 1)])
+            self.pwl(self.data, before, [(turn, fast, after)])
             self.pulse(self.enable, 0, middle, offset, clock_ramp, prefix=[(close, fast, 0)])
-            want = 1
+            want = after
             event = self.let(f"{middle} + {offset}")
         else:
             # closed on a 1, then a RESET_B pulse low must clear it
@@ -373,8 +374,8 @@ def filled(plan):
     for kind, edges in (("setup", (1, 0)), ("hold", (1, 0)), ("recovery", (1,)), ("removal", (1,))):
         for edge, clock, data in itertools.product(edges, constraint_slews, constraint_slews):
             plan.search(kind, edge, data, clock)
-    for kind, edge in (("enable_width", 1), ("clear_width", 0)):
-        for slew in constraint_slews:
+    for kind, edges in (("enable_width", (1, 0)), ("clear_width", (0,))):
+        for edge, slew in itertools.product(edges, constraint_slews):
             plan.search(kind, edge, slew, slew)
     for state in states(plan.model, plan):
         plan.leakage(state)
@@ -446,6 +447,13 @@ def constraint_tables(searches, values, slews):
         return [value(kind, edge, slew, slew) for slew in slews]
 
     return grid, line
+
+
+def longer(first, second):
+    """The longer of two widths at each slew."""
+    if len(first) != len(second):
+        raise LatchError(f"width lines of {len(first)} and {len(second)} points")
+    return [max(one, other) for one, other in zip(first, second)]
 
 
 def window_charge(time, current, start, stop):
@@ -572,7 +580,7 @@ def results(model, corner, index, plan, log, folder):
         {"pin": plan.clear, "related": plan.enable, "type": "removal_falling",
          "tables": {"rise_constraint": grid("removal", 1)}},
         {"pin": plan.enable, "related": plan.enable, "type": "min_pulse_width",
-         "tables": {"rise_constraint": line("enable_width", 1)}},
+         "tables": {"rise_constraint": longer(line("enable_width", 1), line("enable_width", 0))}},
         {"pin": plan.clear, "related": plan.clear, "type": "min_pulse_width",
          "tables": {"fall_constraint": line("clear_width", 0)}},
     ]

@@ -35,7 +35,7 @@ module DLRTP_DICE (
         (posedge GATE => (Q +: D)) = (89.345, 113.544);
         (RESET_B => Q) = (84.684, 57.668);
         $setuphold(negedge GATE, D, 68.519, -46.679);
-        $width(posedge GATE, 70.376);
+        $width(posedge GATE, 76.241);
         $recrem(posedge RESET_B, negedge GATE, 64.697, -46.679);
         $width(negedge RESET_B, 44.962);
     endspecify
