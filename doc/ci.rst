@@ -7,8 +7,8 @@ and prints its wall time, and ends by printing ``signoff/pending``. CI must end 
 two cores.
 
 The times below are from two runs of ``.ci/run`` in fresh clones of main, with an empty HOME, on
-2026-12-20, one on all eight cores of this machine and one held to two cores by ``taskset -c 0,1``.
-Both ended ``SIGNOFF PASS``, in 9 min 35 s and 16 min 31 s.
+2026-12-21, one on all eight cores of this machine and one held to two cores by ``taskset -c 0,1``.
+Both ended ``SIGNOFF PASS``, in 5 min 34 s and 9 min 21 s.
 
 .. list-table::
    :header-rows: 1
@@ -19,62 +19,62 @@ Both ended ``SIGNOFF PASS``, in 9 min 35 s and 16 min 31 s.
      - 2 cores (s)
    * - setup
      - Python virtual environment from requirements.txt (the total less the phases)
-     - 29
-     - 28
+     - 25
+     - 21
    * - build
      - GDS, placement records, LEF, the template sheet and the cell pictures, DLRTP_DICE's routing included
-     - 4
-     - 4
+     - 3
+     - 3
    * - islands
      - the island check of DLRTP_DICE
-     - 1
      - 0
+     - 1
    * - extraction
      - ``signoff extract``
      - 2
-     - 3
+     - 2
    * - device trial
      - the DC rule and FO4 delays of the extracted INV_1 at five sections
-     - 16
-     - 40
+     - 11
+     - 30
    * - characterisation
      - slew probes at all five sections, INV_1 and DLRTP_DICE at tt, ss and ff, Liberty and Verilog timing views
-     - 188
-     - 386
+     - 126
+     - 231
    * - platform
      - the OpenROAD platform in build/platform
-     - 1
+     - 0
      - 0
    * - block
      - Yosys and OpenROAD on the block: 32 inverters and the DLRTP_DICE master and slave pair, placed by the
        placer after the taps
-     - 18
-     - 23
+     - 10
+     - 13
    * - timing
      - OpenSTA at tt, ss and ff, the latch pair's setup and hold and every pin's and input's limits included
      - 1
      - 0
    * - tests
-     - pytest, 727 tests, some running ngspice (the latch cross-checks and the pair bench on the schematic
-       and the extraction among them), and the block and powered-netlist tests running Yosys and Icarus
-       Verilog
-     - 227
-     - 290
+     - pytest, 751 tests, some running ngspice (the latch cross-checks, the GATE pulse test and the pair
+       bench on the schematic and the extraction among them), and the block and powered-netlist tests
+       running Yosys and Icarus Verilog
+     - 121
+     - 176
    * - signoff run
      - ``signoff run signoff/library.toml``, of which the spec group (DLRTP_DICE's strike bench at five
-       sections, its function rows and 60 mismatch samples) took 56 s and 175 s and the three faults 30 s
-       and 41 s
-     - 88
-     - 217
+       sections, its function rows and 60 mismatch samples) took 22 s and 70 s and the three faults 12 s
+       and 13 s
+     - 35
+     - 84
    * - total
      -
-     - 575
-     - 991
+     - 334
+     - 561
 
 Characterising DLRTP_DICE sets the length of the characterisation phase. Each corner is one ngspice
-session of about two and a half minutes of one core (150 table runs, 60 bisections of ten runs and ten
-leakage states), and the three corners run side by side, so on two cores the phase takes about six
-minutes. The first, 74-device DLRTP_DICE took about 7 minutes a corner. Characterising INV_1 takes
+session of about one and a half to two minutes of one core (150 table runs, 63 bisections of ten runs
+and ten leakage states), and the three corners run side by side, so on two cores the phase takes about
+four minutes. The first, 74-device DLRTP_DICE took about 7 minutes a corner. Characterising INV_1 takes
 about 10 s a corner, most of it loading the models and running the probe that sets the corner's slew
 index. The probe runs at sf and fs too, where it gives the slowest delay that signoff's logic step must
 exceed. The schematic sweep of the device trial (``make trial-sweep``, 53 minutes on eight cores), the
