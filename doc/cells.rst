@@ -65,6 +65,12 @@ session serves a cell at one corner and runs its whole table through ``alter`` a
 models load once. Inputs are driven by straight rail-to-rail ramps and outputs carry a plain
 capacitor. Delays are taken at 50% of the supply and transitions from 20% to 80%.
 
+The tables hold for these ramps. An edge from one of the library's own cells has slower tails at
+0.5 V, so delays and setup times with real edges come out longer than the tables give at the same
+20-80% transition, and timing at 0.5 V needs margin for that. A chain of INV_1 runs slower than the sum
+of its tables at tt, ss and ff, and at ss a rising D with pins driven by INV_1 needs a longer setup
+than the ss table gives.
+
 .. list-table::
    :header-rows: 1
 
@@ -79,8 +85,9 @@ capacitor. Delays are taken at 50% of the supply and transitions from 20% to 80%
        number above 1.25 times its worst output transition (50 fF, behind a 10 ns input); the largest
        point is every pin's max_transition
    * - load index
-     - 0.5, 1.5, 5, 15 and 50 fF; 50 fF is each output's max_capacitance. A DLRTP_DICE D pin alone is
-       23 fF, so an output must drive one with its wire and more
+     - 0.5, 1.5, 5, 15 and 50 fF; 50 fF is each output's max_capacitance. A DLRTP_DICE D pin is at most
+       10.8 fF (at ff, in the DLRTP_DICE table below), so an output can drive four with 6.8 fF left for
+       their wire
    * - pin capacitance
      - charge drawn from the input source over one edge, divided by the supply, at the smallest slew and
        load, for rising and falling inputs

@@ -312,3 +312,8 @@ step that will cover it, and signoff/pending holds the item.
      - serious
      - Both values are searched at every slew, the longer kept.
      - The GATE pulse test at tt, ss and ff.
+   * - F2
+     - Claims gave no conditions, yet a write fails at 0.45 V at sf and -40 C, and at fs and 125 C.
+     - serious
+     - Claims stated at 0.50 V and 25 C, failures named.
+     - Nothing runs other supplies or temperatures.

@@ -487,10 +487,13 @@ At fs the latest hit that tips the cell is on X2's p drain or on DD2, 20 ns befo
 with D rising 130 ns before GATE falls. From 150 ns on nothing tips, and at the ss setup time every
 hit holds with a least margin of 46.9 mV. At tt the tips stop between 100 and 150 ns. Where a run
 without a strike stores the old value, a tip means that the hit let D in. So a hit inside the setup
-window can tip this latch, as it can any latch, and the hardness claim holds when D meets the setup
-and hold of the slowest signed corner. The margin is smallest for a rising D at fs, whose last tip is
-at 72% of the ss setup time. One fs run takes 60 to 90 s of one core and a tt run about
-70 s.
+window can tip this latch, as it can any latch, and at tt and fs the hardness claim holds when D meets
+the setup and hold of the ss Liberty. The margin is smallest for a rising D at fs, whose last tip is
+at 72% of the ss setup time. The probe was not run at sf, and there the ss Liberty's setup times and
+pulse widths do not cover the cell, because a write of 0 is slowest at sf. With pins driven by INV_1 at
+sf, a falling D that meets the ss setup is not written at all, a RESET_B pulse of the ss width does not
+clear a 1, and a GATE pulse of the ss width stores no 0. One fs run takes 60 to 90 s of one core and a
+tt run about 70 s.
 
 Checks of the bench
 -------------------

@@ -2,8 +2,9 @@
 
 unflipped-rows is a SKY130 standard-cell library on a 12-track row of its own (4.08 um, site
 `unflipped_rows_12t` of 0.46 um). Its storage cells are meant to survive charge collected at several
-nodes at once, and every cell works from a 0.5 V supply. Layouts are generated with gdstk from one rule
-table (`tech/rules.toml`), and the LEF views are written from the same shapes.
+nodes at once, and every cell works from a 0.5 V supply. Every claim of this library is made at 0.50 V
+and 25 C, and no other supply or temperature is signed off. Layouts are generated with gdstk from one
+rule table (`tech/rules.toml`), and the LEF views are written from the same shapes.
 
 ## Cells
 
@@ -12,12 +13,16 @@ table (`tech/rules.toml`), and the LEF views are written from the same shapes.
 | INV_1 | Y = !A | drawn and characterised; every drawn and model check passes in signoff |
 | TAP | ties the n-well to VPWR and the substrate to VGND | drawn; a rail bench stands in for logic |
 | FILL_1 | rails, well and implants only | drawn; a rail bench stands in for logic |
-| DLRTP_DICE | D latch, GATE high transparent, RESET_B low clears; DICE storage | drawn in 32 sites between taps and characterised; write, hold, reset, mismatch, single-node and pair strikes pass on the extracted netlist at five sections |
+| DLRTP_DICE | D latch, GATE high transparent, RESET_B low clears; DICE storage | drawn in 32 sites between taps and characterised; write, hold, reset, mismatch, single-node and pair strikes pass on the extracted netlist at five sections, at 0.50 V and 25 C |
+
+Away from 0.50 V and 25 C a write into DLRTP_DICE can fail. It fails at sf with 0.45 V and -40 C, and at
+fs with 0.45 V and 125 C, where the enable NAND cannot pull its output low enough for the write to take.
 
 Liberty is written for the specification's two corners, `unflipped_rows__tt_025C_0v50` and
 `unflipped_rows__ss_025C_0v50`, and for `unflipped_rows__ff_025C_0v50`, which hold checks need, from the
 project's own ngspice runs on the extracted netlists. The skewed sections sf and fs at 0.5 V have no
-Liberty, but signoff's logic check and every spec row run there too. The characteriser takes its corners
+Liberty, but signoff's logic check and every spec row run there too. The ss Liberty's setup times and
+pulse widths do not cover sf, where a write of 0 is slowest. The characteriser takes its corners
 from `signoff/library.toml`. The committed views are in `views/` (LEF, Liberty, and Verilog timing views
 whose specify delays come from the typical Liberty). The Verilog views gain the supply ports VPWR, VGND,
 VPB and VNB when `USE_POWER_PINS` is defined.
