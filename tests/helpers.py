@@ -1,4 +1,5 @@
 import copy
+import math
 import pathlib
 import tomllib
 
@@ -8,6 +9,19 @@ from unflipped_rows import rules as rule_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+CAPTURE_SHARE = 0.1
+
+
+def full_ramp(slew):
+    """A straight rail-to-rail ramp whose 20% to 80% time is slew."""
+    return slew / 0.6
+
+
+def captured(levels, rail, supply):
+    """Q held within a tenth of the supply of rail (0 or 1) at every check."""
+    if not levels or not all(math.isfinite(level) for level in levels):
+        raise ValueError(f"Q levels {levels!r} are not all numbers")
+    return all(abs(level - rail * supply) < CAPTURE_SHARE * supply for level in levels)
 
 
 def table():

@@ -6,7 +6,7 @@ import pytest
 
 from unflipped_rows.characterise import session
 from unflipped_rows.views.liberty_reader import LibertyError, parse
-from helpers import CASES, ROOT
+from helpers import CASES, ROOT, captured, full_ramp
 
 NETLIST = ROOT / "build" / "extracted" / "DLRTP_DICE.spice"
 DECK = CASES / "latch" / "gate_pulse.spice"
@@ -22,16 +22,10 @@ TURN_UNITS = 3.0
 PULSE_UNITS = 4.5
 CHECK_UNITS = (5.0, 8.0)
 STEPS_PER_UNIT = 200
-CAPTURE_SHARE = 0.1
 
 
 class PulseError(ValueError):
     pass
-
-
-def full_ramp(slew):
-    """A straight rail-to-rail ramp whose 20% to 80% time is slew."""
-    return slew / 0.6
 
 
 def middle_width(text, cell="DLRTP_DICE", pin="GATE"):
@@ -80,12 +74,6 @@ def read_pulse(text):
     return numbers[0], numbers[1]
 
 
-def stored(low, high, rail, supply):
-    """Q stays within a tenth of the supply of rail (0 or 1) over the check window."""
-    target = rail * supply
-    return abs(low - target) < CAPTURE_SHARE * supply and abs(high - target) < CAPTURE_SHARE * supply
-
-
 def pulse_deck(process, wanted, slew, width, unit):
     ramp = full_ramp(slew)
     if width < ramp:
@@ -126,7 +114,7 @@ def test_gate_pulse_of_the_liberty_width_stores(process, wanted, tmp_path):
     slew, width = middle_width((ROOT / "build" / "lib" / f"unflipped_rows__{corner}.lib").read_text())
     unit = time_unit(ROOT / "build" / "char" / corner / "DLRTP_DICE.json")
     low, high = simulate(tmp_path / "pulse", pulse_deck(process, wanted, slew, width, unit))
-    assert stored(low, high, wanted, SUPPLY), \
+    assert captured([low, high], wanted, SUPPLY), \
         (f"{corner}: a GATE pulse of {width * 1e9:.4g} ns at {slew * 1e9:.4g} ns slew leaves Q between "
          f"{low:.4g} and {high:.4g} V, not at {wanted}")
 
@@ -181,12 +169,6 @@ def test_pulse_line_broken_fails(case):
 def test_pulse_line_missing_fails():
     with pytest.raises(PulseError, match="0 pulse lines"):
         read_pulse("ngspice done\n")
-
-
-def test_store_just_inside_and_just_past_the_tenth():
-    assert stored(0.0, 0.0499, 0, 0.5) and not stored(0.0, 0.0501, 0, 0.5)
-    assert stored(0.4501, 0.5, 1, 0.5) and not stored(0.4499, 0.5, 1, 0.5)
-    assert not stored(0.0, 0.5, 0, 0.5) and not stored(0.0, 0.5, 1, 0.5)
 
 
 def test_pulse_under_its_ramp_fails():

@@ -5,7 +5,7 @@ import subprocess
 import pytest
 
 from unflipped_rows.characterise import cell as cell_model, latch, session
-from helpers import CASES, ROOT
+from helpers import CASES, ROOT, captured, full_ramp
 
 CORNER = {"name": "tt_025C_0v50", "process": "tt", "vdd": 0.5, "temp": 25.0}
 INDEX = {"slew": [1.5e-9, 3.6e-9, 8.66e-9, 20.8e-9, 50e-9], "load": [0.5e-15, 1.5e-15, 4e-15, 10e-15, 25e-15]}
@@ -26,7 +26,6 @@ SWEEP_OFFSETS = [step * SWEEP_STEP for step in range(50, 63)]
 # pass criterion: Q within a tenth of the supply of its new rail, 2 and 5 time units after GATE's
 # 50% point plus one ramp
 CHECK_UNITS = (2.0, 5.0)
-CAPTURE_SHARE = 0.1
 
 # kit: toxe of every bin of nlowvt_model and plowvt_model, so Cox is 8.32 and 8.16 fF/um2
 EPSILON_OX = 3.9 * 8.854e-12
@@ -43,11 +42,6 @@ ENERGY_LIMITS = (0.6, 1.45)
 
 class CrossCheckError(ValueError):
     pass
-
-
-def full_ramp(slew):
-    """A straight rail-to-rail ramp whose 20% to 80% time is slew."""
-    return slew / 0.6
 
 
 # one session of the characteriser: the probe, one D rise table run and one setup search
@@ -75,13 +69,6 @@ def characterised(dice, tmp_path_factory):
 
 
 # pass criterion and sweep
-
-def captured(levels, rail, supply):
-    """Q held within a tenth of the supply of rail (0 or 1) at every check."""
-    if not levels or not all(math.isfinite(level) for level in levels):
-        raise CrossCheckError(f"Q levels {levels!r} are not all numbers")
-    return all(abs(level - rail * supply) < CAPTURE_SHARE * supply for level in levels)
-
 
 def read_sweep(text, count):
     """(D's 50% time, [Q at each check]) of every run the sweep printed; count runs are expected."""
@@ -363,9 +350,9 @@ def test_capture_just_inside_and_just_past_the_tenth():
 
 
 def test_capture_of_nothing_fails():
-    with pytest.raises(CrossCheckError, match="not all numbers"):
+    with pytest.raises(ValueError, match="not all numbers"):
         captured([], 1, 0.5)
-    with pytest.raises(CrossCheckError, match="not all numbers"):
+    with pytest.raises(ValueError, match="not all numbers"):
         captured([0.5, math.nan], 1, 0.5)
 
 
