@@ -55,7 +55,7 @@ Both ended ``SIGNOFF PASS``, in 5 min 34 s and 9 min 21 s.
      - 1
      - 0
    * - tests
-     - pytest, 751 tests, some running ngspice (the latch cross-checks, the GATE pulse test and the pair
+     - pytest, 750 tests, some running ngspice (the latch cross-checks, the GATE pulse test and the pair
        bench on the schematic and the extraction among them), and the block and powered-netlist tests
        running Yosys and Icarus Verilog
      - 121
